@@ -1,0 +1,63 @@
+PDK := ihp-sg13g2
+export PDK
+KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+export KLAYOUT_PATH
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CELLS := rfdc_rect
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all run test netlist layout picture pytest signoff venv clean
+
+all: netlist layout
+
+run:
+	@echo "make run arrives with the sizing tool (micawave size); it is not written yet."
+	@exit 1
+
+test: netlist layout pytest signoff
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# NETLISTS
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	rm -f $@
+	cd $(dir $@) && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+		--tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(CURDIR)/$(dir $@) -N $(notdir $@) $(CURDIR)/$< </dev/null
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# LAYOUTS
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py layout/%_sizes.py layout/netlist_reader.py build/netlist/%.spice
+	@mkdir -p $(dir $@)
+	rm -f $@
+	klayout -zz -rd netlist=build/netlist/$*.spice -rd gds=$@ -r layout/$*.py
+
+picture: build/gds/rfdc_rect.gds
+	klayout -zz -rd gds=$< -rd png=docs/rfdc_rect.png -r layout/render.py
+
+# CHECKS
+pytest: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist layout
+	signoff run signoff/rfdc.toml; status=$$?; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build
