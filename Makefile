@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 PDK := ihp-sg13g2
 export PDK
 KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
@@ -11,7 +12,7 @@ CELLS := rfdc_rect
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all run test netlist layout picture pytest signoff venv clean
+.PHONY: all run test netlist layout picture firstcut pytest signoff venv clean
 
 all: netlist layout
 
@@ -51,13 +52,22 @@ build/gds/%.gds: layout/%.py layout/%_sizes.py layout/netlist_reader.py build/ne
 picture: build/gds/rfdc_rect.gds
 	klayout -zz -rd gds=$< -rd png=docs/rfdc_rect.png -r layout/render.py
 
+# BENCHES
+firstcut:
+	@mkdir -p build/first_cut
+	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/first_cut/
+	set -o pipefail; cd build/first_cut && ngspice -b $(CURDIR)/benches/first_cut.sp | grep -E '^[a-z_]+ = '
+
 # CHECKS
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist layout
-	signoff run signoff/rfdc.toml; status=$$?; \
-	echo "== signoff/pending"; cat signoff/pending; exit $$status
+	@mkdir -p build
+	set -o pipefail; signoff run signoff/rfdc.toml | tee build/signoff.txt; status=$$?; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	case "$$(tail -n 1 build/signoff.txt)" in *"SIGNOFF FAIL"*|*"SIGNOFF ERROR"*) exit 1;; esac; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -1,0 +1,39 @@
+# mica-wave rfdc
+
+A 900 MHz RF-DC rectifier on IHP SG13G2 3.3 V devices with a self-powered nanoamp gate bias, and `micawave`, the Python tool that sizes it. The rectifier is a one-stage cross-coupled differential-drive (CCDD) cell whose gates are AC coupled to the opposite input and DC biased by a reference powered from the rectified output. The block needs no supply of its own and is signed off as one analog block, `rfdc_top`.
+
+```
+make run     # size the default design (not written yet, see below)
+make test    # netlists, layouts, Python tests and signoff
+```
+
+`make test` builds every netlist with xschem and every layout with its KLayout generator, runs the Python tests and then `signoff run signoff/rfdc.toml`, and prints `signoff/pending`. It fails when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. Each command creates the virtual environment it needs under `build/`.
+
+`make run` arrives with the sizing tool (`micawave size`). Until then it prints that it is not written yet and exits with an error.
+
+## What the project needs
+
+- The IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, xschem, KLayout, Magic, netgen and ngspice.
+- `signoff`, the sign-off command. It runs the kit's DRC, LVS with Magic and netgen, extraction, the benches over corners and mismatch, and the planted faults. Only a run whose last line is SIGNOFF PASS is signed off. Everything not met yet is listed in `signoff/pending`.
+- Python 3.11 or newer.
+
+`.ci/run` installs the Debian packages it uses, checks for the tools above and calls `make test`.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `micawave/` | The sizing tool |
+| `xschem/` | Schematics and symbols |
+| `layout/` | Layout generators and the netlist reader they share |
+| `benches/` | Benches for signoff and studies |
+| `signoff/` | `rfdc.toml`, the locked `rfdc.limits.toml`, `pending` |
+| `docs/` | Design notes, the review table and reports |
+| `tests/` | Python tests, own inputs in `tests/cases/`, outside files in `tests/fixtures/`, fault patches in `tests/faults/` |
+
+## Cells
+
+| Cell | State |
+|---|---|
+| `rfdc_rect` | Schematic and layout, clean in DRC and LVS, see `docs/rfdc_rect.md` |
+| `rfdc_gate`, `rfdc_bias`, `rfdc_cstore`, `rfdc_top` | Not built yet |
