@@ -1,8 +1,7 @@
 SHELL := /bin/bash
 PDK := ihp-sg13g2
 export PDK
-KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
-export KLAYOUT_PATH
+KIT_KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
 VENV := build/venv
@@ -44,10 +43,13 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 # LAYOUTS
 layout: $(LAYOUTS)
 
+# The kit's PCell library writes its preprocessed modules under TMPDIR by fixed names, so
+# two generators started together race on them. Each run gets a temporary folder of its own.
 build/gds/%.gds: layout/%.py layout/%_sizes.py layout/netlist_reader.py build/netlist/%.spice
 	@mkdir -p $(dir $@)
 	rm -f $@
-	klayout -zz -rd netlist=build/netlist/$*.spice -rd gds=$@ -r layout/$*.py
+	scratch=$$(mktemp -d); TMPDIR=$$scratch $(KIT_KLAYOUT) klayout -zz -rd netlist=build/netlist/$*.spice -rd gds=$@ \
+		-r layout/$*.py; status=$$?; rm -rf $$scratch; exit $$status
 
 picture: build/gds/rfdc_rect.gds
 	klayout -zz -rd gds=$< -rd png=docs/rfdc_rect.png -r layout/render.py

@@ -152,7 +152,10 @@ def test_resistor_segments(length, segments):
 
 
 def run_generator(netlist, gds):
-    env = dict(os.environ, KLAYOUT_PATH=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout"))
+    scratch = os.path.join(os.path.dirname(gds), "scratch")
+    os.makedirs(scratch, exist_ok=True)
+    env = dict(os.environ, KLAYOUT_PATH=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout"),
+               TMPDIR=scratch)
     return subprocess.run(["klayout", "-zz", "-rd", f"netlist={netlist}", "-rd", f"gds={gds}", "-r",
                            os.path.join(ROOT, "layout", "rfdc_rect.py")], capture_output=True, text=True, env=env,
                           timeout=300)
