@@ -11,7 +11,7 @@ CELLS := rfdc_rect
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all run test netlist layout picture firstcut pytest signoff venv clean
+.PHONY: all run test netlist layout picture firstcut study pytest signoff venv clean
 
 all: netlist layout
 
@@ -59,6 +59,10 @@ firstcut:
 	@mkdir -p build/first_cut
 	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/first_cut/
 	set -o pipefail; cd build/first_cut && ngspice -b $(CURDIR)/benches/first_cut.sp | grep -E '^[a-z_]+ = '
+
+study: netlist
+	@mkdir -p build/study
+	set -o pipefail; python3 benches/study/unbiased_m10dbm.py | tee build/study/driver.log
 
 # CHECKS
 pytest: venv

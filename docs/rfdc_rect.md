@@ -28,13 +28,19 @@ The sizes are a hand first cut. The Optuna search will replace them through `mic
 |---|---|---|
 | Mn1, Mn2 (sg13_hv_nmos) | W = 10 um, L = 0.45 um, 4 fingers | Shortest 3.3 V channel, for the least series resistance per unit of gate capacitance |
 | Mp1, Mp2 (sg13_hv_pmos) | W = 20 um, L = 0.45 um, 4 fingers | Twice the NMOS width for about the same on-conductance at the lower hole mobility, so both half cycles see a similar path. The PMOS could take 0.40 um, but one length keeps the pairs alike. |
-| Cxp, Cxn (cap_cmim) | 4 units of 18.2 x 18.2 um, 2.0 pF | 88 Ohm at 900 MHz, small against the kilohm input resistance of the cell at these power levels |
+| Cxp, Cxn (cap_cmim) | 4 units of 18.2 x 18.2 um, 2.0 pF | 88 Ohm at 900 MHz, under 4 % of the 4.7 kOhm differential input reactance of the cell at -10 dBm |
 | Cyn1, Cyn2, Cyp1, Cyp2 (cap_cmim) | 18.2 x 18.2 um, 0.50 pF | 12 to 24 times the gate capacitance of the PMOS (21 to 42 fF) and 22 to 44 times that of the NMOS (11 to 22 fF), so over 90 % of the input swing reaches the gate |
 | Rgn1, Rgn2, Rgp1, Rgp2 (rhigh) | w = 0.5 um, l = 68 um, 220 kOhm at tt | The low end of the 200 kOhm to 1 MOhm range, for the PSRR trade-off below |
 
 Rg sets two things that pull apart. With RF off, `rfp` and `rfn` carry 0.2 to 0.4 of any ripple on `vout`, and each gate picks it up through Cy. For 40 dB at 10 kHz the ripple share times w Cy times the impedance of the gate's DC path must stay at or below 0.005. With Cy = 0.5 pF and a share of 0.4 that bounds the path at 400 kOhm, and about 240 kOhm of it will be the diode-connected replica of `rfdc_gate` (n Vt / I with n = 1.4 at 150 nA). Rg should therefore be small. Rg also dissipates the RF gate swing, Vg^2 / (2 Rg) per gate, which is 2.3 uW at a 1 V gate amplitude and 220 kOhm, a loss that counts at -10 dBm. We take 220 kOhm, which lies about 15 % over the 400 kOhm path bound at the worst share of 0.4 and within it at 0.3. The psrr bench and the PSRR constraint of the search will settle the value.
 
 Cx and Cy use one square unit, so the two arrays are regular and every capacitor sees the same edge.
+
+## Unbiased start
+
+The reference is powered from `vout` and is designed to start from `vout` = 1.0 V, so the core must reach 1.0 V with its gate bias off (`vbn` on `gnd`, `vbp` on `vout`) at -10 dBm into 100 kOhm at every corner. The search will hold this as a constraint, and the unbiased start will run on the schematics before the bias cells are laid out.
+
+The first cut meets it with margin behind an ideal match sized at tt. The unbiased core settles at 2.31 V at tt and 2.41 V at ss_cold, with a differential input impedance of 643 - j4727 Ohm at tt (`make study`, note "Unbiased start of rfdc_rect at -10 dBm"). The other three corners and a match with finite Q are not simulated yet.
 
 The gate capacitances are taken at 900 MHz and tt with the gate at 0 V and at 1 V of drive, drain and source grounded.
 
@@ -44,7 +50,7 @@ The gate capacitances are taken at 900 MHz and tt with the gate at 0 V and at 1 
 |---|---|---|
 | Rg with Cy | 110 ns | 99 |
 
-The figures of this note come from `make firstcut` (`benches/first_cut.sp` at tt), which prints `rg_ohm = 220511`, `cunit_f = 4.99772E-13`, `rg_cy_cycles = 99.1846`, `cgate_p_off_f = 2.05553E-14`, `cgate_p_on_f = 4.19072E-14`, `cgate_n_off_f = 1.1246E-14` and `cgate_n_on_f = 2.22594E-14`. The product 220.5 kOhm x 0.500 pF = 110 ns agrees with the printed `rg_cy_s`. The storage capacitor and the bias filters join this table when their cells exist.
+The figures of this note, but for the unbiased start, come from `make firstcut` (`benches/first_cut.sp` at tt), which prints `rg_ohm = 220511`, `cunit_f = 4.99772E-13`, `rg_cy_cycles = 99.1846`, `cgate_p_off_f = 2.05553E-14`, `cgate_p_on_f = 4.19072E-14`, `cgate_n_off_f = 1.1246E-14` and `cgate_n_on_f = 2.22594E-14`. The product 220.5 kOhm x 0.500 pF = 110 ns agrees with the printed `rg_cy_s`. The storage capacitor and the bias filters join this table when their cells exist.
 
 ## Layout
 
