@@ -11,7 +11,7 @@ CELLS := rfdc_rect
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all run test netlist layout picture firstcut study pytest signoff venv clean
+.PHONY: all run test netlist layout picture firstcut study symmetry pytest signoff venv clean
 
 all: netlist layout
 
@@ -19,7 +19,7 @@ run:
 	@echo "make run arrives with the sizing tool (micawave size); it is not written yet."
 	@exit 1
 
-test: netlist layout pytest signoff
+test: netlist layout symmetry pytest signoff
 
 venv: $(VENV)/.installed
 
@@ -65,6 +65,9 @@ study: netlist
 	set -o pipefail; python3 benches/study/unbiased_m10dbm.py | tee build/study/driver.log
 
 # CHECKS
+symmetry: $(LAYOUTS)
+	klayout -zz -rd gds=build/gds/rfdc_rect.gds -r layout/symmetry.py
+
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 

@@ -7,7 +7,7 @@ make run     # size the default design (not written yet, see below)
 make test    # netlists, layouts, Python tests and signoff
 ```
 
-`make test` builds every netlist with xschem and every layout with its KLayout generator, runs the Python tests and then `signoff run signoff/rfdc.toml`, and prints `signoff/pending`. It fails when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. Each command creates the virtual environment it needs under `build/`.
+`make test` builds every netlist with xschem and every layout with its KLayout generator, checks the mirror symmetry of `rfdc_rect`, runs the Python tests and then `signoff run signoff/rfdc.toml`, and prints `signoff/pending`. It fails when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. Each command creates the virtual environment it needs under `build/`.
 
 `make run` arrives with the sizing tool (`micawave size`). Until then it prints that it is not written yet and exits with an error.
 

@@ -65,7 +65,19 @@ The generator `layout/rfdc_rect.py` draws the cell with the SG13_dev PCells nmos
 - Each Rg is drawn as five straight segments of 13.6 um in series on Metal1 jumpers. LVS merges series rhigh by adding their lengths.
 - `xp`, `xn`, the gates, `rfp` and `rfn` run on Metal3 and above outside the device rows. Inside a row the drains and gates come up through Metal1 and Metal2 via stacks.
 
-The cell is mirror-symmetric about the vertical axis between `rfp` and `rfn` in its placement and in every wire but the crossover of the channel buses. Because the A and B units alternate, `xp` and `xn` must cross the axis, so their buses lie at two heights (as do the gate buses), 1.2 um apart, and each net is not the exact mirror of the other there. The PCell text of the ntap1 well is removed from its static copy, because Magic would otherwise name the `vout` net `well`.
+The cell is mirror-symmetric about the vertical axis between `rfp` and `rfn` but for the crossover of the channel buses. Because the A and B units alternate, `xp` and `xn` must cross the axis, so their buses lie at two heights, 1.2 um apart, as do the gate buses, and the risers and the drain straps to the capacitor arrays follow those heights. `make symmetry` (`layout/symmetry.py`) compares the layout with its mirror image. Every device layer, Metal1, Metal2, Via1 and Via2 match exactly, and the differences lie on the routing layers alone:
+
+| Layer | Area that differs from the mirror (um2) |
+|---|---|
+| Metal3 | 2.88 |
+| Via3 | 0.87 |
+| Metal4 | 36.51 |
+| Via4 | 0.14 |
+| Metal5 | 2.69 |
+| TopVia1 | 0.71 |
+| TopMetal1 | 18.72 |
+
+The Via3 figure is the 12 cuts of the channel, each seen at its own place and at its mirror, 24 x 0.19 x 0.19 um. The PCell text of the ntap1 well is removed from its static copy, because Magic would otherwise name the `vout` net `well`.
 
 Every port is labelled on metal in the top cell: `rfp` and `rfn` on Metal5, `gnd`, `vout`, `vbn` and `vbp` on Metal1.
 
