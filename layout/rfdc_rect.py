@@ -5,7 +5,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from netlist_reader import NetlistError  # noqa: E402
-from rfdc_rect_sizes import LayoutError, sizes_from, snap  # noqa: E402
+from rfdc_rect_sizes import LayoutError, sizes_from, snap, split_resistor  # noqa: E402
 
 CELL = "rfdc_rect"
 
@@ -36,7 +36,7 @@ VIA_SPACE = 0.25
 VIA_END = 0.05
 TOPVIA_SIZE = 0.42
 TOPMETAL_WIDTH = 1.64
-MOS_PITCH = 3.4
+UNIT_GAP = 1.44  # between the actives of neighbouring units
 BAR_OVERHANG = 0.4
 BAR_GAP = 0.12
 BAR_HEIGHT = 0.5
@@ -47,6 +47,7 @@ BUS_WIDTH = 0.6
 BUS_PITCH = 1.2
 TAP_HEIGHT = 0.9
 RES_PITCH = 1.5
+TRUNK_OFFSET = 3.0
 CAP_GAP = 3.0
 STRAP = 3.0
 
@@ -67,15 +68,8 @@ class Canvas:
     def centred(self, layer, x, y, width, height):
         self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
-    def place(self, pcell, x, y, mirror_x=False, mirror_y=False):
-        if mirror_x and mirror_y:
-            trans = db.DTrans(db.DTrans.R180, db.DVector(x, y))
-        elif mirror_x:
-            trans = db.DTrans(db.DTrans.M90, db.DVector(x, y))
-        elif mirror_y:
-            trans = db.DTrans(db.DTrans.M0, db.DVector(x, y))
-        else:
-            trans = db.DTrans(db.DVector(x, y))
+    def place(self, pcell, x, y, mirror_y=False):
+        trans = db.DTrans(db.DTrans.M0 if mirror_y else db.DTrans.R0, db.DVector(x, y))
         self.cell.insert(db.DCellInstArray(pcell.cell_index(), trans))
 
     def via_stack(self, x, y, bottom, top):
@@ -123,36 +117,61 @@ def kit_cell(layout, name, params):
 # DEVICE ROWS
 
 
-def unit_centres(units_per_device):
+def unit_centres(units_per_device, pitch):
     count = 2 * units_per_device
-    return [(i - (count - 1) / 2) * MOS_PITCH for i in range(count)]
+    return [(i - (count - 1) / 2) * pitch for i in range(count)]
+
+
+def pcell_boxes(layout, pcell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return []
+    region = db.Region(pcell.begin_shapes_rec(index)).merged()
+    return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()), key=lambda box: box.left)
+
+
+def two_finger_geometry(layout, pcell):
+    """Active, gate fingers and source and drain strips of a two-finger PCell, against the active's left edge."""
+    actives = pcell_boxes(layout, pcell, ACTIV)
+    fingers = pcell_boxes(layout, pcell, GATPOLY)
+    strips = pcell_boxes(layout, pcell, METAL1)
+    if len(actives) != 1 or len(fingers) != 2 or len(strips) != 3:
+        raise LayoutError(f"{pcell.name} is not a two-finger device with three diffusion strips")
+    origin = actives[0].left
+    return {
+        "width": actives[0].width(),
+        "fingers": [(box.left - origin, box.right - origin) for box in fingers],
+        "sources": [strips[0].center().x - origin, strips[2].center().x - origin],
+        "strip": strips[0].width(),
+        "origin": origin,
+    }
 
 
 def mos_row(canvas, pcell, centres, finger, base, flip):
     """Two-finger units in the pattern A B A B, gate bars toward the channel (below the active when flipped)."""
-    active = 2 * 0.98
+    shape = two_finger_geometry(canvas.layout, pcell)
+    active = shape["width"]
     units = []
     sign = -1 if flip else 1
     for i, x in enumerate(centres):
         left = x - active / 2
         if flip:
-            canvas.place(pcell, left, base + finger, mirror_y=True)
-            y_lo, y_hi = base, base + finger
-            edge = y_lo
+            canvas.place(pcell, left - shape["origin"], base + finger, mirror_y=True)
+            edge = base
         else:
-            canvas.place(pcell, left, base)
-            y_lo, y_hi = base, base + finger
-            edge = y_hi
+            canvas.place(pcell, left - shape["origin"], base)
+            edge = base + finger
+        y_lo, y_hi = base, base + finger
 
-        # gate bar and its contacts
+        # gate bar and its contacts, one over each finger
         bar_near = edge + sign * BAR_GAP
         bar_far = edge + sign * (BAR_GAP + BAR_HEIGHT)
-        canvas.box(GATPOLY, left + 0.34, edge, left + 0.79, bar_near + sign * 0.06)
-        canvas.box(GATPOLY, left + 1.17, edge, left + 1.62, bar_near + sign * 0.06)
+        for finger_left, finger_right in shape["fingers"]:
+            canvas.box(GATPOLY, left + finger_left, edge, left + finger_right, bar_near + sign * 0.06)
         canvas.box(GATPOLY, left - BAR_OVERHANG, bar_near, left + active + BAR_OVERHANG, bar_far)
         bar_mid = (bar_near + bar_far) / 2
-        for finger_x in (left + 0.565, left + 1.395):
-            canvas.centred(CONT, finger_x, bar_mid, CONT_SIZE, CONT_SIZE)
+        for finger_left, finger_right in shape["fingers"]:
+            canvas.centred(CONT, left + (finger_left + finger_right) / 2, bar_mid, CONT_SIZE, CONT_SIZE)
         canvas.box(METAL1, left - BAR_OVERHANG, bar_mid - 0.13, left + active + BAR_OVERHANG, bar_mid + 0.13)
 
         # gate pad at the end away from the axis
@@ -163,11 +182,12 @@ def mos_row(canvas, pcell, centres, finger, base, flip):
         canvas.via_column(x, y_lo, y_hi, 0, 2, width=0.26)
 
         # sources out to the tap row
-        for source_x in (left + 0.15, left + active - 0.15):
+        half_strip = shape["strip"] / 2
+        for source_x in shape["sources"]:
             if flip:
-                canvas.box(METAL1, source_x - 0.08, y_hi, source_x + 0.08, y_hi + SOURCE_REACH)
+                canvas.box(METAL1, left + source_x - half_strip, y_hi, left + source_x + half_strip, y_hi + SOURCE_REACH)
             else:
-                canvas.box(METAL1, source_x - 0.08, y_lo - SOURCE_REACH, source_x + 0.08, y_lo)
+                canvas.box(METAL1, left + source_x - half_strip, y_lo - SOURCE_REACH, left + source_x + half_strip, y_lo)
         units.append({"x": x, "side": "A" if i % 2 == 0 else "B", "gate_y": bar_mid, "gate_x": pad_x,
                       "drain": (y_lo, y_hi)})
     return units
@@ -216,8 +236,9 @@ def draw(sizes, layout):
     p_units, p_finger, p_length = sizes["pmos"]
     nmos = kit_cell(layout, "nmosHV", {"w": f"{2 * n_finger:.3f}u", "l": f"{n_length:.3f}u", "ng": "2"})
     pmos = kit_cell(layout, "pmosHV", {"w": f"{2 * p_finger:.3f}u", "l": f"{p_length:.3f}u", "ng": "2"})
-    centres = unit_centres(n_units)
-    half = centres[-1] + 0.98
+    active = max(two_finger_geometry(layout, cell)["width"] for cell in (nmos, pmos))
+    centres = unit_centres(n_units, snap(active + UNIT_GAP))
+    half = centres[-1] + active / 2
 
     # rows, bottom to top: tap, NMOS, channel of six Metal4 buses, PMOS, tap
     n_base = 0.0
@@ -272,7 +293,7 @@ def draw(sizes, layout):
 
     # bus extents: from the farthest connected column to the exit on its own side
     exit_side = {"xp": -1, "gn2": -1, "gp2": -1, "xn": +1, "gn1": +1, "gp1": +1}
-    trunk_x = {s: s * (half + 3.0) for s in (-1, +1)}
+    trunk_x = {s: s * (half + TRUNK_OFFSET) for s in (-1, +1)}
     for net, y in buses.items():
         side = exit_side[net]
         points = []
@@ -287,8 +308,12 @@ def draw(sizes, layout):
                    y + BUS_WIDTH / 2)
 
     # gate resistors below the NMOS row and above the PMOS row
-    rgn_count, rgn_segment, rgn_width = sizes["rgn"]
-    rgp_count, rgp_segment, rgp_width = sizes["rgp"]
+    # as many segments as fit between the trunk and the axis, each block mirrored about it
+    most = int((trunk_x[+1] - 0.75) // RES_PITCH) + 1
+    rgn_length, rgn_width = sizes["rgn"]
+    rgp_length, rgp_width = sizes["rgp"]
+    rgn_count, rgn_segment = split_resistor(rgn_length, most)
+    rgp_count, rgp_segment = split_resistor(rgp_length, most)
     rgn_cell = kit_cell(layout, "rhigh", {"w": f"{rgn_width:.3f}u", "l": f"{rgn_segment:.3f}u"})
     rgp_cell = kit_cell(layout, "rhigh", {"w": f"{rgp_width:.3f}u", "l": f"{rgp_segment:.3f}u"})
     rgn_top = ptap_y - 2.0

@@ -47,18 +47,27 @@ def cap_units(device):
     return count, um(device.params["w"]), um(device.params["l"])
 
 
-def resistor_segments(device):
+def resistor_size(device):
     if int(round(device.params["b"])) != 0 or int(round(device.params["m"])) != 1:
         raise LayoutError(f"{device.name}: the generator draws straight rhigh with b = 0 and m = 1")
-    length = um(device.params["l"])
-    width = um(device.params["w"])
-    count = max(1, math.ceil(length / RES_MAX_SEGMENT))
-    while count < 40:
-        segment = length / count
-        if count % 2 == 1 and abs(round(segment / 0.01) * 0.01 - segment) < 1e-6:
-            return count, round(segment, 3), width
-        count += 1
-    raise LayoutError(f"{device.name}: no odd segment count splits l = {length} um on the 10 nm grid")
+    return um(device.params["l"]), um(device.params["w"])
+
+
+def split_resistor(length, most):
+    """Odd count of equal segments on the 10 nm grid: the fewest no longer than RES_MAX_SEGMENT, else the most that fit."""
+    def on_grid(count):
+        return abs(round(length / count, 2) - length / count) < 1e-9
+
+    odd = [count for count in range(1, most + 1, 2)]
+    short = [count for count in odd if length / count <= RES_MAX_SEGMENT + 1e-9 and on_grid(count)]
+    fitting = [count for count in odd if on_grid(count)]
+    if short:
+        count = short[0]
+    elif fitting:
+        count = fitting[-1]
+    else:
+        raise LayoutError(f"rhigh of l = {length} um is off the 10 nm grid")
+    return count, round(length / count, 3)
 
 
 # INSTANCES THE FLOOR PLAN DRAWS
@@ -111,8 +120,8 @@ def sizes_from(path):
         "cx": cap_units(pair(devices, "xcxp", "xcxn")),
         "cyn": cap_units(pair(devices, "xcyn1", "xcyn2")),
         "cyp": cap_units(pair(devices, "xcyp1", "xcyp2")),
-        "rgn": resistor_segments(pair(devices, "xrgn1", "xrgn2")),
-        "rgp": resistor_segments(pair(devices, "xrgp1", "xrgp2")),
+        "rgn": resistor_size(pair(devices, "xrgn1", "xrgn2")),
+        "rgp": resistor_size(pair(devices, "xrgp1", "xrgp2")),
     }
 
     # floor plan limits: shared columns, two-by-three capacitor arrays of one square unit

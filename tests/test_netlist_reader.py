@@ -6,7 +6,7 @@ import subprocess
 import pytest
 
 from netlist_reader import NetlistError, parse_value, read_subckt
-from rfdc_rect_sizes import LayoutError, resistor_segments, sizes_from
+from rfdc_rect_sizes import LayoutError, sizes_from, split_resistor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -41,7 +41,7 @@ def test_good_netlist_sizes():
     assert sizes["pmos"] == (2, 5.0, 0.45)
     assert sizes["cx"] == (4, 18.2, 18.2)
     assert sizes["cyn"] == sizes["cyp"] == (1, 18.2, 18.2)
-    assert sizes["rgn"] == sizes["rgp"] == (5, 13.6, 0.5)
+    assert sizes["rgn"] == sizes["rgp"] == (68.0, 0.5)
 
 
 @pytest.mark.parametrize("text, value", [("20u", 20e-6), ("0.45u", 0.45e-6), ("18.2e-6", 18.2e-6), ("1meg", 1e6),
@@ -131,21 +131,25 @@ def test_extra_instance_refused(tmp_path):
 
 def test_resistor_ends_in_either_order(tmp_path):
     path = variant(tmp_path, r"^XRgn1 gn1 vbn gnd", "XRgn1 vbn gn1 gnd")
-    assert sizes_from(path)["rgn"] == (5, 13.6, 0.5)
+    assert sizes_from(path)["rgn"] == (68.0, 0.5)
 
 
-class Resistor:
-    name = "XRg"
-    model = "rhigh"
+@pytest.mark.parametrize("length, most, split", [
+    (20.0, 5, (1, 20.0)),
+    (20.01, 5, (3, 6.67)),
+    (68.0, 5, (5, 13.6)),
+    (120.0, 5, (5, 24.0)),
+    (120.0, 7, (5, 24.0)),
+    (68.37, 5, (3, 22.79)),
+    (68.0, 4, (1, 68.0)),
+])
+def test_resistor_split(length, most, split):
+    assert split_resistor(length, most) == split
 
-    def __init__(self, length):
-        self.params = {"w": 0.5e-6, "l": length, "m": 1, "b": 0}
 
-
-@pytest.mark.parametrize("length, segments", [(20e-6, (1, 20.0, 0.5)), (20.01e-6, (3, 6.67, 0.5)),
-                                              (68e-6, (5, 13.6, 0.5))])
-def test_resistor_segments(length, segments):
-    assert resistor_segments(Resistor(length)) == segments
+def test_resistor_off_grid_refused():
+    with pytest.raises(LayoutError, match="off the 10 nm grid"):
+        split_resistor(68.335, 5)
 
 
 # GENERATOR ON BAD NETLISTS
