@@ -62,7 +62,8 @@ The generator `layout/rfdc_rect.py` draws the cell with the SG13_dev PCells nmos
 - Each device is split into units of two fingers. The units of a pair alternate A B A B along the row, and each NMOS unit sits in the same column as the PMOS unit of the same side, so one Metal3 strip joins their drains.
 - The gate of each unit is strapped in poly toward the channel and rises on Metal3 from the end away from the axis to its bus. The drains and gates reach their buses through Via3, and the buses leave the channel on the side of the capacitors they feed.
 - The two capacitor arrays stand outside the centre column, the `rfp` array on the left and the `rfn` array on the right. Each holds the four Cx units of its side and the two Cy units driven from its input. All bottom plates on one side are the input, joined on Metal5 across the gaps. Each top plate leaves on TopMetal1 to a via stack down to its Metal4 bus or trunk.
-- Each Rg is drawn as five straight segments of 13.6 um in series on Metal1 jumpers. LVS merges series rhigh by adding their lengths.
+- Each Rg is drawn as an odd number of straight segments in series on Metal1 jumpers, five of 13.6 um at the present size. The generator takes the fewest segments of at most 20 um that fit between the gate trunk and the axis, and longer segments once the resistor outgrows that. LVS merges series rhigh by adding their lengths.
+- The unit pitch and the gate straps follow the active and the fingers of the PCell as drawn, so another channel length or finger width needs no change to the generator.
 - `xp`, `xn`, the gates, `rfp` and `rfn` run on Metal3 and above outside the device rows. Inside a row the drains and gates come up through Metal1 and Metal2 via stacks.
 
 The cell is mirror-symmetric about the vertical axis between `rfp` and `rfn` but for the crossover of the channel buses. Because the A and B units alternate, `xp` and `xn` must cross the axis, so their buses lie at two heights, 1.2 um apart, as do the gate buses, and the risers and the drain straps to the capacitor arrays follow those heights. `make symmetry` (`layout/symmetry.py`) compares the layout with its mirror image. Every device layer, Metal1, Metal2, Via1 and Via2 match exactly, and the differences lie on the routing layers alone:
