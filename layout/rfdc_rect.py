@@ -233,7 +233,7 @@ def draw(sizes, layout):
     canvas = Canvas(layout, top)
 
     n_units, n_finger, n_length = sizes["nmos"]
-    p_units, p_finger, p_length = sizes["pmos"]
+    _, p_finger, p_length = sizes["pmos"]
     nmos = kit_cell(layout, "nmosHV", {"w": f"{2 * n_finger:.3f}u", "l": f"{n_length:.3f}u", "ng": "2"})
     pmos = kit_cell(layout, "pmosHV", {"w": f"{2 * p_finger:.3f}u", "l": f"{p_length:.3f}u", "ng": "2"})
     active = max(two_finger_geometry(layout, cell)["width"] for cell in (nmos, pmos))
@@ -334,7 +334,7 @@ def draw(sizes, layout):
     canvas.box(METAL1, min(inner_p) - 0.23, vbp_y - 0.13, max(inner_p) + 0.23, vbp_y + 0.13)
 
     # capacitor arrays outside the trunks, one per input
-    cx_count, cx_w, cx_l = sizes["cx"]
+    _, cx_w, cx_l = sizes["cx"]
     mim = kit_cell(layout, "cmim", {"w": f"{cx_w:.3f}u", "l": f"{cx_l:.3f}u"})
 
     island_x = {s: trunk_x[s] + s * 2.2 for s in (-1, +1)}
@@ -348,7 +348,7 @@ def draw(sizes, layout):
         s = SIDE[port]
         drain, gate_n, gate_p = ("xp", "gn2", "gp2") if port == "rfp" else ("xn", "gn1", "gp1")
         plates = cap_array(canvas, mim, cx_w, cap_inner[s], array_bottom, s,
-                                 [(gate_n, drain), (drain, drain), (gate_p, drain)])
+                           [(gate_n, drain), (drain, drain), (gate_p, drain)])
 
         # bottom plates joined by Metal5 straps across every gap, input pin on the outer edge
         for r in range(3):
