@@ -68,6 +68,14 @@ def test_missing_layout_fails(tmp_path):
     assert "no layout at" in result.stderr
 
 
+def test_garbled_layout_fails(tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"this is no stream file\n" * 8)
+    result = check(garbled, tmp_path)
+    assert result.returncode != 0
+    assert "asymmetric_" not in result.stdout
+
+
 def test_rfdc_rect_is_mirror_symmetric(tmp_path):
     gds = tmp_path / "rfdc_rect.gds"
     drawn = klayout(os.path.join(ROOT, "layout", "rfdc_rect.py"), tmp_path,
