@@ -11,7 +11,7 @@ CELLS := rfdc_rect
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all run test netlist layout picture firstcut study symmetry pytest signoff venv clean
+.PHONY: all run test netlist layout picture firstcut study symmetry pytest table-vi signoff venv clean
 
 all: netlist layout
 
@@ -52,7 +52,7 @@ build/gds/%.gds: layout/%.py layout/%_sizes.py layout/netlist_reader.py build/ne
 		-r layout/$*.py; status=$$?; rm -rf $$scratch; exit $$status
 
 picture: build/gds/rfdc_rect.gds
-	klayout -zz -rd gds=$< -rd png=docs/rfdc_rect.png -r layout/render.py
+	klayout -zz -rd gds=$< -rd png=doc/rfdc_rect.png -r layout/render.py
 
 # BENCHES
 firstcut:
@@ -70,6 +70,9 @@ symmetry: $(LAYOUTS)
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
+
+table-vi: venv
+	$(PYTHON) -m pytest -q -s --tb=short tests/test_table_vi.py
 
 signoff: netlist layout
 	@mkdir -p build

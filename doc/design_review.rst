@@ -1,0 +1,217 @@
+Design review
+=============
+
+Each finding of the reviews of the plan has one row, with its failing case, its severity, the fix
+or the reason for none, and the test or run that covers it. A high finding stops a binding row, a
+fault or CI, and a medium one costs time or margin. A finding whose part is not built yet is not
+covered, and its row says so. Cases found while a part was built follow the reviews, under the
+part.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A balanced rectifier leaves harmonics 1, 3 and 5 of ``vout`` at solver noise, so a check
+       that judges each harmonic against itself never accepts an rf run.
+     - high
+     - Each harmonic is judged by its complex change against one scale per node (the fundamental
+       at ``rfp``, ``rfn`` and the gates, the cycle mean at ``vout``). The gate means are
+       followed too.
+     - Not covered yet. Comes with the steady-state check and its balanced-waveform case.
+   * - R2
+     - At -10 dBm into 100 kOhm, starting 5 % off, the storage capacitor and the gate RC need
+       1,800 to 6,500 cycles, against about 250 that a 30 s run buys.
+     - high
+     - Start from ``.ic`` on the slow nodes (never ``uic``), two short windows and a secant on
+       the storage current, a final window under the unchanged check, and a time step from a
+       convergence test between T/55 and T/200.
+     - Not covered yet. Comes with the accelerated start and the rf bench.
+   * - R3
+     - The locked rows imply about 115 rf, 135 psrr, 180 start-up and 45 bias runs, which do not
+       fit 60 minutes on two cores at unaccelerated run times.
+     - high
+     - A CI time table from one-core measurements, the rf run held to its budget through R2, and
+       power sweeps and extra samples in ``make proof``.
+     - Not covered yet. CI runs the netlist, layout, tests and signoff of ``rfdc_rect`` only.
+   * - R4
+     - A beta multiplier without its start-up device stays at 1e-15 A at ss_cold, and a deviation
+       taken from that final value reads 0.2 %.
+     - high
+     - A reference that ends below 10 nA on either output reads 100 %. The floor is given once in
+       the deck.
+     - Not covered yet. Comes with ``rfdc_bias`` and the startup bench, with a case without the
+       start-up device at ss_cold.
+   * - R5
+     - The +3 dBm terminal voltages as a hard constraint left the search no feasible trial.
+     - high
+     - The search is constrained by binding rows only, and the +3 dBm terminal voltages are
+       printed per trial.
+     - Not covered yet. Comes with the Optuna search.
+   * - R6
+     - With RF off, each gate picks up 0.2 to 0.4 of the ``vout`` ripple through Cy. With 200 kOhm
+       and 2 pF the gates reached 27 dB (NMOS) and 22 dB (PMOS) against 40 dB.
+     - high
+     - The ripple share times w Cy times the gate path impedance stays at or below 0.005 at
+       10 kHz for both gates at every corner. PSRR at 10 kHz is a constraint of the search.
+     - Not covered yet. Comes with the psrr bench on ``rfdc_rect``. The first-cut Rg is set
+       against the hand bound in the rfdc_rect note (First-cut sizes).
+   * - R7
+     - The clean top has a p+ ring and an n-well ring. Merged, they are two rings, so a clean
+       layout failed and a cut p+ ring passed.
+     - high
+     - Each ring is checked alone on its own layers, one polygon with one hole, ``rfdc_bias``
+       inside and ``rfdc_rect`` outside.
+     - Not covered yet. Comes with the guard-ring check and its cases.
+   * - R8
+     - A plain beta multiplier draws 67 nA at tt and 1.2 V and 132 nA at ff_hot and 3.3 V, so
+       full-size replicas take about 1.4 uA at ff_hot.
+     - high
+     - A table of branch currents at tt and ff_hot, 1:N replicas near 150 nA at tt, the draw at
+       ff_hot bounding the search, and wide-swing cascodes.
+     - Not covered yet. Comes with ``rfdc_bias`` and the bias bench.
+   * - R9
+     - At ss_cold a 50 nA core with stacked cascodes needs about 1.1 V, and the unbiased
+       rectifier at -10 dBm into 100 kOhm may settle below that.
+     - high
+     - Cascodes designed for 1.0 V, start voltages from a rising DC sweep, and an unbiased -10 dBm
+       run held above the start voltage with margin at every corner.
+     - Not covered yet. A first study of the unbiased core at tt and ss_cold is the note
+       "Unbiased start of rfdc_rect at -10 dBm".
+   * - R10
+     - Some steps of the plan took well over three hours.
+     - medium
+     - Steps are split into issues that each end with a green landing.
+     - The order of work, one issue a step.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - ss_cold, -10 dBm, 100 kOhm. A core that settles at 1.02 V biased reaches about 0.85 V
+       unbiased, below the 1.0 V start voltage of the reference.
+     - high
+     - A search constraint holds the unbiased core at the start voltage with 10 % margin at every
+       corner, and the unbiased start runs on the schematics before the bias cells are laid out.
+     - Not covered yet. The rule is in the rfdc_rect note (Unbiased start) and in the pending row
+       of the search. The first cut reaches 2.41 V unbiased at ss_cold in the note "Unbiased
+       start of rfdc_rect at -10 dBm", so the case does not show on it.
+   * - S2
+     - At ff_hot the core stalls at 15 nA on each output, and a settle error taken against the
+       run's own final value reads 0 %.
+     - high
+     - Each final value comes from a DC solution of the running state, and the run has a fixed
+       length, ending 150 us after ``vout`` crosses 1.0 V.
+     - Not covered yet. The rule is in the pending rows of startup_settle.
+   * - S3
+     - A gate mean 20 mV from its end on a 1000-cycle filter moves 20 uV per cycle, and 0.2 uV of
+       noise makes a five-cycle decay ratio predict 2 mV of drift instead of 20 mV.
+     - high
+     - The drift still to come is the slowest listed time constant times the mean change per
+       cycle from a straight-line fit over a resolving window. No decay ratio is extrapolated.
+     - Not covered yet. The rule is in the pending row of the steady-state step, and the slow
+       nodes of ``rfdc_rect`` are in the rfdc_rect note (Slow nodes).
+
+Review of the changes after the second review
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Under the Cy fault the layout is rebuilt, the gates are not labelled in the top cell, and
+       the rf bench cannot read them. An ``.ic`` on a missing node only warns in ngspice.
+     - high
+     - Every inner net that a bench reads or sets is labelled on metal in ``rfdc_top``, and the
+       bench checks every probe and ``.ic`` target against the netlist.
+     - Not covered yet. Comes with the rf bench and a netlist whose inner nets are missing.
+   * - C2
+     - Bounding ``vout`` by a 1000-cycle bias filter takes about 300 and 580 cycles from a
+       restart 0.5 % off, against 80 and 230 with each mode's own time constant.
+     - high
+     - ``vout`` and the gate means are bounded by the modes that the start disturbs, at the run's
+       corner, and each bias-filter node by its own time constant.
+     - Not covered yet. Comes with the steady-state check and its restart case.
+   * - C3
+     - The kit's deck passes a whole N+ polygon when any part is near a tie, and its octagons
+       reach 21.65 um at 22.5 degrees.
+     - medium
+     - Our LU.b margins are compared with hand-computed distances, and every kit marker must be
+       one of ours.
+     - Not covered yet. Comes with the kit-rule script and its two failing layouts.
+   * - C4
+     - The PMOS gate sees 1 - s of the ripple relative to ``vout``. Sized at s = 0.3 it reads
+       0.0117 (38.7 dB) against 40 dB.
+     - medium
+     - The PMOS gates are budgeted with 1 - s, Rg and Cy are sized per gate type, and the bound
+       is taken at ss_cold.
+     - Not covered yet. Comes with the psrr bench on ``rfdc_rect``.
+   * - C5
+     - Substrate tie rows inside the p+ ring split its hole, so a correct layout fails the ring
+       check.
+     - medium
+     - Each ring is judged on its band alone, clipped outside the ``rfdc_bias`` box, and inner
+       ties are strapped on Metal2.
+     - Not covered yet. Comes with the guard-ring check.
+
+Harmonic core
+-------------
+
+These cases were found by probes of the class-E waveforms and the extractor while the harmonic
+core was built. Each fix is in the code, and the note "Harmonic core and the Table VI comparison"
+gives the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The time origin taken at the rising zero crossing of the flipped (rectifier-sense) current
+       lies half a period away, which turns the sign of every even ratio X_k / X_1. The second
+       harmonic then misses Table VI by 1.06 (voltage) and 0.65 (current).
+     - medium
+     - The origin is taken from the current into the switch and its shunt capacitor before the
+       flip, as the plan states.
+     - ``test_origin_is_the_rising_zero_of_the_feed_fundamental`` and the Table VI test
+       (``make table-vi``).
+   * - H2
+     - The rectifier-sense current has a DC ratio of -0.663, while Table VI prints 0.69 without a
+       sign.
+     - low
+     - The DC ratio is compared by magnitude.
+     - ``test_dc_ratio_is_compared_by_magnitude``.
+   * - H3
+     - The switch current jumps from 2 to 0 at turn-off, so a sampled period carries an error of
+       about one sample in its mean.
+     - low
+     - None needed at 8192 samples (1e-4 of the DC feed). A sample that lands on the jump takes
+       the middle value.
+     - ``test_supply_and_feed_are_the_means``.

@@ -28,12 +28,22 @@ make test    # netlists, layouts, Python tests and signoff
 | `layout/` | Layout generators and the netlist reader they share |
 | `benches/` | Benches for signoff and studies |
 | `signoff/` | `rfdc.toml`, the locked `rfdc.limits.toml`, `pending` |
-| `docs/` | Design notes, the review table and reports |
+| `doc/` | Design notes, the review table `design_review.rst` and reports |
 | `tests/` | Python tests, own inputs in `tests/cases/`, outside files in `tests/fixtures/`, fault patches in `tests/faults/` |
 
 ## Cells
 
 | Cell | State |
 |---|---|
-| `rfdc_rect` | Schematic and layout, clean in DRC and LVS, see `docs/rfdc_rect.md` |
+| `rfdc_rect` | Schematic and layout, clean in DRC and LVS, see `doc/rfdc_rect.md` |
 | `rfdc_gate`, `rfdc_bias`, `rfdc_cstore`, `rfdc_top` | Not built yet |
+
+## Sizing tool
+
+| Module | State |
+|---|---|
+| `micawave.harmonics` | Fourier components in the cosine form, normalised components, the waveform distance and the source model, see `doc/harmonic_core.md` |
+| `micawave.classe` | Ideal class-E waveforms in the rectifier sense |
+| `ngspice`, `steady`, `tables`, `bessel`, `predict`, `network`, `search` | Not written yet |
+
+`make table-vi` compares the extractor on the ideal class-E waveforms with Table VI of the waveform-guided paper and prints every entry's error. It is also the command of the planted fault `harmonic_phase_flipped`.
