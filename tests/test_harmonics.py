@@ -119,33 +119,30 @@ def test_time_going_backwards_fails():
         fourier(time, np.zeros(64), PERIOD)
 
 
-@pytest.mark.parametrize("share, fails", [(0.9e-6, False), (1.1e-6, True), (-0.9e-6, False), (-1.1e-6, True)])
-def test_span_just_off_one_period(share, fails):
-    time = grid(64) * (1 + share / 64)
+def judge_cosine(time, message):
     values = np.cos(2 * math.pi * time / PERIOD)
-    if fails:
-        with pytest.raises(WaveformError, match="not one period"):
-            fourier(time, values, PERIOD)
-    else:
+    if message is None:
         fourier(time, values, PERIOD)
+    else:
+        with pytest.raises(WaveformError, match=message):
+            fourier(time, values, PERIOD)
+
+
+@pytest.mark.parametrize("share, message", [(0.9e-6, None), (1.1e-6, "not one period"),
+                                            (-0.9e-6, None), (-1.1e-6, "not one period")])
+def test_span_just_off_one_period(share, message):
+    judge_cosine(grid(64) * (1 + share / 64), message)
 
 
 def test_span_of_one_and_a_half_periods_fails():
-    time = PERIOD * np.arange(97) / 64
-    with pytest.raises(WaveformError, match="not one period"):
-        fourier(time, np.cos(2 * math.pi * time / PERIOD), PERIOD)
+    judge_cosine(PERIOD * np.arange(97) / 64, "not one period")
 
 
-@pytest.mark.parametrize("shift, fails", [(0.9e-6, False), (1.1e-6, True)])
-def test_one_sample_just_off_the_grid(shift, fails):
+@pytest.mark.parametrize("shift, message", [(0.9e-6, None), (1.1e-6, "not uniform")])
+def test_one_sample_just_off_the_grid(shift, message):
     time = grid(64, closed=True)
     time[30] += shift * PERIOD / 64
-    values = np.cos(2 * math.pi * time / PERIOD)
-    if fails:
-        with pytest.raises(WaveformError, match="not uniform"):
-            fourier(time, values, PERIOD)
-    else:
-        fourier(time, values, PERIOD)
+    judge_cosine(time, message)
 
 
 def test_fewest_samples_for_the_harmonics():

@@ -16,6 +16,8 @@ The harmonic core of `micawave` reads one period of a waveform the way a harmoni
 
 Phases refer to absolute time, so a late window of a transient keeps the phase of the source. The input must be one whole period on a uniform grid, given either without its closing point (N samples at a step of T/N) or with it (N + 1 samples, the last one dropped). A step may differ from the mean step, and the span from one period, by at most 1e-6 of a step. An empty input, a NaN or infinite sample, time that does not increase, a non-uniform grid, a span that is not one period and fewer than 2K + 1 samples for K harmonics each raise `WaveformError` with the sample or figure that showed it. A zero fundamental cannot be normalised, and a target with no energy has no distance.
 
+The sample count is checked against the harmonics asked, not against what the waveform holds. Content above N/2 aliases onto the lower harmonics without an error, so a transient must be resampled finely enough for its edges before it is read.
+
 ## Class-E target
 
 The textbook ideal class-E amplifier has 50 % duty, zero-voltage and zero-slope switching, a shunt capacitance and an infinite-Q series load. With the switch closing at the start of the cycle, the load current is I_m sin(theta + phi) with I_m sin phi = I and I_m cos phi = -pi I / 2, so phi = pi - atan(2/pi) and I_m = 1.862 I for a DC feed current I. The voltage is scaled so that its mean (the supply) is 1, which puts its peak at 3.562. The switch current peaks at 2.862 and drops from 2 to 0 at turn-off.
