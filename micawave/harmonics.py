@@ -121,8 +121,7 @@ def fourier(time, values, period, harmonics=5):
         raise WaveformError(f"{count} samples a period cannot resolve harmonic {harmonics}, "
                             f"which needs {2 * harmonics + 1}")
 
-    # The start is reduced to one period first to keep the phase exact at late absolute times.
-    offset = math.fmod(start, period) / period
+    offset = math.fmod(start, period) / period  # start of the window within its period
     orders = np.arange(1, harmonics + 1)
     angles = 2 * math.pi * np.outer(orders, np.arange(count) / count + offset)
     phasors = 2.0 * (np.exp(-1j * angles) @ samples) / count
