@@ -1,5 +1,6 @@
 """Fourier components, waveform distance and source model of the harmonic core."""
 
+import cmath
 import csv
 import math
 from dataclasses import dataclass
@@ -36,7 +37,7 @@ class Spectrum:
         return abs(self.component(k))
 
     def phase(self, k):
-        return math.atan2(self.component(k).imag, self.component(k).real)
+        return cmath.phase(self.component(k))
 
     def evaluate(self, time):
         angle = 2 * math.pi * np.asarray(time, dtype=float) / self.period

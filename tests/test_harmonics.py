@@ -49,6 +49,18 @@ def test_tones_are_reproduced(name, closed, start_periods):
         assert abs(spectrum.component(k) - magnitude * np.exp(1j * phase)) < 1e-9, k
 
 
+def test_magnitude_and_phase_of_each_component():
+    time = grid(64)
+    spectrum = fourier(time, tones(time, -0.2, {1: (0.8, 3.0), 3: (1.3, -2.5)}), PERIOD, harmonics=3)
+    assert spectrum.magnitude(0) == pytest.approx(0.2, abs=1e-12)
+    assert spectrum.phase(0) == pytest.approx(math.pi, abs=1e-12)
+    assert (spectrum.magnitude(1), spectrum.phase(1)) == pytest.approx((0.8, 3.0), abs=1e-9)
+    assert spectrum.magnitude(2) == pytest.approx(0.0, abs=1e-9)
+    assert (spectrum.magnitude(3), spectrum.phase(3)) == pytest.approx((1.3, -2.5), abs=1e-9)
+    with pytest.raises(WaveformError, match="harmonic 4 was not extracted"):
+        spectrum.magnitude(4)
+
+
 def test_spectrum_evaluates_eq_6():
     dc, components = TONE_SETS["phases_rising"]
     time = grid(64)
