@@ -11,7 +11,7 @@ CELLS := rfdc_rect
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all run test netlist layout picture firstcut study symmetry pytest table-vi signoff venv clean
+.PHONY: all run test netlist layout picture firstcut study steady-benchmark symmetry pytest table-vi steady signoff venv clean
 
 all: netlist layout
 
@@ -55,10 +55,11 @@ picture: build/gds/rfdc_rect.gds
 	klayout -zz -rd gds=$< -rd png=doc/rfdc_rect.png -r layout/render.py
 
 # BENCHES
-firstcut:
-	@mkdir -p build/first_cut
-	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/first_cut/
-	set -o pipefail; cd build/first_cut && ngspice -b $(CURDIR)/benches/first_cut.sp | grep -E '^[a-z_]+ = '
+firstcut: venv
+	$(PYTHON) benches/first_cut.py
+
+steady-benchmark: venv netlist
+	$(PYTHON) benches/steady_benchmark.py
 
 study: netlist
 	@mkdir -p build/study
@@ -68,11 +69,14 @@ study: netlist
 symmetry: $(LAYOUTS)
 	klayout -zz -rd gds=build/gds/rfdc_rect.gds -r layout/symmetry.py
 
-pytest: venv
+pytest: venv netlist
 	$(PYTHON) -m pytest -q tests
 
 table-vi: venv
 	$(PYTHON) -m pytest -q -s --tb=short tests/test_table_vi.py
+
+steady: venv
+	$(PYTHON) -m pytest -q -s --tb=short tests/test_steady.py
 
 signoff: netlist layout
 	@mkdir -p build

@@ -1,11 +1,8 @@
-rfdc_rect first-cut figures at 900 MHz and tt
+rfdc_rect first-cut figures at 900 MHz
 
 .param rg_w=0.5e-6 rg_l=68e-6 c_w=18.2e-6 c_l=18.2e-6
 .param mos_l=0.45e-6 nmos_w=10e-6 pmos_w=20e-6 fingers=4 vg=0
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.lib cornerMOShv.lib mos_tt
-.temp 27
+.include corner.spi
 
 Vr bias 0 dc 1
 XRg bias 0 0 rhigh w={rg_w} l={rg_l} m=1 b=0

@@ -26,7 +26,9 @@ First review
      - Each harmonic is judged by its complex change against one scale per node (the fundamental
        at ``rfp``, ``rfn`` and the gates, the cycle mean at ``vout``). The gate means are
        followed too.
-     - Not covered yet. Comes with the steady-state check and its balanced-waveform case.
+     - ``test_balanced_run_with_odd_harmonics_at_solver_noise_is_accepted`` and the real run
+       ``test_real_run_settles_from_the_accelerated_start``, which is accepted at tt (note
+       "Steady state on ngspice transients").
    * - R2
      - At -10 dBm into 100 kOhm, starting 5 % off, the storage capacitor and the gate RC need
        1,800 to 6,500 cycles, against about 250 that a 30 s run buys.
@@ -34,7 +36,10 @@ First review
      - Start from ``.ic`` on the slow nodes (never ``uic``), two short windows and a secant on
        the storage current, a final window under the unchanged check, and a time step from a
        convergence test between T/55 and T/200.
-     - Not covered yet. Comes with the accelerated start and the rf bench.
+     - The accelerated start is built: ``test_accelerated_start_settles_a_linear_cell``,
+       ``test_accelerated_start_doubles_then_fails_with_its_cycles_and_drift`` and the real run,
+       280 cycles at tt against 2000 (``make steady-benchmark``). The time step test comes with
+       the rf bench.
    * - R3
      - The locked rows imply about 115 rf, 135 psrr, 180 start-up and 45 bias runs, which do not
        fit 60 minutes on two cores at unaccelerated run times.
@@ -62,7 +67,8 @@ First review
      - high
      - The ripple share times w Cy times the gate path impedance stays at or below 0.005 at
        10 kHz for both gates at every corner. PSRR at 10 kHz is a constraint of the search.
-     - Not covered yet. Comes with the psrr bench on ``rfdc_rect``. The first-cut Rg is set
+     - Not covered yet. Comes with the psrr bench on ``rfdc_rect``, the step after the
+       steady-state check. The first-cut Rg is set
        against the hand bound in the rfdc_rect note (First-cut sizes).
    * - R7
      - The clean top has a p+ ring and an n-well ring. Merged, they are two rings, so a clean
@@ -126,8 +132,9 @@ Second review
      - high
      - The drift still to come is the slowest listed time constant times the mean change per
        cycle from a straight-line fit over a resolving window. No decay ratio is extrapolated.
-     - Not covered yet. The rule is in the pending row of the steady-state step, and the slow
-       nodes of ``rfdc_rect`` are in the rfdc_rect note (Slow nodes).
+     - ``test_bias_filter_node_bounded_by_its_own_time_constant`` (20 mV refused, 0.5 mV
+       accepted) and ``test_slow_tail_changing_little_per_cycle_is_refused``. The slow nodes of
+       ``rfdc_rect`` are given per corner in the rfdc_rect note (Slow nodes).
 
 Review of the changes after the second review
 ---------------------------------------------
@@ -147,35 +154,44 @@ Review of the changes after the second review
      - high
      - Every inner net that a bench reads or sets is labelled on metal in ``rfdc_top``, and the
        bench checks every probe and ``.ic`` target against the netlist.
-     - Not covered yet. Comes with the rf bench and a netlist whose inner nets are missing.
+     - The net check is built: ``test_ic_on_a_missing_net_stops_before_the_run`` and
+       ``test_bench_stops_on_a_netlist_without_the_gates``, which stop before ngspice starts.
+       The labels come with ``rfdc_top``, and the rf bench on a netlist without its inner nets
+       comes with the rf bench.
    * - C2
      - Bounding ``vout`` by a 1000-cycle bias filter takes about 300 and 580 cycles from a
        restart 0.5 % off, against 80 and 230 with each mode's own time constant.
      - high
      - ``vout`` and the gate means are bounded by the modes that the start disturbs, at the run's
        corner, and each bias-filter node by its own time constant.
-     - Not covered yet. Comes with the steady-state check and its restart case.
+     - ``test_restart_half_a_percent_off_on_a_100_cycle_mode``: 140 cycles with the mode's own
+       time constant against 460 with a 1000-cycle one. The rf bench bounds ``vout`` and the
+       gates by the bench's storage capacitor with its load or Rg with Cy at the run's corner,
+       whichever is longer.
    * - C3
      - The kit's deck passes a whole N+ polygon when any part is near a tie, and its octagons
        reach 21.65 um at 22.5 degrees.
      - medium
      - Our LU.b margins are compared with hand-computed distances, and every kit marker must be
        one of ours.
-     - Not covered yet. Comes with the kit-rule script and its two failing layouts.
+     - Not covered yet. Comes with the kit-rule script and its two failing layouts (pending row
+       ``release:proof:kit_rules``).
    * - C4
      - The PMOS gate sees 1 - s of the ripple relative to ``vout``. Sized at s = 0.3 it reads
        0.0117 (38.7 dB) against 40 dB.
      - medium
      - The PMOS gates are budgeted with 1 - s, Rg and Cy are sized per gate type, and the bound
        is taken at ss_cold.
-     - Not covered yet. Comes with the psrr bench on ``rfdc_rect``.
+     - Not covered yet. Comes with the psrr bench on ``rfdc_rect``, the step after the
+       steady-state check.
    * - C5
      - Substrate tie rows inside the p+ ring split its hole, so a correct layout fails the ring
        check.
      - medium
      - Each ring is judged on its band alone, clipped outside the ``rfdc_bias`` box, and inner
        ties are strapped on Metal2.
-     - Not covered yet. Comes with the guard-ring check.
+     - Not covered yet. Comes with the guard-ring check (pending row
+       ``release:proof:guard_ring_check``).
 
 Harmonic core
 -------------
@@ -215,3 +231,43 @@ gives the figures.
      - None needed at 8192 samples (1e-4 of the DC feed). A sample that lands on the jump takes
        the middle value.
      - ``test_supply_and_feed_are_the_means``.
+
+Steady state
+------------
+
+These cases were found while the steady-state check and the accelerated start were built. The
+note "Steady state on ngspice transients" gives the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - At ss_cold, 0 dBm and 10 kOhm, both start windows read below the settled ``vout``,
+       because the match rings up while ``vout`` discharges into the load. The secant then
+       lands 1.1 % high, the 200-cycle final run is refused on the ``gp1`` mean and the start
+       takes 680 cycles instead of 280.
+     - medium
+     - The start windows begin 30 % below and above the guess, so that they bracket the settled
+       ``vout`` at tt and ff_hot. No fix yet at ss_cold. The check itself is unchanged, so the
+       case costs time, never a wrong figure.
+     - ``make steady-benchmark``, which prints the history of each corner. The rf bench times
+       every corner for the CI time table.
+   * - T2
+     - A stop time written with 9 digits ended a 200-cycle run 2e-7 of a period before its last
+       boundary, and the check counted 199 whole cycles.
+     - low
+     - The stop time is written with 12 digits, and a run that ends within 1e-6 of a period of a
+       boundary counts that cycle.
+     - ``test_real_run_cut_after_20_cycles_is_refused``, which reads 20 whole cycles.
+   * - T3
+     - ngspice skips every ``.meas`` in batch mode when it writes a raw file, says so in one
+       line and exits with 0.
+     - medium
+     - That line is an error of the run.
+     - ``test_measure_with_a_raw_file_fails``.

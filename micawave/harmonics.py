@@ -123,10 +123,19 @@ def fourier(time, values, period, harmonics=5):
                             f"which needs {2 * harmonics + 1}")
 
     offset = math.fmod(start, period) / period  # start of the window within its period
+    dc, phasors = components(samples, harmonics, offset)
+    return Spectrum(period=float(period), dc=float(dc), phasors=phasors)
+
+
+def components(samples, harmonics, offset=0.0):
+    """X_0 and X_1 ... X_K of each row, one period on a half-open uniform grid whose first
+    sample lies offset periods after a multiple of the period."""
+    samples = np.asarray(samples, dtype=float)
+    count = samples.shape[-1]
     orders = np.arange(1, harmonics + 1)
     angles = 2 * math.pi * np.outer(orders, np.arange(count) / count + offset)
-    phasors = 2.0 * (np.exp(-1j * angles) @ samples) / count
-    return Spectrum(period=float(period), dc=float(samples.mean()), phasors=phasors)
+    phasors = 2.0 * (samples @ np.exp(-1j * angles).T) / count
+    return samples.mean(axis=-1), phasors
 
 
 def normalise(spectrum):

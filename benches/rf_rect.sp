@@ -1,0 +1,30 @@
+* rfdc_rect rf transient: balun source, L-section match, bench bias, storage capacitor and load
+.include setup.spi
+.include cell.spice
+
+* BALUN SOURCE
+Vsp sp 0 sin(0 {vhalf} {freq} 0 0 0)
+Vsn sn 0 sin(0 {vhalf} {freq} 0 0 180)
+Rsp sp ap 25
+Rsn sn an 25
+
+* MATCH
+Lsp ap mp {lseries}
+Lsn an mn {lseries}
+Csh mp mn {cshunt}
+
+* INPUT SENSE
+Vip mp rfp 0
+Vin mn rfn 0
+
+* CORE
+Xdut rfp rfn vout 0 vbn vbp rfdc_rect
+
+* BENCH BIAS
+Vbn vbn 0 {vbias_n}
+Vbp vout vbp {vbias_p}
+
+* LOAD
+Rload vout 0 {rload}
+Cstore vout 0 {cstore}
+.end

@@ -44,6 +44,9 @@ make test    # netlists, layouts, Python tests and signoff
 |---|---|
 | `micawave.harmonics` | Fourier components in the cosine form, normalised components, the waveform distance and the source model, see `doc/harmonic_core.md` |
 | `micawave.classe` | Ideal class-E waveforms in the rectifier sense |
-| `ngspice`, `steady`, `tables`, `bessel`, `predict`, `network`, `search` | Not written yet |
+| `micawave.ngspice` | Batch ngspice runs on one thread each, one run folder a run, the kit corners, raw files read back, and the check of every probe and `.ic` target against the netlist |
+| `micawave.steady` | The steady-state check on a transient and the accelerated start, see `doc/steady_state.md` |
+| `micawave.bench` | The rf transient of `rfdc_rect` (`benches/rf_rect.sp`) under the steady-state check |
+| `tables`, `bessel`, `predict`, `network`, `search` | Not written yet |
 
-`make table-vi` compares the extractor on the ideal class-E waveforms with Table VI of the waveform-guided paper and prints every entry's error. It is also the command of the planted fault `harmonic_phase_flipped`.
+`make table-vi` compares the extractor on the ideal class-E waveforms with Table VI of the waveform-guided paper and prints every entry's error. It is also the command of the planted fault `harmonic_phase_flipped`. `make steady` runs the steady-state tests on synthetic runs and is the command of the planted fault `first_cycle_read`. `make steady-benchmark` compares the accelerated start with a fixed 2000-cycle transient and takes about a minute. `make firstcut` prints the first-cut figures of `rfdc_rect` at every corner.

@@ -46,11 +46,13 @@ The gate capacitances are taken at 900 MHz and tt with the gate at 0 V and at 1 
 
 ## Slow nodes
 
-| Node | Time constant | RF cycles at 900 MHz |
-|---|---|---|
-| Rg with Cy | 110 ns | 99 |
+The storage capacitor with its load and Rg with Cy are the slow modes of the cell on an rf bench. The storage capacitor belongs to the bench, so the steady-state check takes its time constant from the bench's own capacitor and load. Rg with Cy is given below per corner, in RF cycles at 900 MHz, and the check reads this table.
 
-The figures of this note, but for the unbiased start, come from `make firstcut` (`benches/first_cut.sp` at tt), which prints `rg_ohm = 220511`, `cunit_f = 4.99772E-13`, `rg_cy_cycles = 99.1846`, `cgate_p_off_f = 2.05553E-14`, `cgate_p_on_f = 4.19072E-14`, `cgate_n_off_f = 1.1246E-14` and `cgate_n_on_f = 2.22594E-14`. The product 220.5 kOhm x 0.500 pF = 110 ns agrees with the printed `rg_cy_s`. The storage capacitor and the bias filters join this table when their cells exist.
+| Mode | Nodes | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|---|
+| Rg with Cy | `gn1`, `gn2`, `gp1`, `gp2` | 99.2 | 158.5 | 58.6 | 86.7 | 115.4 |
+
+`make firstcut` (`benches/first_cut.py` running `benches/first_cut.sp` at every corner) prints the figures of this note, but for the unbiased start. At tt it gives `tt_rg_ohm = 220511`, `tt_cunit_f = 4.99772e-13` and `tt_rg_cy_cycles = 99.1846`, and the gate capacitances `tt_cgate_p_off_f = 2.05553e-14`, `tt_cgate_p_on_f = 4.19072e-14`, `tt_cgate_n_off_f = 1.1246e-14` and `tt_cgate_n_on_f = 2.22594e-14`. The product 220.5 kOhm x 0.500 pF = 110 ns agrees with the printed `tt_rg_cy_s`. At ss_cold Rg is 320.6 kOhm and a Cy unit 0.549 pF (`ss_cold_rg_ohm = 320620`, `ss_cold_cunit_f = 5.4933e-13`), so the product is 1.60 times its tt value. The bias filters join the table when `rfdc_gate` exists.
 
 ## Layout
 
