@@ -61,9 +61,9 @@ firstcut: venv
 steady-benchmark: venv netlist
 	$(PYTHON) benches/steady_benchmark.py
 
-study: netlist
+study: venv netlist
 	@mkdir -p build/study
-	set -o pipefail; python3 benches/study/unbiased_m10dbm.py | tee build/study/driver.log
+	set -o pipefail; $(PYTHON) benches/study/unbiased_m10dbm.py | tee build/study/driver.log
 
 # CHECKS
 symmetry: $(LAYOUTS)

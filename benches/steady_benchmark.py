@@ -7,11 +7,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from micawave import ngspice, steady  # noqa: E402
-from micawave.bench import RfBench, settled_run, start_guess  # noqa: E402
+from micawave.bench import TEST_MATCH, RfBench, settled_run, start_guess  # noqa: E402
 
 FOLDER = ROOT / "build" / "steady_benchmark"
 NETLIST = ROOT / "build" / "netlist" / "rfdc_rect.spice"
-TEST_MATCH = {"lseries": 48.3e-9, "cshunt": 272.8e-15}  # as in tests/test_steady_run.py
 FIXED_CYCLES = 2000
 REPEATS = 3
 REQUIRED_RATIO = 5

@@ -1,7 +1,6 @@
 """The rf transient of rfdc_rect under the steady-state check."""
 
-import os
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +14,11 @@ NOTE = ROOT / "doc" / "rfdc_rect.md"
 
 GATES = ("xdut.gn1", "xdut.gn2", "xdut.gp1", "xdut.gp2")
 SOURCE_OHM = 50.0
+
+# An L-section sized once for 1626 - j2671 Ohm, the input impedance of the cell settled behind
+# it at tt, 0 dBm and 10 kOhm. It stands in until the bench match is sized by micawave match.
+TEST_MATCH = {"lseries": 48.3e-9, "cshunt": 272.8e-15}
+TEST_ZIN = complex(1626, -2671)
 
 
 @dataclass
@@ -35,7 +39,6 @@ class RfBench:
     steps_per_cycle: int = 100
     note: Path = NOTE
     deck: Path = DECK
-    runs: list = field(default_factory=list)
 
     @property
     def period(self):
@@ -93,8 +96,7 @@ class RfBench:
             values = {name: plot[f"v({name})"] for name in self.probes()}
             values["i(vip)"] = plot["i(vip)"]
             values["i(vin)"] = plot["i(vin)"]
-            waves.append(steady.Waves(plot["time"], values, result.cpu_seconds, str(result.folder)))
-        self.runs.extend(waves)
+            waves.append(steady.Waves(plot["time"], values, result.cpu_seconds))
         return waves
 
     def figures(self, waves, cycles=1):
@@ -118,10 +120,6 @@ class RfBench:
                 "zin_re_ohm": float(zin.real), "zin_im_ohm": float(zin.imag)}
 
 
-def default_netlist():
-    return Path(os.environ.get("MICAWAVE_NETLIST", ROOT / "build" / "netlist" / "rfdc_rect.spice"))
-
-
 def start_guess(bench, efficiency=0.45):
     """The vout that the load would see at the PCE of the pce_0dbm row."""
     return (efficiency * dbm_to_watt(bench.power_dbm) * bench.rload) ** 0.5
@@ -132,6 +130,6 @@ def settled_run(bench, guess, **options):
 
 
 def describe(settled):
-    return [line for line in settled.history] + settled.verdict.lines() + [
+    return settled.history + settled.verdict.lines() + [
         f"vout_start_v = {settled.vout_start:.6g}", f"cycles_run = {settled.cycles_run}",
         f"cpu_s = {settled.cpu_seconds:.2f}"]

@@ -110,13 +110,13 @@ def _read_plot(path, data, position):
                 raise SpiceError(f"{path}: cannot read the variable line {line!r}")
             names.append(fields[1].lower())
             continue
-        key, _, value = line.partition(":")
+        key, colon, value = line.partition(":")
         key = key.strip()
         if key in ("Binary", "Values"):
             break
         if key == "Variables":
             continue
-        if not _:
+        if not colon:
             raise SpiceError(f"{path}: cannot read the header line {line!r}")
         header[key] = value.strip()
 

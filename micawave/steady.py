@@ -263,7 +263,6 @@ class Waves:
     time: np.ndarray
     values: dict
     cpu_seconds: float = 0.0
-    folder: str = ""
 
 
 @dataclass

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from micawave.bench import RfBench, describe, settled_run, start_guess
+from micawave.bench import TEST_MATCH, TEST_ZIN, RfBench, describe, settled_run, start_guess
 from micawave.ngspice import SpiceError
 from micawave.steady import judge, whole_cycles
 
@@ -12,10 +12,6 @@ ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "netlist" / "rfdc_rect.spice"
 CASES = ROOT / "tests" / "cases"
 
-# An L-section sized once for 1626 - j2671 Ohm, the input impedance of the cell settled behind
-# it at tt, 0 dBm and 10 kOhm.
-TEST_MATCH = {"lseries": 48.3e-9, "cshunt": 272.8e-15}
-TEST_ZIN = complex(1626, -2671)
 CUT_CYCLES = 20
 
 

@@ -1,14 +1,15 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import os
-import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from micawave import ngspice  # noqa: E402
+
 DECK = Path(__file__).with_name("unbiased_m10dbm.sp")
 BUILD = ROOT / "build" / "study"
 
@@ -18,11 +19,6 @@ POWER_DBM = -10.0
 R_SOURCE = 50.0
 POWER_W = 1e-3 * 10 ** (POWER_DBM / 10)
 V_OPEN = math.sqrt(8 * R_SOURCE * POWER_W)
-
-CORNERS = {
-    "tt": {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "temp": 27},
-    "ss_cold": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "temp": -40},
-}
 
 WINDOW_CYCLES = 300
 SETTLE_CYCLES = 3000
@@ -80,20 +76,9 @@ def run(name, corner, match, vstart, cycles):
     folder = BUILD / name
     if folder.exists():
         shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    pdk_root = Path(os.environ["PDK_ROOT"])
-    spiceinit = (pdk_root / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text()
-    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
-    shutil.copy(DECK, folder / DECK.name)
-
-    setting = CORNERS[corner]
     period = 1 / FREQ
-    setup = [
-        f".lib cornerMOShv.lib {setting['mos']}",
-        f".lib cornerRES.lib {setting['res']}",
-        f".lib cornerCAP.lib {setting['cap']}",
+    setup = ngspice.corner_lines(corner) + [
         ".include ../../netlist/rfdc_rect.spice",
-        f".temp {setting['temp']}",
         f".param freq={FREQ:g} vhalf={V_OPEN / 2:.9g} ncyc={cycles}",
         ".csparam freq={freq}",
         ".csparam ncycles={ncyc}",
@@ -103,24 +88,11 @@ def run(name, corner, match, vstart, cycles):
         f".ic v(vout)={vstart:.6f} v(xdut.xp)={vstart / 2:.6f} v(xdut.xn)={vstart / 2:.6f}",
         f".tran {period / 100:.6e} {{ncyc/freq}} {{(ncyc-200)/freq}} {period / 100:.6e}",
     ]
-    (folder / "setup.spi").write_text("\n".join(setup) + "\n")
-
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", DECK.name], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(output)
-    if "stepping failed" in output:
+    result = ngspice.run(DECK.read_text(), folder, raw=False, files={"setup.spi": "\n".join(setup) + "\n"},
+                         targets=["vout", "xdut.xp", "xdut.xn"])
+    if "stepping failed" in result.output:
         raise RuntimeError(f"{name}: no initial operating point, see {folder / 'ngspice.log'}")
-    error = re.search(r"^.*\berror\b.*$", output, re.IGNORECASE | re.MULTILINE)
-    if result.returncode != 0 or error:
-        line = error.group(0) if error else f"exit code {result.returncode}"
-        raise RuntimeError(f"{name}: ngspice failed: {line.strip()}")
-    figures = {}
-    for line in result.stdout.splitlines():
-        found = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if found:
-            figures[found.group(1)] = float(found.group(2))
+    figures = dict(result.figures)
     if "vd_re" not in figures:
         raise RuntimeError(f"{name}: ngspice gave no figures, see {folder / 'ngspice.log'}")
     figures["zin"] = complex(figures["vd_re"], figures["vd_im"]) / complex(figures["id_re"], figures["id_im"])

@@ -6,7 +6,7 @@ The unbiased core settles at 2.41 V at ss_cold and 2.31 V at tt, so it reaches 1
 
 ## Testbench
 
-The deck is `benches/study/unbiased_m10dbm.sp`. It includes a `setup.spi` that the driver `benches/study/unbiased_m10dbm.py` writes into every run folder, with the corner libraries, temperature, match subcircuit, `.ic` and `.tran` lines. Each run folder under `build/study/` also holds a copy of the kit `.spiceinit` with `set num_threads=1`, the deck and `ngspice.log`.
+The deck is `benches/study/unbiased_m10dbm.sp`. It includes a `setup.spi` that the driver `benches/study/unbiased_m10dbm.py` writes into every run folder, with the corner libraries, temperature, match subcircuit, `.ic` and `.tran` lines. The driver runs each deck through `micawave.ngspice`, so every run folder under `build/study/` also holds a copy of the kit `.spiceinit` with `set num_threads=1`, the deck as `deck.sp` and `ngspice.log`.
 
 - Source: 50 Ohm generator with open-circuit amplitude V = sqrt(8 R P) = 0.2 V for 100 uW. The centre-tapped balun is modelled as two 0.1 V sources in antiphase, each with 25 Ohm in series.
 - Match: low-pass L-section with ideal elements, a series L in each leg and a shunt C across rfp/rfn. It is sized at tt and reused at ss_cold.
@@ -23,7 +23,7 @@ The deck is `benches/study/unbiased_m10dbm.sp`. It includes a `setup.spi` that t
 
 Every operating point is found with the two-start secant. Two 300-cycle windows start from a guess and from the guess plus 0.1 V, and the vout at which the storage current is zero is interpolated from them. A 3000-cycle run then starts at that vout. It counts as settled when the mean of cycles 2901 to 3000 differs from the mean of cycles 2801 to 2900 by less than 0.1 %.
 
-All figures below come from one invocation of `make study`, which writes the netlist, runs `python3 benches/study/unbiased_m10dbm.py` and keeps its output in `build/study/driver.log`. It takes about 2 minutes on one core.
+All figures below come from one invocation of `make study`, which writes the netlist, runs `benches/study/unbiased_m10dbm.py` in the project's virtual environment and keeps its output in `build/study/driver.log`. It takes about 2 minutes on one core.
 
 ## Match at tt
 
