@@ -11,7 +11,7 @@ CELLS := rfdc_rect
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all run test netlist layout picture firstcut study steady-benchmark symmetry pytest table-vi steady signoff venv clean
+.PHONY: all run test netlist layout picture extract replica match time-step rf psrr unbiased firstcut study bias-study steady-benchmark ci-times symmetry pytest table-vi steady signoff venv clean
 
 all: netlist layout
 
@@ -54,11 +54,43 @@ build/gds/%.gds: layout/%.py layout/%_sizes.py layout/netlist_reader.py build/ne
 picture: build/gds/rfdc_rect.gds
 	klayout -zz -rd gds=$< -rd png=doc/rfdc_rect.png -r layout/render.py
 
+# EXTRACTION
+extract: build/extracted/rfdc_rect.spice
+
+build/extracted/rfdc_rect.spice: build/gds/rfdc_rect.gds build/netlist/rfdc_rect.spice
+	signoff extract signoff/rfdc.toml rfdc_rect
+
 # BENCHES
+replica: venv
+	$(PYTHON) benches/replica_fit.py
+
+match: venv extract
+	$(VENV)/bin/micawave match --netlist build/extracted/rfdc_rect.spice
+
+time-step: venv extract
+	$(PYTHON) benches/time_step.py
+
+rf: venv extract
+	$(PYTHON) -m micawave.bench rf --netlist build/extracted/rfdc_rect.spice
+
+psrr: venv extract
+	$(PYTHON) -m micawave.bench psrr --netlist build/extracted/rfdc_rect.spice
+
+unbiased: venv extract
+	@mkdir -p build/study
+	set -o pipefail; $(PYTHON) benches/study/unbiased_rf.py | tee build/study/unbiased_rf.txt
+
+bias-study: venv extract
+	@mkdir -p build/study
+	set -o pipefail; $(PYTHON) benches/study/bias_levels.py | tee build/study/bias_levels.txt
+
+ci-times: venv
+	$(PYTHON) benches/ci_times.py build/signoff/rfdc rf_rect psrr_rect
+
 firstcut: venv
 	$(PYTHON) benches/first_cut.py
 
-steady-benchmark: venv netlist
+steady-benchmark: venv extract
 	$(PYTHON) benches/steady_benchmark.py
 
 study: venv netlist

@@ -5,9 +5,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from micawave import ngspice  # noqa: E402
+from micawave import ngspice, replica  # noqa: E402
 
 DECK = Path(__file__).with_name("first_cut.sp")
+FREQUENCY = 900e6
 
 
 def main():
@@ -20,11 +21,27 @@ def main():
         print(f"first_cut: {error}", file=sys.stderr)
         return 1
     for corner, result in zip(ngspice.CORNERS, results):
-        if "rg_cy_cycles" not in result.figures:
-            print(f"first_cut: the {corner} run printed no rg_cy_cycles, see {result.folder}", file=sys.stderr)
+        needed = ["rg_cy_cycles", "rg_ohm", "cunit_f", "cgate_n_on_f", "cgate_p_on_f"]
+        missing = [name for name in needed if name not in result.figures]
+        if missing:
+            print(f"first_cut: the {corner} run printed no {', '.join(missing)}, see {result.folder}",
+                  file=sys.stderr)
             return 1
         for name, value in result.figures.items():
             print(f"{corner}_{name} = {value:.6g}")
+
+        # Both gates of one type share the replica resistance of the bench, which their common
+        # mode sees twice, and the gate capacitance adds to Cy.
+        figures = result.figures
+        for device in replica.DEVICES:
+            try:
+                shared = replica.resistance(corner, device)
+            except replica.ReplicaError as error:
+                print(f"first_cut: {error}", file=sys.stderr)
+                return 1
+            capacitance = figures["cunit_f"] + figures[f"cgate_{device[0]}_on_f"]
+            cycles = (figures["rg_ohm"] + 2 * shared) * capacitance * FREQUENCY
+            print(f"{corner}_rg_replica_{device[0]}_cy_cycles = {cycles:.6g}")
     return 0
 
 

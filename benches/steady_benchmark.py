@@ -6,26 +6,46 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from micawave import ngspice, steady  # noqa: E402
-from micawave.bench import TEST_MATCH, RfBench, settled_run, start_guess  # noqa: E402
+from concurrent.futures import ThreadPoolExecutor  # noqa: E402
+
+from micawave import match, ngspice, steady  # noqa: E402
+from micawave.bench import MATCH, RfBench, settled_run, start_guess  # noqa: E402
 
 FOLDER = ROOT / "build" / "steady_benchmark"
-NETLIST = ROOT / "build" / "netlist" / "rfdc_rect.spice"
+NETLIST = ROOT / "build" / "extracted" / "rfdc_rect.spice"
 FIXED_CYCLES = 2000
 REPEATS = 3
 REQUIRED_RATIO = 5
 
 
-def main():
-    accelerated, fixed = [], []
-    for repeat in range(REPEATS):
-        bench = RfBench(netlist=NETLIST, folder=FOLDER / f"accelerated{repeat}", **TEST_MATCH)
-        result = settled_run(bench, start_guess(bench))
-        accelerated.append((result.cpu_seconds, result.cycles_run, bench.figures(result.waves)))
+def make_bench(folder, corner="tt"):
+    section = match.lookup(match.read(MATCH), 0.0, 10e3, 900e6).section
+    return RfBench(netlist=NETLIST, folder=folder, corner=corner, lseries=section.lseries,
+                   cshunt=section.cshunt, workers=1)
 
-        bench = RfBench(netlist=NETLIST, folder=FOLDER / f"fixed{repeat}", **TEST_MATCH)
-        waves = bench.simulate([("run", 0.0, FIXED_CYCLES)])[0]
-        fixed.append((waves.cpu_seconds, FIXED_CYCLES, bench.figures(waves)))
+
+def accelerated_run(repeat):
+    bench = make_bench(FOLDER / f"accelerated{repeat}")
+    result = settled_run(bench, start_guess(bench))
+    return result.cpu_seconds, result.cycles_run, bench.figures(result.waves, 1)
+
+
+def fixed_run(repeat):
+    bench = make_bench(FOLDER / f"fixed{repeat}")
+    waves = bench.simulate([("run", {"vout": 0.0, **bench.operating_point(0.0)}, FIXED_CYCLES)])[0]
+    return waves, bench
+
+
+def main():
+    # Each run is one ngspice thread, so runs side by side keep their own CPU times
+    with ThreadPoolExecutor(max_workers=ngspice.workers()) as pool:
+        accelerated_futures = [pool.submit(accelerated_run, repeat) for repeat in range(REPEATS)]
+        fixed_futures = [pool.submit(fixed_run, repeat) for repeat in range(REPEATS)]
+        accelerated = [future.result() for future in accelerated_futures]
+        fixed = []
+        for future in fixed_futures:
+            waves, bench = future.result()
+            fixed.append((waves.cpu_seconds, FIXED_CYCLES, bench.figures(waves, 1)))
     verdict = steady.judge(waves.time, waves.values, bench.period, bench.nodes(), FIXED_CYCLES // 2)
 
     print(f"corner = {bench.corner}")
@@ -50,9 +70,9 @@ def main():
 
     # ACCELERATED START AT THE EXTREME CORNERS
     for corner in ("ss_cold", "ff_hot"):
-        bench = RfBench(netlist=NETLIST, folder=FOLDER / corner, corner=corner, **TEST_MATCH)
+        bench = make_bench(FOLDER / corner, corner)
         result = settled_run(bench, start_guess(bench))
-        figures = bench.figures(result.waves)
+        figures = bench.figures(result.waves, 1)
         print(f"{corner}_accelerated_cycles = {result.cycles_run}")
         print(f"{corner}_accelerated_cpu_s = {result.cpu_seconds:.3f}")
         print(f"{corner}_vout_v = {figures['vout_v']:.6g}")

@@ -36,17 +36,20 @@ First review
      - Start from ``.ic`` on the slow nodes (never ``uic``), two short windows and a secant on
        the storage current, a final window under the unchanged check, and a time step from a
        convergence test between T/55 and T/200.
-     - The accelerated start is built: ``test_accelerated_start_settles_a_linear_cell``,
-       ``test_accelerated_start_doubles_then_fails_with_its_cycles_and_drift`` and the real run,
-       280 cycles at tt against 2000 (``make steady-benchmark``). The time step test comes with
-       the rf bench.
+     - ``test_accelerated_start_settles_a_linear_cell``,
+       ``test_accelerated_start_doubles_then_fails_with_its_cycles_and_drift``, the restart cases
+       T5 and the rf bench on the extracted cell, which settles in 680 cycles at both binding
+       points (rfdc_rect note, Benches). The time step is T/200 from ``make time-step``, with the
+       case T4.
    * - R3
      - The locked rows imply about 115 rf, 135 psrr, 180 start-up and 45 bias runs, which do not
        fit 60 minutes on two cores at unaccelerated run times.
      - high
      - A CI time table from one-core measurements, the rf run held to its budget through R2, and
        power sweeps and extra samples in ``make proof``.
-     - Not covered yet. CI runs the netlist, layout, tests and signoff of ``rfdc_rect`` only.
+     - The CI time table (note "CI time table") from the one-core times of the rf and psrr
+       runs of ``signoff run``. The projection for ``rfdc_top`` exceeds 60 minutes at the present
+       cycle counts and is listed as the miss ``miss:ci_time_projection``.
    * - R4
      - A beta multiplier without its start-up device stays at 1e-15 A at ss_cold, and a deviation
        taken from that final value reads 0.2 %.
@@ -67,9 +70,10 @@ First review
      - high
      - The ripple share times w Cy times the gate path impedance stays at or below 0.005 at
        10 kHz for both gates at every corner. PSRR at 10 kHz is a constraint of the search.
-     - Not covered yet. Comes with the psrr bench on ``rfdc_rect``, the step after the
-       steady-state check. The first-cut Rg is set
-       against the hand bound in the rfdc_rect note (First-cut sizes).
+     - The psrr bench on the extracted ``rfdc_rect`` (row ``rect_psrr_10k``) reads about 32 dB at
+       tt, ss_cold and ff_hot. The first cut misses the bound, so the row is a stretch row and the
+       miss ``miss:rect_psrr_10k`` is listed. The PSRR constraint of the search is not built
+       yet.
    * - R7
      - The clean top has a p+ ring and an n-well ring. Merged, they are two rings, so a clean
        layout failed and a cut p+ ring passed.
@@ -116,9 +120,10 @@ Second review
      - high
      - A search constraint holds the unbiased core at the start voltage with 10 % margin at every
        corner, and the unbiased start runs on the schematics before the bias cells are laid out.
-     - Not covered yet. The rule is in the rfdc_rect note (Unbiased start) and in the pending row
-       of the search. The first cut reaches 2.41 V unbiased at ss_cold in the note "Unbiased
-       start of rfdc_rect at -10 dBm", so the case does not show on it.
+     - ``make unbiased`` runs the rf bench on the extracted cell with both bias levels at 0 V at
+       tt and ss_cold (rfdc_rect note, Benches, Unbiased start). The first cut stays far above
+       1.1 V at both, so the case does not show on it. The search constraint is in the pending
+       row of the search.
    * - S2
      - At ff_hot the core stalls at 15 nA on each output, and a settle error taken against the
        run's own final value reads 0 %.
@@ -154,10 +159,12 @@ Review of the changes after the second review
      - high
      - Every inner net that a bench reads or sets is labelled on metal in ``rfdc_top``, and the
        bench checks every probe and ``.ic`` target against the netlist.
-     - The net check is built: ``test_ic_on_a_missing_net_stops_before_the_run`` and
-       ``test_bench_stops_on_a_netlist_without_the_gates``, which stop before ngspice starts.
-       The labels come with ``rfdc_top``, and the rf bench on a netlist without its inner nets
-       comes with the rf bench.
+     - ``test_ic_on_a_missing_net_stops_before_the_run``,
+       ``test_bench_stops_on_a_netlist_without_the_gates`` and
+       ``test_command_on_a_netlist_without_its_inner_nets_fails``, which runs
+       ``python -m micawave.bench rf`` on a netlist whose gate is renamed as an unlabelled layout
+       would name it, and must exit with an error before ngspice starts. The labels come with
+       ``rfdc_top``.
    * - C2
      - Bounding ``vout`` by a 1000-cycle bias filter takes about 300 and 580 cycles from a
        restart 0.5 % off, against 80 and 230 with each mode's own time constant.
@@ -166,8 +173,8 @@ Review of the changes after the second review
        corner, and each bias-filter node by its own time constant.
      - ``test_restart_half_a_percent_off_on_a_100_cycle_mode``: 140 cycles with the mode's own
        time constant against 460 with a 1000-cycle one. The rf bench bounds ``vout`` and the
-       gates by the bench's storage capacitor with its load or Rg with Cy at the run's corner,
-       whichever is longer.
+       gates by the bench's storage capacitor with its load or the gate modes with the bench
+       replica at the run's corner (rfdc_rect note, Slow nodes), whichever is longer.
    * - C3
      - The kit's deck passes a whole N+ polygon when any part is near a tie, and its octagons
        reach 21.65 um at 22.5 degrees.
@@ -182,8 +189,11 @@ Review of the changes after the second review
      - medium
      - The PMOS gates are budgeted with 1 - s, Rg and Cy are sized per gate type, and the bound
        is taken at ss_cold.
-     - Not covered yet. Comes with the psrr bench on ``rfdc_rect``, the step after the
-       steady-state check.
+     - The psrr bench prints each gate type apart and the share s. On this bench the balun holds
+       the inputs at ground at 10 kHz, so s is about 1e-6 and the PMOS gates see nearly all of
+       the ripple, worse than the 1 - s of 0.6 to 0.8 that the plan budgets. At ss_cold the hand
+       bound with the gate path Rg + 2 R_replica gives 32.0 dB and the bench 31.9 dB on the
+       schematic (rfdc_rect note, psrr bench).
    * - C5
      - Substrate tie rows inside the p+ ring split its hole, so a correct layout fails the ring
        check.
@@ -256,8 +266,41 @@ note "Steady state on ngspice transients" gives the figures.
      - The start windows begin 30 % below and above the guess, so that they bracket the settled
        ``vout`` at tt and ff_hot. No fix yet at ss_cold. The check itself is unchanged, so the
        case costs time, never a wrong figure.
-     - ``make steady-benchmark``, which prints the history of each corner. The rf bench times
-       every corner for the CI time table.
+     - ``make steady-benchmark``, which prints the history of each corner. The restart of T5
+       now corrects the start of a refused final run, and the rf bench takes 680 cycles at
+       ss_cold as at tt.
+   * - T4
+     - The ripple figure of the rf bench at T/100 reads 0.4 % below T/400 at both binding points
+       (1.0321 % against 1.0359 % at 0 dBm), while every other figure agrees within 0.06 %.
+       Peak-to-peak follows the sharp conduction edges, which a coarse step rounds.
+     - medium
+     - The bench runs at T/200, where every figure agrees within 0.1 %. It costs twice the CPU of
+       T/100.
+     - ``make time-step`` (rfdc_rect note, rf bench).
+   * - T5
+     - With the bench replica both gates of a type return through one resistance, so their
+       common mode relaxes over 300 to 410 cycles, and the match ringing up kicks it by 10 to
+       20 mV at every start. A final run of 200 cycles from the operating point is refused at
+       about 1e-2 of ``vout`` (``gp1`` mean) and doubling alone took 1480 to 3080 cycles.
+     - high
+     - A refused final run restarts from the starts that ``restart_starts`` derives from the
+       slopes at its end, with the PMOS gates taken against ``vout``. The step is held to three
+       times the excursion the run showed.
+     - ``test_restart_start_of_a_kicked_gate_against_a_hand_calculation``,
+       ``test_restart_settles_a_kicked_gate_on_the_first_doubling``,
+       ``test_run_from_the_operating_point_alone_is_still_refused_at_400_cycles``,
+       ``test_restart_takes_a_gate_against_its_rail`` and
+       ``test_restart_step_is_held_to_three_excursions_of_the_run``.
+   * - T6
+     - The input impedance of the extracted cell differs from the schematic's by 40 % in its real
+       part at 0 dBm, and the -10 dBm match has a loaded Q of 22. On the schematic behind the
+       extracted match the -10 dBm start windows both discharge, the secant lands below 0 V
+       and the bench fails.
+     - medium
+     - The match is sized on the extracted netlist, as the plan says. A match sized on the
+       schematic is never used on the extracted cell.
+     - ``make match`` and the rfdc_rect note (Bench match). The failure is an error, never a
+       figure.
    * - T2
      - A stop time written with 9 digits ended a 200-cycle run 2e-7 of a period before its last
        boundary, and the check counted 199 whole cycles.

@@ -15,6 +15,8 @@ NOISE_SHARE = 0.1  # of the drift bound
 SAMPLES_PER_CYCLE = 64
 SHORTEST_WINDOW = 8
 TAIL_SHARE = 0.5  # of a start window, where the storage current is read
+RESTART_GROWTH = 2.0  # largest tau multiple by which a restart scales a slope back to the start
+RESTART_REACH = 3.0  # largest restart step, in excursions of the refused run
 CYCLE_TOLERANCE = 1e-6  # of a period, where a run ends on a cycle boundary
 
 SLOW_NODE_FREQUENCY = 900e6  # the slow-node tables give RF cycles at this frequency
@@ -298,21 +300,61 @@ def secant(first, second):
     return estimate
 
 
+def restart_starts(waves, period, nodes, window, starts, vout="vout"):
+    """Start values of the next final run, from the slopes at the end of a refused one.
+
+    A slow node relaxes as x(t) = T + (x0 + K - T) exp(-t / tau), where K is the fast kick of
+    the match ringing up, which is the same in every run from the same kind of start. The slope
+    fitted over the window is the slope at its middle, t_mid, so starting from
+    x0 + tau slope exp(t_mid / tau) cancels what is left. vout follows the gates on their slow
+    mode and starts at its own T, the end of the window plus tau times its slope.
+    """
+    slow = [node for node in nodes if node.tau_cycles is not None]
+    missing = [node.name for node in slow if node.name not in starts]
+    if missing:
+        raise SteadyStateError(f"no start value for {', '.join(missing)}, so no restart can be derived")
+    time, arrays = _run_arrays(waves.time, {node.name: waves.values[node.name] for node in slow})
+    first, count = whole_cycles(time, period)
+    middle = count - window / 2
+    following = {}
+    for node in slow:
+        means, _ = cycle_components(time, arrays[node.name], period, first, count)
+        slope, _ = line_fit(means[-window:])
+        slope = float(slope)
+        start = starts[node.name]
+        if node.name == vout:
+            value = float(np.mean(means[-window:])) + slope * (window - 1) / 2 + node.tau_cycles * slope
+        else:
+            value = start + node.tau_cycles * slope * math.exp(min(middle / node.tau_cycles, RESTART_GROWTH))
+
+        # Where the mode is not the single exponential assumed, the step is held to a few times
+        # the largest excursion that the run itself showed.
+        reach = RESTART_REACH * float(np.max(np.abs(means - start)))
+        following[node.name] = min(max(value, start - reach), start + reach)
+    if vout not in following or not (math.isfinite(following[vout]) and following[vout] > 0):
+        raise SteadyStateError(f"the restart puts {vout} at {following.get(vout)} V")
+    return following
+
+
 def settle(simulate, nodes, period, cstore, guess, spread=0.3, start_cycles=40, final_cycles=200,
-           doublings=3, vout="vout"):
+           doublings=3, vout="vout", initial=None):
     """Settle a bench from two start windows, a secant and a final run judged on its later half.
 
     The start windows begin spread below and above the guess, so that they bracket the settled
-    vout when the guess is near it. simulate takes a list of (tag, vout start, cycles) and
-    returns their Waves in order.
+    vout when the guess is near it. simulate takes a list of (tag, start values, cycles), where
+    the start values map nets to their .ic, and returns their Waves in order. initial gives the
+    start values of the other slow nodes for a vout, their operating point without RF. A refused
+    final run is followed by one of twice its cycles from the starts that restart_starts derives.
     """
+    initial = initial or (lambda level: {})
     if not (math.isfinite(guess) and guess > 0):
         raise SteadyStateError(f"the start guess must be a positive vout, not {guess}")
     if not 0 < spread < 1:
         raise SteadyStateError(f"the spread of the start windows must lie between 0 and 1, not {spread}")
     starts = [guess * (1 - spread), guess * (1 + spread)]
     history = []
-    windows = simulate([(f"start{index + 1}", value, start_cycles) for index, value in enumerate(starts)])
+    windows = simulate([(f"start{index + 1}", {vout: value, **initial(value)}, start_cycles)
+                        for index, value in enumerate(starts)])
     points = [storage_current(waves, period, cstore, vout) for waves in windows]
     cpu = sum(waves.cpu_seconds for waves in windows)
     for value, (level, current), waves in zip(starts, points, windows):
@@ -323,9 +365,10 @@ def settle(simulate, nodes, period, cstore, guess, spread=0.3, start_cycles=40, 
     cycles_run = 2 * start_cycles
 
     cycles = final_cycles
+    begin = {vout: estimate, **initial(estimate)}
     reason = ""
     for attempt in range(doublings + 1):
-        waves = simulate([(f"final{attempt}", estimate, cycles)])[0]
+        waves = simulate([(f"final{attempt}", begin, cycles)])[0]
         cpu += waves.cpu_seconds
         cycles_run += cycles
         try:
@@ -335,10 +378,13 @@ def settle(simulate, nodes, period, cstore, guess, spread=0.3, start_cycles=40, 
         else:
             if verdict.settled:
                 history.append(f"final run of {cycles} cycles accepted ({waves.cpu_seconds:.2f} s of CPU)")
-                return Settled(verdict, waves, estimate, cycles_run, cpu, history)
+                return Settled(verdict, waves, begin[vout], cycles_run, cpu, history)
             failure = verdict.worst(verdict.failures())
             reason = f"{failure.name} at {failure.value:.3e} against {failure.limit:g}"
         history.append(f"final run of {cycles} cycles refused ({waves.cpu_seconds:.2f} s of CPU): {reason}")
+        if attempt < doublings:
+            begin = restart_starts(waves, period, nodes, cycles // 2, begin, vout)
+            history.append("restart: " + ", ".join(f"{name} {value:.5f} V" for name, value in begin.items()))
         cycles *= 2
     raise SteadyStateError(f"not settled after a final run of {cycles // 2} cycles "
                            f"({cycles_run} in all): {reason}")

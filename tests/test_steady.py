@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from micawave.steady import (DRIFT_LIMIT, SHORTEST_WINDOW, Figure, Node, SteadyStateError, Verdict,
-                             Waves, WindowError, judge, line_fit, read_slow_nodes, secant, settle, slow_mode,
-                             storage_current)
+                             Waves, WindowError, judge, line_fit, read_slow_nodes, restart_starts, secant, settle,
+                             slow_mode, storage_current)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NOTE = os.path.join(ROOT, "doc", "rfdc_rect.md")
@@ -295,17 +295,22 @@ class LinearCell:
 
     def __call__(self, jobs):
         waves = []
-        for tag, start, cycles in jobs:
-            self.calls.append((tag, start, cycles))
+        for tag, starts, cycles in jobs:
+            self.calls.append((tag, starts, cycles))
+            start = starts["vout"]
             start = start + self.offset if tag.startswith("final") else start
             time, values = run(cycles, lambda n: self.end + (start - self.end) * np.exp(-n / self.tau))
             waves.append(Waves(time, values, cpu_seconds=0.01 * cycles))
         return waves
 
 
+def operating_point(level):
+    return {"gn": BIAS, "gp": level - BIAS}
+
+
 def test_accelerated_start_settles_a_linear_cell():
     cell = LinearCell(end=2.4, tau=45)
-    settled = settle(cell, nodes(45), PERIOD, 5e-12, guess=2.1)
+    settled = settle(cell, nodes(45), PERIOD, 5e-12, guess=2.1, initial=operating_point)
     print("\n".join(settled.history))
     assert settled.vout_start == pytest.approx(2.4, rel=2e-3)
     assert settled.verdict.settled
@@ -318,10 +323,72 @@ def test_accelerated_start_doubles_then_fails_with_its_cycles_and_drift():
     cell = LinearCell(end=2.4, tau=400, offset=0.24)
     with pytest.raises(SteadyStateError, match=r"not settled after a final run of 1600 cycles \(3080 in all\): "
                                                r"vout mean at .* against 0.002"):
-        settle(cell, nodes(400), PERIOD, 5e-12, guess=2.0)
+        settle(cell, nodes(400), PERIOD, 5e-12, guess=2.0, initial=operating_point)
     assert [call[2] for call in cell.calls] == [40, 40, 200, 400, 800, 1600]
+
+
+def test_restart_without_a_start_for_a_slow_node_fails():
+    cell = LinearCell(end=2.4, tau=400, offset=0.24)
+    with pytest.raises(SteadyStateError, match="no start value for gn, gp"):
+        settle(cell, nodes(400), PERIOD, 5e-12, guess=2.0)
 
 
 def test_accelerated_start_needs_a_positive_guess():
     with pytest.raises(SteadyStateError, match="positive vout"):
         settle(LinearCell(2.4, 45), nodes(45), PERIOD, 5e-12, guess=float("nan"))
+
+
+class KickedCell:
+    """vout settles on its own within tens of cycles, while the NMOS gate mean takes a kick K when
+    the match rings up and then relaxes towards T on a 300-cycle mode from its start value."""
+
+    def __init__(self, end=2.4, target=0.31, kick=-0.01, tau=300):
+        self.end, self.target, self.kick, self.tau, self.calls = end, target, kick, tau, []
+
+    def __call__(self, jobs):
+        waves = []
+        for tag, starts, cycles in jobs:
+            self.calls.append((tag, dict(starts), cycles))
+            time, values = run(cycles, lambda n: self.end + (starts["vout"] - self.end) * np.exp(-n / 20))
+            n = time / PERIOD
+            gate = self.target + (starts.get("gn", BIAS) + self.kick - self.target) * np.exp(-n / self.tau)
+            values["gn"] = gate - 0.9 * 1.2 * np.cos(2 * math.pi * n)
+            waves.append(Waves(time, values, cpu_seconds=0.01 * cycles))
+        return waves
+
+
+def test_restart_start_of_a_kicked_gate_against_a_hand_calculation():
+    # From 0.30 V the gate ends a 200-cycle run 0.02 exp(-200/300) below 0.31 V. Starting at
+    # T - K = 0.32 V cancels the kick.
+    cell = KickedCell()
+    waves = cell([("final0", {"vout": 2.4, "gn": BIAS}, 200)])[0]
+    following = restart_starts(waves, PERIOD, nodes(300), 100, {"vout": 2.4, "gn": BIAS, "gp": 2.1})
+    assert following["gn"] == pytest.approx(0.32, abs=2e-4)
+    assert following["vout"] == pytest.approx(2.4, abs=1e-6)
+
+
+def test_restart_settles_a_kicked_gate_on_the_first_doubling():
+    cell = KickedCell()
+    settled = settle(cell, nodes(300), PERIOD, 5e-12, guess=2.2, initial=operating_point)
+    print("\n".join(settled.history))
+    assert settled.verdict.settled
+    assert [call[2] for call in cell.calls] == [40, 40, 200, 400]
+    assert cell.calls[3][1]["gn"] == pytest.approx(0.32, abs=2e-4)
+
+
+def test_run_from_the_operating_point_alone_is_still_refused_at_400_cycles():
+    # the same cell without the restart, so the case above is not settled by its length alone
+    cell = KickedCell()
+    waves = cell([("final1", {"vout": 2.4, "gn": BIAS}, 400)])[0]
+    verdict = judge(waves.time, waves.values, PERIOD, nodes(300), 200)
+    assert not verdict.settled
+
+
+def test_restart_step_is_held_to_three_excursions_of_the_run():
+    # vout creeps from 2.0 V towards 3.0 V on a 2000-cycle mode, while the nodes name 10000
+    # cycles, so tau times the slope would put the restart near 6.6 V
+    cell = LinearCell(end=3.0, tau=2000)
+    waves = cell([("final0", {"vout": 2.0}, 200)])[0]
+    moved = 1.0 * (1 - math.exp(-200 / 2000))
+    following = restart_starts(waves, PERIOD, [Node("vout", "mean", 10000)], 100, {"vout": 2.0})
+    assert following["vout"] == pytest.approx(2.0 + 3 * moved, rel=1e-3)

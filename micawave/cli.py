@@ -1,0 +1,134 @@
+"""The micawave command."""
+
+import argparse
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from itertools import product
+from pathlib import Path
+
+from micawave import bench, match, network, ngspice, replica, steady
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "signoff" / "rfdc.toml"
+EXTRACTED = ROOT / "build" / "extracted" / "rfdc_rect.spice"
+
+MATCH_MOVE = 0.005  # largest change of an element between the last two rounds
+MATCH_ROUNDS = 6
+
+
+class CommandError(RuntimeError):
+    """A command that cannot go on."""
+
+
+# OPERATING POINTS
+
+def rf_points(config=CONFIG):
+    """(pav_dbm, rload, freq) of every row of an rf bench, in the configuration and its includes."""
+    rows, benches = [], {"rf"}
+    for path in _config_files(Path(config)):
+        with open(path, "rb") as handle:
+            document = tomllib.load(handle)
+        rows += document.get("spec", [])
+        benches |= {bench.get("name") for bench in document.get("bench", [])
+                    if "micawave.bench rf" in str(bench.get("command", ""))}
+    points = []
+    for row in rows:
+        if str(row.get("figure", "")).split(".")[0] not in benches:
+            continue
+        at = row.get("at")
+        if not at or any(key not in at for key in ("pav_dbm", "rload", "freq")):
+            raise CommandError(f"row {row.get('name')} of the rf bench does not give pav_dbm, rload and freq")
+        values = [at[key] if isinstance(at[key], list) else [at[key]] for key in ("pav_dbm", "rload", "freq")]
+        for point in product(*values):
+            point = tuple(float(value) for value in point)
+            if point not in points:
+                points.append(point)
+    if not points:
+        raise CommandError(f"{config} and its includes hold no row of the rf bench")
+    return points
+
+
+def _config_files(path):
+    if not path.is_file():
+        raise CommandError(f"no configuration {path}")
+    with open(path, "rb") as handle:
+        include = tomllib.load(handle).get("include")
+    includes = [include] if isinstance(include, str) else list(include or [])
+    return [path] + [ROOT / name for name in includes]
+
+
+# MATCH
+
+def size_match(point, netlist, folder, corner="tt", rounds=MATCH_ROUNDS):
+    """Settle behind the match, synthesise it again from the input impedance, until it stops moving."""
+    power, rload, frequency = point
+    section = network.LSection(bench.TEST_MATCH["lseries"], bench.TEST_MATCH["cshunt"])
+    history = []
+    for attempt in range(rounds):
+        rf = bench.RfBench(netlist=netlist, folder=Path(folder) / f"round{attempt}", corner=corner,
+                           frequency=frequency, power_dbm=power, rload=rload,
+                           lseries=section.lseries, cshunt=section.cshunt)
+        result = bench.measure(rf)
+        zin = complex(result.figures["zin_re_ohm"], result.figures["zin_im_ohm"])
+        following = network.l_section(zin, frequency)
+        change = match.moved(section, following)
+        history.append(f"{power:g} dBm, {rload:g} Ohm, round {attempt}: zin {zin.real:.1f} {zin.imag:+.1f}j Ohm, "
+                       f"pce {result.figures['pce_pct']:.2f} %, next match {following.lseries * 1e9:.3f} nH "
+                       f"{following.cshunt * 1e15:.2f} fF, moved {100 * change:.3f} %")
+        section = following
+        if change < MATCH_MOVE:
+            return match.MatchPoint(power_dbm=power, rload_ohm=rload, frequency_hz=frequency,
+                                    zin_re_ohm=zin.real, zin_im_ohm=zin.imag, lseries_h=section.lseries,
+                                    cshunt_f=section.cshunt, corner=corner, netlist=_relative(netlist)), history
+    raise CommandError("\n".join(history + [f"the match of {power:g} dBm into {rload:g} Ohm still moves "
+                                            f"after {rounds} rounds"]))
+
+
+def match_command(arguments):
+    parser = argparse.ArgumentParser(prog="micawave match")
+    parser.add_argument("--netlist", default=str(EXTRACTED))
+    parser.add_argument("--config", default=str(CONFIG))
+    parser.add_argument("--output", default=str(bench.MATCH))
+    parser.add_argument("--folder", default=str(ROOT / "build" / "match"))
+    options = parser.parse_args(arguments)
+
+    netlist = Path(options.netlist)
+    if not netlist.is_file():
+        raise CommandError(f"no netlist {netlist}")
+    points = rf_points(options.config)
+    folders = [Path(options.folder) / f"{power:g}dbm_{rload:g}ohm_{frequency:g}hz"
+               for power, rload, frequency in points]
+    with ThreadPoolExecutor(max_workers=max(1, ngspice.workers() // 2)) as pool:
+        results = list(pool.map(lambda job: size_match(job[0], netlist, job[1]), zip(points, folders)))
+    for _, history in results:
+        print("\n".join(history))
+    match.write([point for point, _ in results], options.output,
+                generator=f"micawave match --netlist {_relative(netlist)}")
+    print(f"wrote {options.output}")
+    return 0
+
+
+def _relative(path):
+    try:
+        return str(Path(path).resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    commands = {"match": match_command}
+    if not arguments or arguments[0] not in commands:
+        print(f"usage: micawave {{{','.join(commands)}}} [options]", file=sys.stderr)
+        return 2
+    try:
+        return commands[arguments[0]](arguments[1:])
+    except (CommandError, bench.BenchError, ngspice.SpiceError, steady.SteadyStateError,
+            network.NetworkError, match.MatchError, replica.ReplicaError) as error:
+        print(f"micawave {arguments[0]}: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -46,7 +46,14 @@ make test    # netlists, layouts, Python tests and signoff
 | `micawave.classe` | Ideal class-E waveforms in the rectifier sense |
 | `micawave.ngspice` | Batch ngspice runs on one thread each, one run folder a run, the kit corners, raw files read back, and the check of every probe and `.ic` target against the netlist |
 | `micawave.steady` | The steady-state check on a transient and the accelerated start, see `doc/steady_state.md` |
-| `micawave.bench` | The rf transient of `rfdc_rect` (`benches/rf_rect.sp`) under the steady-state check |
-| `tables`, `bessel`, `predict`, `network`, `search` | Not written yet |
+| `micawave.bench` | The rf bench (`python -m micawave.bench rf`, deck `benches/rf_rect.sp`) and the entry of the psrr bench, for signoff and while designing, see `doc/rfdc_rect.md` (Benches) |
+| `micawave.psrr` | The psrr bench (`python -m micawave.bench psrr`, deck `benches/psrr_rect.sp`) |
+| `micawave.replica` | The slope factor of the gate-bias replicas per corner and their resistance n Vt / I, read from `benches/replica.toml` |
+| `micawave.network` | The lossless L-section of the bench match and ABCD helpers |
+| `micawave.match` | The match table `benches/match.toml`, read and written |
+| `micawave.cli` | The `micawave` command, now with `micawave match` |
+| `tables`, `bessel`, `predict`, `search` | Not written yet |
 
-`make table-vi` compares the extractor on the ideal class-E waveforms with Table VI of the waveform-guided paper and prints every entry's error. It is also the command of the planted fault `harmonic_phase_flipped`. `make steady` runs the steady-state tests on synthetic runs and is the command of the planted fault `first_cycle_read`. `make steady-benchmark` compares the accelerated start with a fixed 2000-cycle transient and takes about a minute. `make firstcut` prints the first-cut figures of `rfdc_rect` at every corner.
+`make table-vi` compares the extractor on the ideal class-E waveforms with Table VI of the waveform-guided paper and prints every entry's error. It is also the command of the planted fault `harmonic_phase_flipped`. `make steady` runs the steady-state tests on synthetic runs and is the command of the planted fault `first_cycle_read`. `make steady-benchmark` compares the accelerated start with a fixed 2000-cycle transient on the extracted cell and takes about five minutes on eight cores. `make firstcut` prints the first-cut figures of `rfdc_rect` at every corner.
+
+The rf and psrr benches run on `rfdc_rect` with the match and gate bias supplied by the bench. Under signoff they take the extracted netlist and the corner from signoff. While designing they take `--corner`, `--netlist` and the operating point (`make rf`, `make psrr` on the extracted netlist). `make extract` writes that netlist with `signoff extract`. `make match` sizes the bench match of every operating point of the rf rows at tt and writes `benches/match.toml`, `make replica` fits the replica table, `make time-step` compares the time steps of the rf bench with T/400, `make unbiased` runs the rf bench with the gate bias off at tt and ss_cold, `make bias-study` sweeps the bench bias levels, and `make ci-times` prints the CI time table from the last signoff run. Each of these takes minutes and none of them runs in `make test`.

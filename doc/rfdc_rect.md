@@ -40,19 +40,139 @@ Cx and Cy use one square unit, so the two arrays are regular and every capacitor
 
 The reference is powered from `vout` and is designed to start from `vout` = 1.0 V, so the core must reach 1.0 V with its gate bias off (`vbn` on `gnd`, `vbp` on `vout`) at -10 dBm into 100 kOhm at every corner. The search will hold this as a constraint, and the unbiased start will run on the schematics before the bias cells are laid out.
 
-The first cut meets it with margin behind an ideal match sized at tt. The unbiased core settles at 2.31 V at tt and 2.41 V at ss_cold, with a differential input impedance of 643 - j4727 Ohm at tt (`make study`, note "Unbiased start of rfdc_rect at -10 dBm"). The other three corners and a match with finite Q are not simulated yet.
+The first cut meets it with margin behind an ideal match sized at tt. The unbiased schematic settles at 2.31 V at tt and 2.41 V at ss_cold, with a differential input impedance of 643 - j4727 Ohm at tt (`make study`, note "Unbiased start of rfdc_rect at -10 dBm"). The rf bench repeats the case on the extracted cell (Benches, Unbiased start). The other three corners are not simulated yet.
 
 The gate capacitances are taken at 900 MHz and tt with the gate at 0 V and at 1 V of drive, drain and source grounded.
 
+## Bench bias
+
+Until `rfdc_gate` exists, the rf and psrr benches supply `vbn` and `vbp`. Each level is an ideal source behind a resistor equal to the small-signal resistance of the diode-connected replica that will drive it, n Vt / I at the planned 150 nA. The slope factor n is fitted from the kit models at each corner on a diode-connected device of W/L = 10 um / 1 um, as the least-squares slope of ln(Id) against Vgs from 0.1 to 1 nA a square (`make replica`, `benches/replica_fit.py`, written to `benches/replica.toml`).
+
+| Corner | n NMOS | n PMOS | Vt (mV) | R NMOS (kOhm) | R PMOS (kOhm) |
+|---|---|---|---|---|---|
+| tt | 1.336 | 1.538 | 25.86 | 230.4 | 265.3 |
+| ss_cold | 1.308 | 1.512 | 20.09 | 175.2 | 202.5 |
+| ff_hot | 1.375 | 1.572 | 30.86 | 282.9 | 323.5 |
+| sf_hot | 1.383 | 1.580 | 30.86 | 284.6 | 325.1 |
+| fs_cold | 1.298 | 1.505 | 20.09 | 173.8 | 201.5 |
+
+At tt a diode-connected sg13_hv_nmos of W/L = 200 um / 1 um carrying 150 nA shows 229.8 kOhm in an AC run, against 230.4 kOhm from the table (`tests/test_replica.py`). The resistance n Vt / I holds only while the replica stays in weak inversion, about 1 nA a square or W/L of 150 and more at 150 nA. A narrow, long replica near threshold has a slope 1.3 to 1.7 times steeper and a resistance that much higher.
+
+Both levels are 0.4 V: the NMOS gates rest 0.4 V above `gnd` and the PMOS gates 0.4 V below `vout`. A replica in weak inversion, the only kind whose resistance the bench models, gives about that level at tt. A diode-connected device of W/L = 200 at 150 nA sits at 0.426 V (NMOS) and 0.458 V (PMOS) at tt, 0.565 V and 0.627 V at ss_cold, and 0.286 V and 0.293 V at ff_hot (`make bias-study`, `benches/study/replica_levels.sp`). The bench holds 0.4 V at every corner. The levels that track the corners come with `rfdc_gate`.
+
+On this first cut the bias trades conversion for stress. Cy of 0.5 pF already couples nearly the whole input swing to the gates, so every step of bias adds reverse conduction and lowers PCE and `vout`, while it lowers the largest terminal voltage. The sweep below ran on the extracted cell at tt behind the match of `benches/match.toml` (`make bias-study`).
+
+| Bias level | PCE at 0 dBm, 10 kOhm | Largest terminal voltage at 0 dBm | `vout` at -10 dBm, 100 kOhm |
+|---|---|---|---|
+| 0 V | 72.7 % | 4.77 V | 2.116 V |
+| 0.2 V | 70.1 % | 4.47 V | 2.064 V |
+| 0.3 V | 68.0 % | 4.30 V | 1.990 V |
+| 0.4 V | 65.5 % | 4.12 V | 1.876 V |
+| 0.5 V | 62.4 % | 3.93 V | 1.725 V |
+
+No level brings every terminal within 3.3 V on this cut, so vterm_0dbm waits for the search, which trades Cy, the widths and the bias.
+
+## Benches
+
+Both benches hold the extracted `rfdc_rect` under signoff and the xschem netlist or the extracted netlist while designing. signoff knows them as `rf_rect` and `psrr_rect`, because the locked rows name benches `rf` and `psrr` on `rfdc_top`, and a bench on `rfdc_rect` cannot measure them.
+
+### rf bench
+
+`python -m micawave.bench rf` builds `benches/rf_rect.sp` around the signoff header and netlist, or around `ngspice.corner_lines` and a netlist given with `--netlist`. The 50 Ohm source of open-circuit amplitude sqrt(8 R P) drives the inputs through the ideal centre-tapped balun (two sources of V/2 in antiphase with 25 Ohm each) and the bench match. The storage capacitor of 5 pF and the load sit on `vout`. The run settles under the steady-state check from the accelerated start and prints its figures from the window that the check accepted. A run that does not settle exits with an error and prints no figure.
+
+| Figure | Definition |
+|---|---|
+| `pce_pct` | Mean of `vout` squared over the load, over the available power |
+| `vout_v` | Mean of `vout` over the window |
+| `ripple_pct` | Largest peak-to-peak of `vout` in any one cycle of the window, over the mean |
+| `vterm_max_v` | Largest magnitude of any gate-source, gate-drain, drain-source or bulk junction voltage of Mn1, Mn2, Mp1 and Mp2 in the window |
+| `zin_re_ohm`, `zin_im_ohm` | Fundamental of `rfp` - `rfn` over the fundamental of the differential input current |
+| `cycles` | Every cycle simulated, the start windows included |
+| `cpu_s` | ngspice CPU time of all runs of the bench |
+
+The time step is T/200, the largest of T/200, T/100 and T/55 whose figures agree with T/400 within 0.1 % at tt, at 0 dBm into 10 kOhm and at -10 dBm into 100 kOhm (`make time-step`, `benches/time_step.py`).
+
+| Step | CPU at 0 dBm | Largest disagreement at 0 dBm | CPU at -10 dBm | Largest disagreement at -10 dBm |
+|---|---|---|---|---|
+| T/400 | 96.8 s | reference | 207.1 s | reference |
+| T/200 | 49.5 s | 0.064 % (`ripple_pct`) | 107.1 s | 0.037 % (`ripple_pct`) |
+| T/100 | 25.7 s | 0.37 % (`ripple_pct`) | 55.6 s | 0.41 % (`ripple_pct`) |
+| T/55 | 15.3 s | 0.96 % (`ripple_pct`) | 32.0 s | 0.97 % (`ripple_pct`), 0.25 % (`pce_pct`) |
+
+At T/100 every figure but the ripple agrees within 0.06 %. The peak-to-peak of `vout` follows the sharp edges of the conduction pulses, which a coarse step rounds, so the ripple alone sets the step. At 0 dBm the run took 680 cycles at every step and at -10 dBm 1480.
+
+### Bench match
+
+`micawave match` sizes a lossless L-section for every operating point of the rf rows, from the settled input impedance of the extracted cell at tt. It starts from the test match of 48.3 nH and 272.8 fF, settles, synthesises the section again from the input impedance, and stops once no element moves by 0.5 % or more, within six rounds. The series inductor is split between the two legs and the shunt capacitor is placed across the cell, so the source sees 50 Ohm at the fundamental. `benches/match.toml` is generated by `make match` and says so.
+
+| Point | Input impedance (Ohm) | L each leg | C across | Loaded Q |
+|---|---|---|---|---|
+| 0 dBm, 10 kOhm | 966.5 - j2163.8 | 47.46 nH | 258.5 fF | 10.7 |
+| -10 dBm, 100 kOhm | 331.0 - j2866.3 | 99.06 nH | 96.6 fF | 22.4 |
+| +3 dBm, 10 kOhm | 904.9 - j2015.4 | 45.70 nH | 265.9 fF | 10.3 |
+| +3 dBm, 100 kOhm | 407.9 - j2147.3 | 67.52 nH | 151.1 fF | 15.3 |
+
+The section at -10 dBm needs 198 nH in series in all, over the 100 nH at which the plan turns to a pi-section. That section and the passivity check come with the match step. The wiring of the extracted cell moves the input impedance far from the schematic's. At 0 dBm the schematic reads 1580 - j2616 Ohm behind the same match (`tests/test_steady_run.py`), so a match sized on the schematic would miss the extracted cell, and the match at -10 dBm, with a Q of 22, is the most sensitive to it.
+
+### psrr bench
+
+`python -m micawave.bench psrr` runs a small-signal AC analysis of `rfdc_rect` with the RF sources off. `vout` is held at 1.2, 2.0 or 3.3 V with 1 V of AC, the inputs see the balun resistors through the match of the 0 dBm point, and the gates are biased as on the rf bench. It prints `psrr_10k_db` and `psrr_1m_db`, the worse of the NMOS gates against `gnd` and the PMOS gates against `vout`, and the figures of each gate type and the ripple share s at the inputs beside them.
+
+The balun holds `rfp` and `rfn` at ground at 10 kHz, so s is about 1e-6 on this bench instead of the 0.2 to 0.4 the plan takes. The NMOS gates then hardly move, and the PMOS gates see 1 - s, nearly all of the ripple, against `vout`. Both gates of a type return through one replica resistance, which their common mode sees twice, so the DC path of a gate is Rg + 2 R_replica. At ss_cold the hand bound of the PMOS gate is (1 - s) w Cy (Rg + 2 R_replica) = 2 pi x 10 kHz x 0.549 pF x (320.6 + 2 x 202.5) kOhm = 0.0250, which is 32.0 dB, against 0.005 (40 dB). The NMOS bound is s w Cy (Rg + 2 R_replica), about 2e-8.
+
+The table gives the figures of the extracted cell from the `signoff run signoff/rfdc.toml` of this change (rows `rect_psrr_10k` and `rect_psrr_1m`, the runs under `build/signoff/rfdc/spec/psrr_rect/`). `vout` at 1.2, 2.0 and 3.3 V changes them by under 0.03 dB, so each corner gives its range.
+
+| Corner | `psrr_10k_db` (PMOS) | NMOS at 10 kHz | `psrr_1m_db` (PMOS) | NMOS at 1 MHz | Share s at 10 kHz |
+|---|---|---|---|---|---|
+| tt | 32.25 | 92.2 to 93.4 dB | 0.84 | 68.3 to 69.9 dB | 1.1e-6 |
+| ss_cold | 31.75 | 115.5 to 115.9 dB | 0.75 | 85.8 to 86.3 dB | 8.8e-7 |
+| ff_hot | 32.68 to 32.71 | 75.2 to 75.4 dB | 0.99 to 1.00 | 39.0 to 40.2 dB | 2.7e-6 to 2.9e-6 |
+
+At ss_cold the bench reads 31.75 dB against the hand bound of 32.0 dB. The 0.25 dB between them is the wiring capacitance of the extracted gates, and on the schematic the bench reads 31.90 dB. Both rows are stretch rows of our own while the first cut misses them, and both stand in `signoff/pending` as misses.
+
+The first cut therefore misses psrr_10k by about 8 dB. A fix needs the PMOS path below 145 kOhm at ss_cold for Cy of 0.549 pF, which the replica alone exceeds. In the block the filter capacitor of `rfdc_gate` returns to `vout` and shorts the replica at 10 kHz, which leaves Rg, and Rg x Cy must then stay below 80 ns at ss_cold, less than half of the 176 ns of the first cut. At 1 MHz 1/(w Cy) is below the gate path, so the PMOS gate follows the grounded input and psrr_1m reads about 1 dB, which no size of Rg mends.
+
+### Figures on the extracted cell
+
+`signoff run signoff/rfdc.toml` measures the rows of our own on the extracted `rfdc_rect` (the run of this change, `build/signoff/rfdc/spec/values.csv`). Each rf run settled under the check, in 680 or 1480 cycles.
+
+| Row | tt | ss_cold | ff_hot | sf_hot | fs_cold | Limit |
+|---|---|---|---|---|---|---|
+| `rect_pce_0dbm` | 65.50 % | 67.55 % | 62.83 % | | | at least 45 % |
+| `rect_vout_m10dbm` | 1.876 V | 1.986 V | 1.719 V | | | at least 1.0 V |
+| `rect_ripple_0dbm` (stretch) | 1.035 % | 1.007 % | 1.079 % | | | at most 2 % |
+| `vterm_0dbm` (stretch) | 4.12 V | 4.18 V | 4.04 V | 4.16 V | 4.06 V | at most 3.3 V |
+| `rect_vterm_3dbm` at 10 kOhm (stretch) | 5.72 V | 5.80 V | 5.63 V | | | at most 3.3 V |
+| `rect_vterm_3dbm` at 100 kOhm (stretch) | 8.67 V | 8.81 V | 8.49 V | | | at most 3.3 V |
+| `rect_psrr_10k` (stretch) | 32.25 dB | 31.75 dB | 32.68 dB | | | at least 40 dB |
+| `rect_psrr_1m` (stretch) | 0.84 dB | 0.75 dB | 0.99 dB | | | at least 30 dB |
+
+Both binding figures hold with wide margin at all three corners. The largest terminal voltage at 0 dBm lies between the gate and the drain of an off device, 4.0 to 4.2 V at every corner, beside 5.6 to 5.8 V at +3 dBm into 10 kOhm and 8.5 to 8.8 V into 100 kOhm, where `vout` reaches 5.3 to 5.5 V. vterm_0dbm is therefore entered as a stretch row and listed as a miss, and so are rect_psrr_10k and rect_psrr_1m. The +3 dBm stress needs the shunt limiter that the plan leaves to a later study.
+
+At tt the extracted cell reads 965.9 - j2162.8 Ohm at 0 dBm and 331.1 - j2867.0 Ohm at -10 dBm, within 0.1 % of the impedances that sized the match.
+
+### Unbiased start
+
+`make unbiased` (`benches/study/unbiased_rf.py`) runs the rf bench on the extracted cell at -10 dBm into 100 kOhm with both bias levels at 0 V behind the replica resistances, so the NMOS gates rest at `gnd` and the PMOS gates at `vout`, behind the match of `benches/match.toml`.
+
+| Corner | `vout` unbiased | PCE | Cycles |
+|---|---|---|---|
+| tt | 2.116 V | 44.8 % | 1480 |
+| ss_cold | 2.036 V | 41.4 % | 3080 |
+
+Both lie far above the 1.1 V that the start voltage of 1.0 V with 10 % margin asks for. On this cut the unbiased core even settles above the biased one (1.876 V at tt), because Cy of 0.5 pF couples nearly the full swing to the gates and the bias only adds reverse conduction. A zero-current replica has no finite small-signal resistance, so the real unbiased gates float higher than the bench's replica resistance lets them. The ss_cold run was accepted only on its third doubling.
+
 ## Slow nodes
 
-The storage capacitor with its load and Rg with Cy are the slow modes of the cell on an rf bench. The storage capacitor belongs to the bench, so the steady-state check takes its time constant from the bench's own capacitor and load. Rg with Cy is given below per corner, in RF cycles at 900 MHz, and the check reads this table.
+The storage capacitor with its load and the gate networks are the slow modes of the cell on an rf bench. The storage capacitor belongs to the bench, so the steady-state check takes its time constant from the bench's own capacitor and load. The gate modes are given below per corner, in RF cycles at 900 MHz, and the check reads this table. Rg with Cy is the differential mode of a pair of gates. On the rf bench both gates of one type return through one replica resistance (Bench bias), which their common mode sees twice, so that mode is (Rg + 2 R_replica) times Cy and the gate capacitance with 1 V of drive. The bench bounds `vout` and the gate means by the longest of these modes and its own storage mode.
 
 | Mode | Nodes | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|
 | Rg with Cy | `gn1`, `gn2`, `gp1`, `gp2` | 99.2 | 158.5 | 58.6 | 86.7 | 115.4 |
+| NMOS gates with the bench replica | `gn1`, `gn2` | 320.1 | 344.7 | 302.6 | 357.5 | 284.3 |
+| PMOS gates with the bench replica | `gp1`, `gp2` | 366.1 | 385.0 | 351.8 | 411.5 | 321.2 |
 
-`make firstcut` (`benches/first_cut.py` running `benches/first_cut.sp` at every corner) prints the figures of this note, but for the unbiased start. At tt it gives `tt_rg_ohm = 220511`, `tt_cunit_f = 4.99772e-13` and `tt_rg_cy_cycles = 99.1846`, and the gate capacitances `tt_cgate_p_off_f = 2.05553e-14`, `tt_cgate_p_on_f = 4.19072e-14`, `tt_cgate_n_off_f = 1.1246e-14` and `tt_cgate_n_on_f = 2.22594e-14`. The product 220.5 kOhm x 0.500 pF = 110 ns agrees with the printed `tt_rg_cy_s`. At ss_cold Rg is 320.6 kOhm and a Cy unit 0.549 pF (`ss_cold_rg_ohm = 320620`, `ss_cold_cunit_f = 5.4933e-13`), so the product is 1.60 times its tt value. The bias filters join the table when `rfdc_gate` exists.
+`make firstcut` (`benches/first_cut.py` running `benches/first_cut.sp` at every corner) prints the figures of this note, but for the unbiased start. At tt it gives `tt_rg_ohm = 220511`, `tt_cunit_f = 4.99772e-13` and `tt_rg_cy_cycles = 99.1846`, and the gate capacitances `tt_cgate_p_off_f = 2.05553e-14`, `tt_cgate_p_on_f = 4.19072e-14`, `tt_cgate_n_off_f = 1.1246e-14` and `tt_cgate_n_on_f = 2.22594e-14`. The product 220.5 kOhm x 0.500 pF = 110 ns agrees with the printed `tt_rg_cy_s`. At ss_cold Rg is 320.6 kOhm and a Cy unit 0.549 pF (`ss_cold_rg_ohm = 320620`, `ss_cold_cunit_f = 5.4933e-13`), so the product is 1.60 times its tt value. The replica rows are printed as `tt_rg_replica_n_cy_cycles = 320.125` and `tt_rg_replica_p_cy_cycles = 366.147`, from the replica resistances of `benches/replica.toml`. At tt, (220.5 kOhm + 2 x 230.4 kOhm) x (0.500 pF + 22.3 fF) x 900 MHz = 320 cycles. The bias filters join the table when `rfdc_gate` exists.
 
 ## Layout
 
@@ -94,7 +214,7 @@ The picture is drawn by `make picture` (`layout/render.py` under `klayout -zz`) 
 
 ## Sign-off
 
-`signoff run signoff/rfdc.toml` runs the kit's DRC, LVS with Magic and netgen and extraction on `rfdc_rect`, and the two planted layout faults. DRC, LVS and extraction pass. No specification row is measured on this cell, because every binding row belongs to `rfdc_top` or `rfdc_bias`, and those rows stay open in `signoff/pending`.
+`signoff run signoff/rfdc.toml` runs the kit's DRC, LVS with Magic and netgen and extraction on `rfdc_rect`, the planted faults, and the rf and psrr benches on the extracted cell for the rows of our own (Benches, Figures on the extracted cell). DRC, LVS and extraction pass. The binding rows belong to `rfdc_top` or `rfdc_bias`, so they stay open in `signoff/pending`, each with what the benches measured on `rfdc_rect`.
 
 | Fault | Patch | Caught by |
 |---|---|---|

@@ -18,18 +18,19 @@ A run that fails a harmonic or a drift limit is refused. A run that passes both 
 
 Harmonics are judged against one scale per net, not against themselves, because a balanced cell leaves harmonics 1, 3 and 5 of `vout` at solver noise. Their change is a complex difference, so the wandering phase of a harmonic at noise level does not count.
 
-For `vout` and the gate means, tau is the longest of the modes that the start leaves disturbed at the run's corner: the bench's storage capacitor with its load, and Rg with Cy from the slow-node table of the rfdc_rect note (Slow nodes). The table is read from the note itself, in RF cycles at 900 MHz, and scaled to the run's frequency. The check stops with an error when the note, its section or a corner of the table is missing. A bias-filter node joins the followed nets with its own tau once `rfdc_gate` exists.
+For `vout` and the gate means, tau is the longest of the modes that the start leaves disturbed at the run's corner: the bench's storage capacitor with its load, and the common mode of the gates through Rg and the bench replica with Cy, from the slow-node table of the rfdc_rect note (Slow nodes). The table is read from the note itself, in RF cycles at 900 MHz, and scaled to the run's frequency. The check stops with an error when the note, its section or a corner of the table is missing. A bias-filter node joins the followed nets with its own tau once `rfdc_gate` exists.
 
-The PMOS gate means are the slowest quantity after a restart. Their bias `vbp` is taken against `vout`, so they follow every move of `vout` through Rg with Cy.
+The PMOS gate means are the slowest quantity after a restart. Their bias `vbp` is taken against `vout`, so they follow every move of `vout` through Rg and the replica resistance with Cy.
 
 ## The accelerated start
 
 1. Two start windows of 40 cycles run side by side from `.ic` values of `vout` 30 % below and above a guess.
 2. The mean current into the storage capacitor is C times the fitted slope of the cycle means of `vout` over the later half of each window. A secant through the two points gives the `vout` at which it is zero.
-3. The final run starts from that `vout` with `.ic`, never `uic`, and runs 200 cycles. The check judges its later half.
-4. A refused or undecided final run is run again with twice the cycles (400, 800, 1600) from the same start. After the third doubling the start fails with its cycle count and the remaining drift.
+3. The final run starts from that `vout` with `.ic`, never `uic`, and runs 200 cycles. The gates start at their operating point without RF, which the bench gives for the `vout` start. The check judges the later half of the run.
+4. A refused or undecided final run is run again with twice the cycles (400, 800, 1600). After the third doubling the start fails with its cycle count and the remaining drift.
+5. Each run after a refused one starts from values derived from the refused run (`restart_starts`). When the match rings up, the gate means take a kick of 10 to 20 mV and then relax over their slow mode. A gate that relaxes as x(t) = T + (x0 + K - T) exp(-t / tau) reaches T from the start x0 + tau s exp(t_mid / tau), where s is the slope fitted over the window and t_mid the middle of the window. `vout` starts at the end of the window plus tau times its slope. Each step is held to three times the largest excursion of that mean in the refused run, because the relaxation is only close to a single exponential.
 
-`.ic` also sets `xp` and `xn` to half the start value of `vout`, because at -40 C the operating point does not converge with both nets between two off devices. The gates keep their operating-point values. Every probe and `.ic` target is checked against the netlist before ngspice starts, because ngspice only warns about an `.ic` on a missing node and runs on. Until the first cut supplies a guess, the guess is the `vout` that the load would see at the 45 % PCE of the pce_0dbm row, sqrt(0.45 P R), which is 2.12 V at 0 dBm into 10 kOhm.
+`.ic` also sets `xp` and `xn` to half the start value of `vout`, because at -40 C the operating point does not converge with both nets between two off devices. Every probe and `.ic` target is checked against the netlist before ngspice starts, because ngspice only warns about an `.ic` on a missing node and runs on. Until the first cut supplies a guess, the guess is the `vout` that the load would see at the 45 % PCE of the pce_0dbm row, sqrt(0.45 P R), which is 2.12 V at 0 dBm into 10 kOhm.
 
 ## Runs
 
@@ -47,46 +48,35 @@ A run fails with the line that showed the fault when ngspice prints an error, a 
 
 ## The real run
 
-The rf transient `benches/rf_rect.sp` drives the `rfdc_rect` schematic from two antiphase sources of half the open-circuit amplitude through 25 Ohm each, and a fixed test match of 48.3 nH in each leg and 273 fF across the cell. The bench biases `vbn` at 0.3 V above `gnd` and `vbp` at 0.3 V below `vout` from ideal sources, and places 5 pF and 10 kOhm on `vout`. The step is T/100. The match was sized once for 1626 - j2671 Ohm, and the test checks that the settled input impedance lies within 5 % of it.
-
-`tests/test_steady_run.py` runs it at tt and 0 dBm (`make pytest`):
+The rf bench of the rfdc_rect note (Benches) drives the cell from the balun source through the bench match, with the bench bias of 0.4 V behind the replica resistances, 5 pF and 10 kOhm on `vout`, and a step of T/200. `tests/test_steady_run.py` runs it on the `rfdc_rect` schematic at tt and 0 dBm behind the match of `benches/match.toml`, which was sized on the extracted cell (`make pytest`):
 
 | Figure | Value |
 |---|---|
-| Start windows | 1.485 V and 2.758 V, read at 2.163 V and 2.634 V |
-| Secant start | 2.6496 V |
+| Start windows | 1.485 V and 2.758 V, read at 2.122 V and 2.515 V |
+| Secant start | 2.4588 V |
 | Cycles in all | 280, the final run accepted at 200 |
-| `vout` | 2.62401 V |
-| PCE | 68.86 % |
-| Input impedance | 1624.7 - j2671.1 Ohm |
-| Worst drift | 1.15e-3 of `vout` (`gp1` mean) |
-| Worst harmonic change | 6.0e-6 a cycle (`gp2` fundamental) |
-| Slope noise | 5.9e-3 of the drift bound |
+| `vout` | 2.46837 V |
+| PCE | 60.93 % |
+| Input impedance | 1578.5 - j2615.1 Ohm |
+| Worst drift | 1.83e-3 of `vout` (`gn2` mean) |
+| Worst harmonic change | 3.2e-6 a cycle (`rfp` fundamental) |
+| Slope noise | 4.3e-2 of the drift bound |
 
-The same run cut after 20 cycles and judged over those 20 is refused, with a drift of 5.8e-2 of `vout` and a change of 1.6e-2 a cycle in the fundamental at `rfp`.
+The same run cut after 20 cycles and judged over those 20 is refused, with a drift of 0.35 of `vout` and a change of 1.3e-2 a cycle in the fundamental at `rfp`. The extracted cell behind its own match takes 680 cycles at tt, because its gates start further from their end (rfdc_rect note, rf bench).
 
 ## Benchmark
 
-`make steady-benchmark` (`benches/steady_benchmark.py`) runs the real case at tt both ways, three times each, and compares the median CPU time of the ngspice runs. The fixed transient starts from `vout` at 0 V and runs 2000 cycles, and its figures are read at its last cycle. The figures below are from one run of `make steady-benchmark` on the 8-core machine of this project.
+`make steady-benchmark` (`benches/steady_benchmark.py`) runs the rf bench on the extracted cell at tt and 0 dBm into 10 kOhm both ways, three times each, side by side on one thread each, and compares the median CPU time of the ngspice runs. The fixed transient starts from `vout` at 0 V and runs 2000 cycles, and its figures are read at its last cycle. The figures below are from one run of `make steady-benchmark` on the 8-core machine of this project.
 
 | Figure | Accelerated start | Fixed 2000 cycles |
 |---|---|---|
-| Cycles | 280 | 2000 |
-| CPU time (median of three) | 3.24 s | 19.35 s |
-| `vout` | 2.62401 V | 2.62328 V |
-| PCE | 68.86 % | 68.82 % |
-| Input impedance | 1624.7 - j2671.1 Ohm | 1623.8 - j2669.9 Ohm |
+| Cycles | 680 | 2000 |
+| CPU time (median of three) | 50.3 s | 145.3 s |
+| `vout` | 2.55927 V | 2.55124 V |
+| PCE | 65.50 % | 65.09 % |
+| Input impedance | 965.8 - j2162.6 Ohm | 959.1 - j2150.8 Ohm |
 
-The CPU ratio is 5.98 and the cycle ratio 7.14, so the ratio of at least 5 is met at tt. The two `vout` differ by 0.73 mV (0.03 %), inside the 0.2 % drift bound, and the check accepts the last 1000 cycles of the fixed run too.
-
-The same run of the benchmark settles the extreme corners from the same guess:
-
-| Corner | Secant start | Final runs | Cycles in all | CPU time | `vout` |
-|---|---|---|---|---|---|
-| ss_cold | 2.6981 V | 200 refused (`gp1` drift 3.1e-3), 400 accepted | 680 | 6.63 s | 2.66927 V |
-| ff_hot | 2.5876 V | 200 accepted | 280 | 2.91 s | 2.56510 V |
-
-At ss_cold both start windows read below the settled `vout`, because the match rings up over the first cycles while `vout` discharges into the load, so the secant extrapolates a concave storage current and lands 1.1 % high. The doubling then costs 400 cycles. The rf bench will time every corner for the CI time table.
+The CPU ratio is 2.89 and the cycle ratio 2.94, so the ratio of at least 5 is not met on this bench. The fixed run is not settled either: the check refuses its last 1000 cycles, and its `vout` lies 8.0 mV (0.31 %) below the accelerated one. The gate common mode through the bench replica relaxes over 320 to 410 cycles, against 100 cycles for Rg with Cy alone, so both ways take longer than on the bench without the replica, where the ratio was 5.98. The miss is listed in `signoff/pending`. At ss_cold the accelerated start takes 680 cycles and 47.2 s of CPU and ends with a drift of 6.2e-4 of `vout`.
 
 ## Synthetic cases
 
