@@ -38,8 +38,8 @@ First review
        convergence test between T/55 and T/200.
      - ``test_accelerated_start_settles_a_linear_cell``,
        ``test_accelerated_start_doubles_then_fails_with_its_cycles_and_drift``, the restart cases
-       T5 and the rf bench on the extracted cell, which settles in 680 cycles at both binding
-       points (rfdc_rect note, Benches). The time step is T/200 from ``make time-step``, with the
+       T5 and the rf bench on the extracted cell, which settles in 680 or 1480 cycles at every
+       point and corner of the signoff run (rfdc_rect note, Benches). The time step is T/200 from ``make time-step``, with the
        case T4.
    * - R3
      - The locked rows imply about 115 rf, 135 psrr, 180 start-up and 45 bias runs, which do not
@@ -281,7 +281,8 @@ note "Steady state on ngspice transients" gives the figures.
      - With the bench replica both gates of a type return through one resistance, so their
        common mode relaxes over 300 to 410 cycles, and the match ringing up kicks it by 10 to
        20 mV at every start. A final run of 200 cycles from the operating point is refused at
-       about 1e-2 of ``vout`` (``gp1`` mean) and doubling alone took 1480 to 3080 cycles.
+       6.8e-3 to 1.0e-2 of ``vout`` (``gp1`` mean), and doubling alone took 3080 cycles at tt and
+       0 dBm.
      - high
      - A refused final run restarts from the starts that ``restart_starts`` derives from the
        slopes at its end, with the PMOS gates taken against ``vout``. The step is held to three

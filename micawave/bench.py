@@ -42,7 +42,6 @@ STORE_F = 5e-12
 # An L-section sized once for 1626 - j2671 Ohm, the input impedance of the cell settled behind
 # it at tt, 0 dBm and 10 kOhm. It starts the iteration of micawave match.
 TEST_MATCH = {"lseries": 48.3e-9, "cshunt": 272.8e-15}
-TEST_ZIN = complex(1626, -2671)
 
 
 class BenchError(RuntimeError):
@@ -164,10 +163,13 @@ class RfBench:
 # FIGURES
 
 def window_edges(time, period, cycles):
+    """First cycle of the last cycles of a run, and the mask of its points in them."""
     first, count = steady.whole_cycles(time, period)
     if count < cycles or cycles < 1:
         raise steady.SteadyStateError(f"the run holds {count} whole cycles, {cycles} are read")
-    return first + count - cycles, cycles
+    start = first + count - cycles
+    edge = steady.CYCLE_TOLERANCE * period
+    return start, (time >= start * period - edge) & (time <= (start + cycles) * period + edge)
 
 
 def cycle_ripple(time, values, period, start, cycles):
@@ -214,17 +216,16 @@ def window_values(waves, window):
 def rf_figures(waves, period, cycles, rload, available):
     """PCE, vout, ripple, terminal stress and the differential input impedance over the last cycles."""
     time = np.asarray(waves.time, dtype=float)
-    start, count = window_edges(time, period, cycles)
-    window = (time >= start * period - 1e-6 * period) & (time <= (start + count) * period + 1e-6 * period)
+    start, window = window_edges(time, period, cycles)
 
     def read(values):
-        return steady.cycle_components(time, values, period, start, count)
+        return steady.cycle_components(time, values, period, start, cycles)
 
     vout = np.asarray(waves.values["vout"], dtype=float)
     level = float(np.mean(read(vout)[0]))
     if not level > 0:
         raise BenchError(f"vout averages {level} V over the window")
-    ripple = cycle_ripple(time, vout, period, start, count)
+    ripple = cycle_ripple(time, vout, period, start, cycles)
     stress, _, _ = terminal_stress(window_values(waves, window))
     voltage = np.mean(read(waves.values["rfp"] - waves.values["rfn"])[1][:, 0])
     current = np.mean(read((waves.values["i(vip)"] - waves.values["i(vin)"]) / 2)[1][:, 0])
@@ -267,9 +268,7 @@ def measure(bench, guess=None, **options):
     """Settle the bench and take its figures from the window that the check accepted."""
     settled = settled_run(bench, guess, **options)
     figures = bench.figures(settled.waves, settled.verdict.window)
-    time = np.asarray(settled.waves.time)
-    start, count = window_edges(time, bench.period, settled.verdict.window)
-    window = time >= start * bench.period * (1 - 1e-9)
+    _, window = window_edges(np.asarray(settled.waves.time, dtype=float), bench.period, settled.verdict.window)
     _, device, pair = terminal_stress(window_values(settled.waves, window))
     return RfResult(settled, figures, f"{device} {pair}")
 

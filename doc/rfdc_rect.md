@@ -82,7 +82,7 @@ Both benches hold the extracted `rfdc_rect` under signoff and the xschem netlist
 
 | Figure | Definition |
 |---|---|
-| `pce_pct` | Mean of `vout` squared over the load, over the available power |
+| `pce_pct` | The DC power in the load, the square of the mean of `vout` over the load resistance, over the available power |
 | `vout_v` | Mean of `vout` over the window |
 | `ripple_pct` | Largest peak-to-peak of `vout` in any one cycle of the window, over the mean |
 | `vterm_max_v` | Largest magnitude of any gate-source, gate-drain, drain-source or bulk junction voltage of Mn1, Mn2, Mp1 and Mp2 in the window |

@@ -92,6 +92,9 @@ The CPU ratio is 2.89 and the cycle ratio 2.94, so the ratio of at least 5 is no
 | Odd harmonics of `vout` at 1e-8 of the fundamental | accepted |
 | Fundamental growing 3e-4 a cycle under a flat mean | refused |
 | `vout` restarted 0.5 % off on a 100-cycle mode | accepted after 140 cycles with its own tau, 460 with a 1000-cycle tau |
+| A gate kicked 10 mV by the ring-up on a 300-cycle mode, restarted after 200 cycles | restart start 0.32 V against 0.32 V by hand, accepted on the first doubling, while the same run from the operating point is refused at 400 cycles |
+| A restart whose tau times slope would reach 6.6 V | held to three excursions of the refused run |
+| A restart without a start value for a slow node | error |
 | NaN, an empty run, time going backwards or standing still, a window longer than the run or too noisy, a missing node | error |
 | A missing note, section or table, a garbled table | error |
 
