@@ -27,8 +27,11 @@ def rf_points(config=CONFIG):
     """(pav_dbm, rload, freq) of every row of an rf bench, in the configuration and its includes."""
     rows, benches = [], {"rf"}
     for path in _config_files(Path(config)):
-        with open(path, "rb") as handle:
-            document = tomllib.load(handle)
+        try:
+            with open(path, "rb") as handle:
+                document = tomllib.load(handle)
+        except tomllib.TOMLDecodeError as error:
+            raise CommandError(f"{path} is not TOML: {error}") from None
         rows += document.get("spec", [])
         benches |= {bench.get("name") for bench in document.get("bench", [])
                     if "micawave.bench rf" in str(bench.get("command", ""))}
@@ -52,10 +55,17 @@ def rf_points(config=CONFIG):
 def _config_files(path):
     if not path.is_file():
         raise CommandError(f"no configuration {path}")
-    with open(path, "rb") as handle:
-        include = tomllib.load(handle).get("include")
+    try:
+        with open(path, "rb") as handle:
+            include = tomllib.load(handle).get("include")
+    except tomllib.TOMLDecodeError as error:
+        raise CommandError(f"{path} is not TOML: {error}") from None
     includes = [include] if isinstance(include, str) else list(include or [])
-    return [path] + [ROOT / name for name in includes]
+    files = [path] + [ROOT / name for name in includes]
+    missing = [str(name) for name in files if not name.is_file()]
+    if missing:
+        raise CommandError(f"{path} includes {', '.join(missing)}, which does not exist")
+    return files
 
 
 # MATCH

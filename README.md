@@ -46,7 +46,7 @@ make test    # netlists, layouts, Python tests and signoff
 | `micawave.classe` | Ideal class-E waveforms in the rectifier sense |
 | `micawave.ngspice` | Batch ngspice runs on one thread each, one run folder a run, the kit corners, raw files read back, and the check of every probe and `.ic` target against the netlist |
 | `micawave.steady` | The steady-state check on a transient and the accelerated start, see `doc/steady_state.md` |
-| `micawave.bench` | The rf bench (`python -m micawave.bench rf`, deck `benches/rf_rect.sp`) and the entry of the psrr bench, for signoff and while designing, see `doc/rfdc_rect.md` (Benches) |
+| `micawave.bench` | The rf bench (`python -m micawave.bench rf`, deck `benches/rf_rect.sp`) and the entry of the psrr bench, for signoff and while designing, see the rfdc_rect note (Benches) |
 | `micawave.psrr` | The psrr bench (`python -m micawave.bench psrr`, deck `benches/psrr_rect.sp`) |
 | `micawave.replica` | The slope factor of the gate-bias replicas per corner and their resistance n Vt / I, read from `benches/replica.toml` |
 | `micawave.network` | The lossless L-section of the bench match and ABCD helpers |
