@@ -11,13 +11,12 @@ CELLS := rfdc_rect
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all run test netlist layout picture extract replica match time-step rf psrr unbiased firstcut study bias-study steady-benchmark ci-times symmetry pytest table-vi steady signoff venv clean
+.PHONY: all run test netlist layout picture tables tables-check extract replica match time-step rf psrr unbiased slow-nodes study bias-study steady-benchmark firstcut-study ci-times symmetry pytest table-vi steady signoff venv clean
 
 all: netlist layout
 
-run:
-	@echo "make run arrives with the sizing tool (micawave size); it is not written yet."
-	@exit 1
+run: tables
+	$(VENV)/bin/micawave firstcut
 
 test: netlist layout symmetry pytest signoff
 
@@ -54,6 +53,15 @@ build/gds/%.gds: layout/%.py layout/%_sizes.py layout/netlist_reader.py build/ne
 picture: build/gds/rfdc_rect.gds
 	klayout -zz -rd gds=$< -rd png=doc/rfdc_rect.png -r layout/render.py
 
+# DEVICE TABLES
+# Only the tables whose kit model files or grid changed are run again.
+tables: venv
+	$(PYTHON) -m micawave.tables build
+
+tables-check: tables
+	@mkdir -p build/tables
+	set -o pipefail; $(PYTHON) -m micawave.tables check | tee build/tables/check.txt
+
 # EXTRACTION
 extract: build/extracted/rfdc_rect.spice
 
@@ -87,8 +95,12 @@ bias-study: venv extract
 ci-times: venv
 	$(PYTHON) benches/ci_times.py build/signoff/rfdc rf_rect psrr_rect
 
-firstcut: venv
-	$(PYTHON) benches/first_cut.py
+slow-nodes: venv
+	$(PYTHON) benches/slow_nodes.py
+
+firstcut-study: venv netlist tables
+	@mkdir -p build/study
+	set -o pipefail; $(PYTHON) benches/study/firstcut_vs_bench.py | tee build/study/firstcut_vs_bench.txt
 
 steady-benchmark: venv extract
 	$(PYTHON) benches/steady_benchmark.py
@@ -101,7 +113,7 @@ study: venv netlist
 symmetry: $(LAYOUTS)
 	klayout -zz -rd gds=build/gds/rfdc_rect.gds -r layout/symmetry.py
 
-pytest: venv netlist
+pytest: venv netlist tables
 	$(PYTHON) -m pytest -q tests
 
 table-vi: venv

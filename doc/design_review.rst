@@ -315,3 +315,83 @@ note "Steady state on ngspice transients" gives the figures.
      - medium
      - That line is an error of the run.
      - ``test_measure_with_a_raw_file_fails``.
+
+First cut
+---------
+
+These cases were found while the device tables, the Bessel model and the first cut were built.
+The note "First cut from the device tables and the Bessel model" gives the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Eq. 3.7 of the CCDD thesis as printed drops the factor 2 that eq. 3.5 puts on the charge
+       of the two PMOS. At its own output the quadrature of eq. 3.6 returns twice the load, so
+       a width sized on it comes out twice too large.
+     - medium
+     - The form that the quadrature confirms is kept as ``vrec_two_pmos`` beside the printed
+       ``vrec_printed``, and the first cut uses neither directly (F2).
+     - ``test_two_pmos_form_matches_the_quadrature`` and
+       ``test_printed_form_is_the_two_pmos_form_with_i_s0_halved``.
+   * - F2
+     - In eq. 3.3 and eq. 3.4 each PMOS gate is the opposite drain node, so the reverse gate
+       drive grows with V_Rec. The gates of ``rfdc_rect`` are coupled through Cy and biased
+       from ``vbn`` and ``vbp``, so their reverse drive stays at the bias. Applied to this cell,
+       the printed model would count a reverse conduction that grows with the output and
+       describe another cell.
+     - medium
+     - The first cut applies eqs. 3.1 to 3.6 to the biased, individually coupled cell (the cell
+       model), with the fitted slope factor, the coupling of Cy and the loss in Rg.
+     - ``test_the_cell_model_against_a_quadrature_of_its_device_currents`` and
+       ``test_the_power_drawn_from_the_source_balances``.
+   * - F3
+     - Above about -20 dBm into 100 kOhm the gates pass threshold and the exponential overstates
+       the reverse current while a gate turns on. The cell model reads 21 % low at -15 dBm, 43 %
+       low at -10 dBm and 51 % low at 0 dBm, and at the default point the width search ends at
+       its smallest width.
+     - medium
+     - None in this step. ``micawave firstcut`` prints the peak gate drive against the threshold
+       and ``model_range = outside``, and the reason line says when the search ended at an end
+       of its range. The predictor on the tables replaces the model there. The first cut only
+       starts the search, and every binding figure is judged by ngspice.
+     - ``make firstcut-study`` and the listed misses of
+       ``test_cell_model_vout_against_the_rf_bench``.
+   * - F4
+     - The drain current splined as asinh(Id / 1 pA) was off by 127 % at a point in triode
+       11.5 mV from Vds = 0, where a strong-inversion current crosses zero within microvolts in
+       that variable.
+     - medium
+     - The current is scaled by its own magnitude at Vds = +-50 mV for each Vgs before the
+       asinh, so the spline follows the current near Vds = 0 and its logarithm away from it.
+       The largest error above 1 nA is now 0.42 %.
+     - ``make tables-check`` and ``test_conductances_agree_with_a_difference_of_currents``.
+   * - F5
+     - On a uniform 100 mV grid the capacitances were off by up to 12 % of the largest Cgg where
+       the drain junction turns on.
+     - low
+     - The capacitance grid is refined to 25 mV within 1 V of Vds = 0. The largest error is now
+       1.2 %.
+     - ``make tables-check``.
+   * - F6
+     - I_s0 read at the threshold and moved to the 0.4 V bias along the weak-inversion slope
+       gives 0.64 (NMOS) and 0.42 (PMOS) of the current the tables hold at the bias, because
+       the slope eases in moderate inversion.
+     - low
+     - None. The extraction of the thesis is kept. With the table current at the bias instead,
+       the predicted ``vout`` moves by 1 to 6 % from -25 to 0 dBm.
+     - The first-cut note (Device figures).
+   * - F7
+     - At -20 and -25 dBm into 100 kOhm behind the test match the start windows of the rf bench
+       see the cell draw current at both held voltages, and the secant lands below 0 V. Behind
+       a match near their own the runs settle only after 3080 cycles.
+     - medium
+     - The study starts those points from the match that -15 dBm converged to. The start and
+       its budget at low power belong to the settled-run step.
+     - ``make firstcut-study``, which prints the cycles of each point.

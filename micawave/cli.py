@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from itertools import product
 from pathlib import Path
 
-from micawave import bench, match, network, ngspice, replica, steady
+from micawave import bench, bessel, firstcut, match, network, ngspice, replica, steady, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "rfdc.toml"
@@ -70,10 +70,14 @@ def _config_files(path):
 
 # MATCH
 
-def size_match(point, netlist, folder, corner="tt", rounds=MATCH_ROUNDS):
-    """Settle behind the match, synthesise it again from the input impedance, until it stops moving."""
+def size_match(point, netlist, folder, corner="tt", rounds=MATCH_ROUNDS, start=None):
+    """Settle behind the match, synthesise it again from the input impedance, until it stops moving.
+
+    The first round runs behind start (an LSection), or behind the test match. Returns the match
+    point, the history of the rounds and the settled result of the last round.
+    """
     power, rload, frequency = point
-    section = network.LSection(bench.TEST_MATCH["lseries"], bench.TEST_MATCH["cshunt"])
+    section = start or network.LSection(bench.TEST_MATCH["lseries"], bench.TEST_MATCH["cshunt"])
     history = []
     for attempt in range(rounds):
         rf = bench.RfBench(netlist=netlist, folder=Path(folder) / f"round{attempt}", corner=corner,
@@ -90,7 +94,7 @@ def size_match(point, netlist, folder, corner="tt", rounds=MATCH_ROUNDS):
         if change < MATCH_MOVE:
             return match.MatchPoint(power_dbm=power, rload_ohm=rload, frequency_hz=frequency,
                                     zin_re_ohm=zin.real, zin_im_ohm=zin.imag, lseries_h=section.lseries,
-                                    cshunt_f=section.cshunt, corner=corner, netlist=_relative(netlist)), history
+                                    cshunt_f=section.cshunt, corner=corner, netlist=_relative(netlist)), history, result
     raise CommandError("\n".join(history + [f"the match of {power:g} dBm into {rload:g} Ohm still moves "
                                             f"after {rounds} rounds"]))
 
@@ -111,11 +115,28 @@ def match_command(arguments):
                for power, rload, frequency in points]
     with ThreadPoolExecutor(max_workers=max(1, ngspice.workers() // 2)) as pool:
         results = list(pool.map(lambda job: size_match(job[0], netlist, job[1]), zip(points, folders)))
-    for _, history in results:
+    for _, history, _ in results:
         print("\n".join(history))
-    match.write([point for point, _ in results], options.output,
+    match.write([point for point, _, _ in results], options.output,
                 generator=f"micawave match --netlist {_relative(netlist)}")
     print(f"wrote {options.output}")
+    return 0
+
+
+# FIRST CUT
+
+def firstcut_command(arguments):
+    parser = argparse.ArgumentParser(prog="micawave firstcut")
+    parser.add_argument("--frequency", type=float, default=900e6, help="Hz")
+    parser.add_argument("--power", type=float, default=0.0, help="available power, dBm")
+    parser.add_argument("--rload", type=float, default=10e3, help="Ohm")
+    parser.add_argument("--corner", default="tt", choices=list(tables.TABLE_CORNERS))
+    parser.add_argument("--bias", type=float, default=firstcut.BIAS, help="gate bias of both types, V")
+    parser.add_argument("--tables", default=str(tables.FOLDER), help="folder of the device tables")
+    options = parser.parse_args(arguments)
+    cut = firstcut.size(options.frequency, options.power, options.rload, options.corner, options.bias,
+                        Path(options.tables))
+    print("\n".join(firstcut.report(cut)))
     return 0
 
 
@@ -128,14 +149,15 @@ def _relative(path):
 
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
-    commands = {"match": match_command}
+    commands = {"match": match_command, "firstcut": firstcut_command}
     if not arguments or arguments[0] not in commands:
         print(f"usage: micawave {{{','.join(commands)}}} [options]", file=sys.stderr)
         return 2
     try:
         return commands[arguments[0]](arguments[1:])
     except (CommandError, bench.BenchError, ngspice.SpiceError, steady.SteadyStateError,
-            network.NetworkError, match.MatchError, replica.ReplicaError) as error:
+            network.NetworkError, match.MatchError, replica.ReplicaError, tables.TableError,
+            firstcut.FirstCutError, bessel.ModelError) as error:
         print(f"micawave {arguments[0]}: {error}", file=sys.stderr)
         return 1
 

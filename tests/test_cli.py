@@ -81,3 +81,19 @@ def test_configuration_without_an_rf_row_fails(tmp_path):
     limits = LIMITS.split("[[spec]]\nname = \"draw\"")[0].replace("rf.", "ac.")
     with pytest.raises(cli.CommandError, match="no row of the rf bench"):
         cli.rf_points(write_config(tmp_path, own=own, limits=limits))
+
+
+# FIRST CUT
+
+def test_firstcut_prints_each_size_with_its_reason(capsys):
+    assert cli.main(["firstcut", "--power", "-20", "--rload", "100e3"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    names = [line.split(" = ")[0] for line in lines]
+    for name in ("pmos_width_um", "nmos_width_um", "cx_ff", "cy_nmos_ff", "cy_pmos_ff", "vout_v", "model_range"):
+        assert name in names
+    assert "pav_dbm = -20" in lines
+
+
+def test_firstcut_without_tables_fails(tmp_path, capsys):
+    assert cli.main(["firstcut", "--tables", str(tmp_path)]) == 1
+    assert "micawave firstcut: no table" in capsys.readouterr().err

@@ -1,4 +1,4 @@
-rfdc_rect first-cut figures at 900 MHz
+rfdc_rect slow-node figures at 900 MHz: Rg, the Cy unit and the gate capacitances
 
 .param rg_w=0.5e-6 rg_l=68e-6 c_w=18.2e-6 c_l=18.2e-6
 .param mos_l=0.45e-6 nmos_w=10e-6 pmos_w=20e-6 fingers=4 vg=0

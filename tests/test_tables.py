@@ -1,0 +1,203 @@
+import math
+import shutil
+import tomllib
+
+import numpy as np
+import pytest
+
+from micawave import ngspice, tables
+from micawave.replica import thermal_voltage
+from micawave.tables import TableError
+
+CASES = tables.ROOT / "tests" / "cases"
+
+
+@pytest.fixture(scope="module")
+def nmos():
+    return tables.load("nmos", "tt")
+
+
+def copy_table(tmp_path, device="nmos", corner="tt", **changes):
+    """A copy of a built table under tmp_path, with arrays replaced or keys dropped (value None)."""
+    with np.load(tables.path_of(device, corner)) as data:
+        stored = {key: data[key] for key in data.files}
+    for key, value in changes.items():
+        if value is None:
+            del stored[key]
+        else:
+            stored[key] = value
+    path = tables.path_of(device, corner, tmp_path)
+    np.savez(path, **stored)
+    return path
+
+
+# LOADING
+
+def test_a_missing_table_fails(tmp_path):
+    with pytest.raises(TableError, match="no table .*run make tables"):
+        tables.load("nmos", "tt", folder=tmp_path)
+
+
+def test_a_garbled_table_fails(tmp_path):
+    tables.path_of("nmos", "tt", tmp_path).write_bytes(b"PK\x03\x04 not a table")
+    with pytest.raises(TableError, match="not a readable table"):
+        tables.load("nmos", "tt", folder=tmp_path)
+
+
+def test_a_table_without_its_current_fails(tmp_path):
+    copy_table(tmp_path, drain_current=None)
+    with pytest.raises(TableError, match="lacks drain_current"):
+        tables.load("nmos", "tt", folder=tmp_path)
+
+
+def test_a_table_with_a_value_that_is_not_finite_fails(tmp_path, nmos):
+    current = nmos.drain_current.copy()
+    current[10, 10] = np.nan
+    copy_table(tmp_path, drain_current=current)
+    with pytest.raises(TableError, match="drain_current holds a value that is not finite"):
+        tables.load("nmos", "tt", folder=tmp_path)
+
+
+def test_a_cut_table_fails(tmp_path, nmos):
+    copy_table(tmp_path, drain_current=nmos.drain_current[:, :-1])
+    with pytest.raises(TableError, match="the current table is"):
+        tables.load("nmos", "tt", folder=tmp_path)
+
+
+def test_a_table_of_other_model_files_fails(tmp_path):
+    copy_table(tmp_path, fingerprint=np.array("0" * 64))
+    with pytest.raises(TableError, match="other model files or another grid"):
+        tables.load("nmos", "tt", folder=tmp_path)
+
+
+def test_a_table_under_another_name_fails(tmp_path):
+    shutil.copy(tables.path_of("pmos", "tt"), tables.path_of("nmos", "tt", tmp_path))
+    with pytest.raises(TableError, match="holds device 'pmos', not 'nmos'"):
+        tables.load("nmos", "tt", folder=tmp_path)
+
+
+def test_an_unknown_kit_fails(tmp_path):
+    with pytest.raises(TableError, match="the kit nokit has no"):
+        tables.build([("nmos", "tt")], kit="nokit", folder=tmp_path, runs=tmp_path / "runs")
+    with pytest.raises(TableError, match="holds kit 'ihp-sg13g2', not 'nokit'"):
+        tables.load("nmos", "tt", kit="nokit")
+    copy_table(tmp_path, kit=np.array("nokit"))
+    with pytest.raises(TableError, match="the kit nokit has no"):
+        tables.load("nmos", "tt", kit="nokit", folder=tmp_path)
+
+
+def test_unknown_devices_and_corners_fail():
+    with pytest.raises(TableError, match="no device 'nfet'"):
+        tables.load("nfet", "tt")
+    with pytest.raises(TableError, match="unknown corner 'typical'"):
+        tables.load("nmos", "typical")
+
+
+# INTERPOLATION
+
+def test_a_point_outside_the_grid_fails(nmos):
+    assert math.isfinite(float(nmos.current(4.99, -4.99)))
+    with pytest.raises(TableError, match="outside the table"):
+        nmos.current(5.01, 0.0)
+    with pytest.raises(TableError, match="outside the table"):
+        nmos.capacitance("cgg", 0.0, -5.01)
+    with pytest.raises(TableError, match="not finite"):
+        nmos.current(math.nan, 0.0)
+
+
+def test_the_current_at_a_grid_point_is_the_stored_value(nmos):
+    row, column = 300, 120
+    assert nmos.current(nmos.vgs[row], nmos.vds[column]) == pytest.approx(nmos.drain_current[row, column], rel=1e-9)
+
+
+def test_conductances_agree_with_a_difference_of_currents(nmos):
+    step = 1e-5
+    for vgs, vds in ((0.43, 0.071), (1.73, 0.012), (0.21, -0.33)):
+        gm, gds = nmos.conductances(vgs, vds)
+        assert gm == pytest.approx((nmos.current(vgs + step, vds) - nmos.current(vgs - step, vds)) / (2 * step), rel=1e-4)
+        assert gds == pytest.approx((nmos.current(vgs, vds + step) - nmos.current(vgs, vds - step)) / (2 * step), rel=1e-4)
+
+
+def test_table_values_against_a_second_simulation(tmp_path):
+    # Off the grid in both axes: weak inversion, triode, saturation and a forward drain junction
+    points = np.array([[0.313, 0.0437], [1.237, 0.0713], [2.511, 3.307], [-0.771, -0.617]])
+    for device in ("nmos", "pmos"):
+        table = tables.load(device, "tt")
+        sense = 1.0 if device == "nmos" else -1.0
+        simulated = tables.simulate_points(device, "tt", sense * points, tmp_path / device)
+        assert table.current(sense * points[:, 0], sense * points[:, 1]) == pytest.approx(simulated["id"], rel=5e-3)
+        scale = np.max(np.abs(simulated["cgg"]))
+        for name in tables.CAPACITANCES:
+            error = table.capacitance(name, sense * points[:, 0], sense * points[:, 1]) - simulated[name]
+            assert np.max(np.abs(error)) < 0.02 * scale, name
+
+
+def test_width_scales_the_unit(nmos):
+    assert nmos.current(1.0, 1.0, width=3 * nmos.width) == pytest.approx(3 * nmos.current(1.0, 1.0), rel=1e-12)
+    with pytest.raises(TableError, match="no device of width"):
+        nmos.current(1.0, 1.0, width=0.0)
+
+
+# DEVICE FIGURES
+
+class LawTable:
+    """A table stand-in with the square law in triode above vth and no current below it."""
+
+    def __init__(self, device, vth, beta=1e-4):
+        self.device, self.vth, self.beta = device, vth, beta
+        self.vgs = np.linspace(-5, 5, 11)
+        self.path = f"law table {device}"
+
+    def current(self, vgs, vds):
+        sense = 1.0 if self.device == "nmos" else -1.0
+        vgs, vds = sense * np.asarray(vgs), sense * np.asarray(vds)
+        return sense * self.beta * np.maximum(vgs - self.vth - vds / 2, 0.0) * vds
+
+
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+def test_the_threshold_of_a_triode_law_is_its_vth(device):
+    assert tables.threshold(LawTable(device, 0.55)) == pytest.approx(0.55, abs=1e-9)
+    assert tables.threshold(LawTable(device, 0.8)) == pytest.approx(0.8, abs=1e-9)
+
+
+def test_i_s0_against_a_hand_reading_of_one_ngspice_point(tmp_path, nmos):
+    reading = tomllib.loads((CASES / "is0_reading.toml").read_text())
+    assert tables.threshold(nmos) == pytest.approx(reading["vgs_v"], abs=1e-3)
+    assert tables.specific_current(nmos) * 1e-6 == pytest.approx(reading["i_s0_per_um_a"], rel=5e-3)
+
+    # The reading is still what the kit gives
+    deck = "\n".join(["is0 reading", ".include corner.spi",
+                      f"Vd d 0 dc {reading['vds_v']}", f"Vg g 0 dc {reading['vgs_v']}",
+                      "XM d g 0 0 sg13_hv_nmos w=5e-06 l=4.5e-07 ng=2 m=1",
+                      ".control", "op", "let drain = -i(Vd)", "echo drain_current = $&drain", ".endc", ".end", ""])
+    result = ngspice.run(deck, tmp_path, raw=False, files={"corner.spi": "\n".join(ngspice.corner_lines("tt")) + "\n"})
+    assert result.figures["drain_current"] == pytest.approx(reading["drain_current_a"], rel=1e-4)
+    hand = reading["drain_current_a"] / (1 - math.exp(-reading["vds_v"] / thermal_voltage(27))) / 5e-6
+    assert hand * 1e-6 == pytest.approx(reading["i_s0_per_um_a"], rel=1e-4)
+    assert nmos.current(reading["vgs_v"], reading["vds_v"]) == pytest.approx(reading["drain_current_a"], rel=2e-3)
+
+
+def test_slope_factor_of_the_tables_is_that_of_the_replica_fit():
+    # benches/replica.toml fits n on a W/L = 10 um / 1 um device; the table unit is 5 um / 0.45 um,
+    # so the two agree within a few per cent, not exactly
+    from micawave import replica
+    for device in ("nmos", "pmos"):
+        table = tables.load(device, "tt")
+        assert tables.slope_factor(table) == pytest.approx(replica.read()["tt"][f"n_{device}"], rel=0.06)
+
+
+def test_interpolation_errors_need_points_on_both_sides_of_the_floor(nmos):
+    points = np.array([[1.0, 1.0], [2.0, 2.0]])
+    simulated = {"id": nmos.current(points[:, 0], points[:, 1])}
+    simulated.update({name: nmos.capacitance(name, points[:, 0], points[:, 1]) for name in tables.CAPACITANCES})
+    with pytest.raises(TableError, match="both sides of the current floor"):
+        tables.interpolation_errors(nmos, points, simulated)
+
+
+def test_interpolation_errors_of_a_known_offset(nmos):
+    points = np.array([[1.0, 1.0], [2.0, 2.0], [-1.0, 0.5]])
+    simulated = {"id": nmos.current(points[:, 0], points[:, 1]) * np.array([1.01, 0.98, 1.0])}
+    simulated.update({name: nmos.capacitance(name, points[:, 0], points[:, 1]) for name in tables.CAPACITANCES})
+    figures = tables.interpolation_errors(nmos, points, simulated)
+    assert figures["id_rel_max"] == pytest.approx(0.02 / 0.98, rel=1e-9)
+    assert figures["cgg_max"] == 0

@@ -3,13 +3,13 @@
 A 900 MHz RF-DC rectifier on IHP SG13G2 3.3 V devices with a self-powered nanoamp gate bias, and `micawave`, the Python tool that sizes it. The rectifier is a one-stage cross-coupled differential-drive (CCDD) cell whose gates are AC coupled to the opposite input and DC biased by a reference powered from the rectified output. The block needs no supply of its own and is signed off as one analog block, `rfdc_top`.
 
 ```
-make run     # size the default design (not written yet, see below)
+make run     # first cut of the default design
 make test    # netlists, layouts, Python tests and signoff
 ```
 
 `make test` builds every netlist with xschem and every layout with its KLayout generator, checks the mirror symmetry of `rfdc_rect`, runs the Python tests and then `signoff run signoff/rfdc.toml`, and prints `signoff/pending`. It fails when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. Each command creates the virtual environment it needs under `build/`.
 
-`make run` arrives with the sizing tool (`micawave size`). Until then it prints that it is not written yet and exits with an error.
+`make run` builds the device tables it needs and runs `micawave firstcut` at the default operating point (900 MHz, 0 dBm available, 10 kOhm, tt). It prints the first-cut widths, Cx and Cy, each with the reason for its value, the gate bias the cut assumes, the `vout` and PCE of the subthreshold cell model, and whether the gates stay below threshold, where that model holds. At the default point they do not, so the line `model_range = outside` says that `vout` is no prediction there. On a fresh machine the first run takes about two minutes on two cores, most of it for the virtual environment and the six device tables, and later runs take about a second. `micawave size` with the Optuna search will replace the first cut here.
 
 ## What the project needs
 
@@ -51,9 +51,12 @@ make test    # netlists, layouts, Python tests and signoff
 | `micawave.replica` | The slope factor of the gate-bias replicas per corner and their resistance n Vt / I, read from `benches/replica.toml` |
 | `micawave.network` | The lossless L-section of the bench match and ABCD helpers |
 | `micawave.match` | The match table `benches/match.toml`, read and written |
-| `micawave.cli` | The `micawave` command, now with `micawave match` |
-| `tables`, `bessel`, `predict`, `search` | Not written yet |
+| `micawave.cli` | The `micawave` command, with `micawave match` and `micawave firstcut` |
+| `micawave.tables` | Large-signal tables of sg13_hv_nmos and sg13_hv_pmos (drain current and the gate and drain capacitances over Vgs and Vds from -5 V to 5 V) at tt, ss_cold and ff_hot, built by `make tables`, with the threshold, I_s0 and slope factor read from them |
+| `micawave.bessel` | The subthreshold model of the CCDD thesis (eq. 3.7 as printed, the two-PMOS form that the quadrature of eq. 3.6 confirms, and the form with the fitted slope factor) |
+| `micawave.firstcut` | The cell model of `rfdc_rect` built on the same integrals, and the first-cut sizes (`micawave firstcut`), see the note "First cut from the device tables and the Bessel model" |
+| `predict`, `search` | Not written yet |
 
-`make table-vi` compares the extractor on the ideal class-E waveforms with Table VI of the waveform-guided paper and prints every entry's error. It is also the command of the planted fault `harmonic_phase_flipped`. `make steady` runs the steady-state tests on synthetic runs and is the command of the planted fault `first_cycle_read`. `make steady-benchmark` compares the accelerated start with a fixed 2000-cycle transient on the extracted cell and takes about five minutes on eight cores. `make firstcut` prints the first-cut figures of `rfdc_rect` at every corner.
+`make table-vi` compares the extractor on the ideal class-E waveforms with Table VI of the waveform-guided paper and prints every entry's error. It is also the command of the planted fault `harmonic_phase_flipped`. `make steady` runs the steady-state tests on synthetic runs and is the command of the planted fault `first_cycle_read`. `make steady-benchmark` compares the accelerated start with a fixed 2000-cycle transient on the extracted cell and takes about five minutes on eight cores. `make slow-nodes` prints the time constants of the slow nodes of `rfdc_rect` at every corner. `make tables-check` compares the device tables with ngspice at 400 points off their grid, and `make firstcut-study` sets the cell model beside settled rf runs on the schematic from -25 to 0 dBm.
 
 The rf and psrr benches run on `rfdc_rect` with the match and gate bias supplied by the bench. Under signoff they take the extracted netlist and the corner from signoff. While designing they take `--corner`, `--netlist` and the operating point (`make rf`, `make psrr` on the extracted netlist). `make extract` writes that netlist with `signoff extract`. `make match` sizes the bench match of every operating point of the rf rows at tt and writes `benches/match.toml`, `make replica` fits the replica table, `make time-step` compares the time steps of the rf bench with T/400, `make unbiased` runs the rf bench with the gate bias off at tt and ss_cold, `make bias-study` sweeps the bench bias levels, and `make ci-times` prints the CI time table from the last signoff run. Each of these takes minutes and none of them runs in `make test`.

@@ -172,7 +172,7 @@ The storage capacitor with its load and the gate networks are the slow modes of 
 | NMOS gates with the bench replica | `gn1`, `gn2` | 320.1 | 344.7 | 302.6 | 357.5 | 284.3 |
 | PMOS gates with the bench replica | `gp1`, `gp2` | 366.1 | 385.0 | 351.8 | 411.5 | 321.2 |
 
-`make firstcut` (`benches/first_cut.py` running `benches/first_cut.sp` at every corner) prints the figures of this note, but for the unbiased start. At tt it gives `tt_rg_ohm = 220511`, `tt_cunit_f = 4.99772e-13` and `tt_rg_cy_cycles = 99.1846`, and the gate capacitances `tt_cgate_p_off_f = 2.05553e-14`, `tt_cgate_p_on_f = 4.19072e-14`, `tt_cgate_n_off_f = 1.1246e-14` and `tt_cgate_n_on_f = 2.22594e-14`. The product 220.5 kOhm x 0.500 pF = 110 ns agrees with the printed `tt_rg_cy_s`. At ss_cold Rg is 320.6 kOhm and a Cy unit 0.549 pF (`ss_cold_rg_ohm = 320620`, `ss_cold_cunit_f = 5.4933e-13`), so the product is 1.60 times its tt value. The replica rows are printed as `tt_rg_replica_n_cy_cycles = 320.125` and `tt_rg_replica_p_cy_cycles = 366.147`, from the replica resistances of `benches/replica.toml`. At tt, (220.5 kOhm + 2 x 230.4 kOhm) x (0.500 pF + 22.3 fF) x 900 MHz = 320 cycles. The bias filters join the table when `rfdc_gate` exists.
+`make slow-nodes` (`benches/slow_nodes.py` running `benches/slow_nodes.sp` at every corner) prints the figures of this note, but for the unbiased start. At tt it gives `tt_rg_ohm = 220511`, `tt_cunit_f = 4.99772e-13` and `tt_rg_cy_cycles = 99.1846`, and the gate capacitances `tt_cgate_p_off_f = 2.05553e-14`, `tt_cgate_p_on_f = 4.19072e-14`, `tt_cgate_n_off_f = 1.1246e-14` and `tt_cgate_n_on_f = 2.22594e-14`. The product 220.5 kOhm x 0.500 pF = 110 ns agrees with the printed `tt_rg_cy_s`. At ss_cold Rg is 320.6 kOhm and a Cy unit 0.549 pF (`ss_cold_rg_ohm = 320620`, `ss_cold_cunit_f = 5.4933e-13`), so the product is 1.60 times its tt value. The replica rows are printed as `tt_rg_replica_n_cy_cycles = 320.125` and `tt_rg_replica_p_cy_cycles = 366.147`, from the replica resistances of `benches/replica.toml`. At tt, (220.5 kOhm + 2 x 230.4 kOhm) x (0.500 pF + 22.3 fF) x 900 MHz = 320 cycles. The bias filters join the table when `rfdc_gate` exists.
 
 ## Layout
 
