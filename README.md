@@ -9,7 +9,7 @@ make test    # netlists, layouts, Python tests and signoff
 
 `make test` builds every netlist with xschem and every layout with its KLayout generator, checks the mirror symmetry of `rfdc_rect`, runs the Python tests and then `signoff run signoff/rfdc.toml`, and prints `signoff/pending`. It fails when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. Each command creates the virtual environment it needs under `build/`.
 
-`make run` builds the device tables it needs and runs `micawave firstcut` at the default operating point (900 MHz, 0 dBm available, 10 kOhm, tt). It prints the first-cut widths, Cx and Cy, each with the reason for its value, the gate bias the cut assumes, the `vout` and PCE of the subthreshold cell model, and whether the gates stay below threshold, where that model holds. At the default point they do not, so the line `model_range = outside` says that `vout` is no prediction there. On a fresh machine the first run takes about two minutes on two cores, most of it for the virtual environment and the six device tables, and later runs take about a second. `micawave size` with the Optuna search will replace the first cut here.
+`make run` builds the device tables it needs and runs `micawave firstcut` at the default operating point (900 MHz, 0 dBm available, 10 kOhm, tt). It prints the first-cut widths, Cx and Cy, each with the reason for its value, the gate bias the cut assumes, the `vout` and PCE of the subthreshold cell model, and whether the gates stay below threshold, where that model holds. At the default point they do not, so the line `model_range = outside` says that `vout` is no prediction there. On a fresh clone with an empty HOME the first run took 56 s on two cores, most of it for the virtual environment and the six device tables, and a later run takes under a second. `micawave size` with the Optuna search will replace the first cut here.
 
 ## What the project needs
 

@@ -15,7 +15,7 @@ Each table covers Vgs and Vds from -5 V to 5 V, which holds both directions of c
 
 The current is splined as asinh(Id / S(Vgs)), with S the larger magnitude of the current at Vds = +-50 mV. Near Vds = 0 the spline then follows the current itself, in weak inversion and in triode alike, and away from it the logarithm of the current. With a fixed scale of 1 pA instead, a point in triode 11.5 mV from Vds = 0 was off by 127 %.
 
-`make tables` writes the tables under `build/tables/`. Each carries a hash of the kit's MOS model files, the PSP library and the grid, so it is built again when either changes, and a table whose hash differs is refused with the request to run `make tables`. They take 17 s on eight cores and 96 s of CPU in all.
+`make tables` writes the tables under `build/tables/`. Each carries a hash of the kit's MOS model files, the PSP library and the grid, so it is built again when either changes, and a table whose hash differs is refused with the request to run `make tables`. Building all six took 15 s on eight cores and 83 s of CPU (`python -m micawave.tables build --force`).
 
 ### Interpolation error
 
@@ -25,9 +25,9 @@ The current is splined as asinh(Id / S(Vgs)), with S the larger magnitude of the
 |---|---|---|---|---|---|---|
 | nmos tt | 0.002 % | 0.07 % | 0.21 % | 0.7 pA | 0.14 % | 0.79 % |
 | nmos ss_cold | 0.003 % | 0.05 % | 0.42 % | 9.7 pA | 0.17 % | 1.19 % |
-| nmos ff_hot | 0.003 % | 0.08 % | 0.24 % | 13.5 pA | 0.08 % | 0.83 % |
+| nmos ff_hot | 0.003 % | 0.08 % | 0.24 % | 13.5 pA | 0.07 % | 0.83 % |
 | pmos tt | 0.002 % | 0.05 % | 0.15 % | 2.7 pA | 0.06 % | 0.41 % |
-| pmos ss_cold | 0.002 % | 0.07 % | 0.34 % | 2.4 pA | 0.06 % | 0.97 % |
+| pmos ss_cold | 0.002 % | 0.07 % | 0.34 % | 2.4 pA | 0.06 % | 0.96 % |
 | pmos ff_hot | 0.003 % | 0.05 % | 0.09 % | 1.0 pA | 0.02 % | 0.27 % |
 
 On a uniform 100 mV grid the capacitance errors reached 12 % of the largest Cgg where the drain junction turns on (Vds of about -0.5 V for the NMOS and +0.7 V for the PMOS), and the refined grid brings them to the figures above.
