@@ -1,6 +1,6 @@
 # One ngspice operating point of the NMOS table unit (sg13_hv_nmos, w = 5 um, l = 0.45 um, ng = 2,
 # bulk on source) at tt, 27 C, read from the output of `op` and `print -i(Vd)`.
-# The gate sits at the threshold of the tt table, so the reading gives I_s0 by hand:
+# The gate sits at the threshold of the tt table, so a hand calculation gives I_s0 from the reading:
 # I_s0 / W = Id / (1 - exp(-Vds / Vt)) / W = 3.4242e-6 / 0.979059 / 5e-6 = 0.69948 uA/um.
 device = "nmos"
 corner = "tt"

@@ -45,7 +45,7 @@ The threshold is found by linear extrapolation at the peak of gm, with |Vds| = 0
 | ff_hot | nmos | 0.550 | 0.755 | 1.454 | 5.99 | 2.83 |
 | ff_hot | pmos | 0.537 | 0.309 | 1.536 | 12.11 | 5.23 |
 
-At the tt threshold of the NMOS (0.6499 V) ngspice gives 3.4242 uA at Vds = 0.1 V, so I_s0 / W is 0.6995 uA/um by hand, against 0.6992 uA/um from the tables (`tests/cases/is0_reading.toml`). The fitted n lies within 6 % of the replica fit on its 10 um / 1 um device.
+At the tt threshold of the NMOS (0.6499 V) ngspice gives 3.4242 uA at Vds = 0.1 V, and the hand calculation of eq. 3.1 gives I_s0 / W = 0.6995 uA/um, against 0.6992 uA/um from the tables (`tests/cases/is0_reading.toml`). The fitted n lies within 6 % of the replica fit on its 10 um / 1 um device.
 
 ## Eq. 3.7 and the quadrature of eq. 3.6
 
