@@ -50,11 +50,13 @@ def test_the_cell_model_against_a_quadrature_of_its_device_currents(amplitude, l
 
 def test_the_power_drawn_from_the_source_balances():
     point = firstcut.cell_point(0.4, 3e-6, NMOS, PMOS, VT)
-    # Both sides draw from the source through Cx, the gates through Cy into Rg
-    drain = lambda theta: point.vx + 0.4 * math.cos(theta)  # noqa: E731
+    # Both sides draw from the source through Cx into the devices, which feed the load
     source = 2 * mean(lambda theta: 0.4 * math.cos(theta) * (pmos_current(point, theta) + nmos_current(point, theta)))
-    assert source + point.gate_power == pytest.approx(point.input_power, rel=1e-6)
-    assert drain(0) > 0
+    assert source == pytest.approx(point.vout * point.load_current + point.device_power, rel=1e-6)
+
+    # Four gates swing by g Va across Rg
+    hand = 2 * (0.93 * 0.4) ** 2 / (2 * firstcut.RG) + 2 * (0.88 * 0.4) ** 2 / (2 * firstcut.RG)
+    assert point.gate_power == pytest.approx(hand, rel=1e-12)
 
 
 def test_a_load_just_inside_and_just_past_the_zero_output():
