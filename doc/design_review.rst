@@ -36,11 +36,12 @@ First review
      - Start from ``.ic`` on the slow nodes (never ``uic``), two short windows and a secant on
        the storage current, a final window under the unchanged check, and a time step from a
        convergence test between T/55 and T/200.
-     - ``test_accelerated_start_settles_a_linear_cell``,
-       ``test_accelerated_start_doubles_then_fails_with_its_cycles_and_drift``, the restart cases
-       T5 and the rf bench on the extracted cell, which settles in 680 or 1480 cycles at every
-       point and corner of the signoff run (rfdc_rect note, Benches). The time step is T/200 from ``make time-step``, with the
-       case T4.
+     - The start was rebuilt for the settled-run budget (B1 to B4, H1 to H8), with
+       ``test_kick_of_a_gate_that_follows_vout_is_read_from_held_windows_only``,
+       ``test_accelerated_start_fails_after_its_restarts_with_cycles_and_history`` and the rf
+       bench on the extracted cell, which settles in 280 or 480 cycles at every point and corner
+       of the signoff run (note "CI time table"). The time step is T/200 from ``make time-step``,
+       with the case T4.
    * - R3
      - The locked rows imply about 115 rf, 135 psrr, 180 start-up and 45 bias runs, which do not
        fit 60 minutes on two cores at unaccelerated run times.
@@ -48,8 +49,10 @@ First review
      - A CI time table from one-core measurements, the rf run held to its budget through R2, and
        power sweeps and extra samples in ``make proof``.
      - The CI time table (note "CI time table") from the one-core times of the rf and psrr
-       runs of ``signoff run``. The projection for ``rfdc_top`` exceeds 60 minutes at the present
-       cycle counts and is listed as the miss ``miss:ci_time_projection``.
+       runs of ``signoff run``. At the budget of 480 cycles the rf, psrr and neighbour runs of
+       ``rfdc_top`` project to 38.1 minutes on two cores if a cycle of the top costs what one of
+       ``rfdc_rect`` costs, and to 76.0 at twice that. Start-up and bias runs are not timed yet,
+       so the miss ``miss:ci_time_projection`` stays, narrowed to these figures.
    * - R4
      - A beta multiplier without its start-up device stays at 1e-15 A at ss_cold, and a deviation
        taken from that final value reads 0.2 %.
@@ -203,6 +206,167 @@ Review of the changes after the second review
      - Not covered yet. Comes with the guard-ring check (pending row
        ``release:proof:guard_ring_check``).
 
+Review of the settled-run budget
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - At 0 dBm into 10 kOhm the lower start window climbs toward the end on a mode of about
+       29 cycles, and each gate follows a fifth to a half of that. Extrapolating the gate along
+       its 300 to 400-cycle mode puts it 0.1 to 0.2 V from its end, and the run takes 480 to 680
+       cycles.
+     - high
+     - ``vout`` is held by a source in the start windows and the secant is taken on that
+       source's mean current. Each gate starts at its level less the kick read from the held
+       windows. The code takes a map of slow nodes and their own modes, not four named gates.
+     - ``test_kick_of_a_gate_that_follows_vout_is_read_from_held_windows_only``, where a gate
+       that follows 0.3 of the ``vout`` transient is placed within 0.1 mV and the first final
+       run is accepted at 280 cycles, while a free window misreads the kick by 45 mV. On the
+       extracted cell, 11 of the 14 rf runs of the signoff run are accepted at 280 cycles.
+   * - B2
+     - At -10 dBm into 100 kOhm ``vout`` relaxes on its own mode, about 280 cycles by the
+       estimate of the review, while C R_L is 450. A restart by the longest mode leaves -0.45 of
+       the start error.
+     - high
+     - ``vout`` restarts on its own mode, the storage capacitor over the load in parallel with
+       the output conductance from the Newton step, refreshed from every refused run. The
+       longest mode stays in the acceptance bound only. On the extracted cell the own mode at
+       -10 dBm is 62 to 74 cycles.
+     - ``test_first_restart_on_the_own_mode_of_vout_is_accepted`` (280 against 450 cycles,
+       accepted on the first restart), ``test_restart_of_vout_against_a_hand_calculation`` and
+       ``test_restart_on_the_storage_mode_lands_further_from_the_end``.
+   * - B3
+     - The slope noise of a window does not depend on the start, so a restart of the same length
+       cannot mend an undecided run.
+     - high
+     - The first final window is sized from the residual noise of the check window, an
+       undecided run is lengthened rather than repeated, and each final run says whether drift,
+       a harmonic or noise refused it. ``make time-step`` prints the slope noise of every step
+       taken to a 100-cycle window.
+     - ``test_undecided_window_is_lengthened_and_accepted``, beside the same run repeated at its
+       length and still undecided, and ``test_noise_window_just_inside_and_just_past_its_limit``.
+       The largest slope noise at 100 cycles on the extracted cell is 1.6e-2 of the bound, at
+       -10 dBm and T/200 (rfdc_rect note, rf bench).
+   * - B4
+     - At -10 dBm into 100 kOhm with a guess of 1.2 V, a window 30 % below starts at 0.84 V,
+       under the 1.0 V at which the reference is held to start, and the secant joins the
+       unbiased branch to the biased one.
+     - high
+     - The start windows lie at the guess plus and minus its stated error, never below the start
+       voltage of the reference plus 10 %. The rf bench takes 1.1 V as its floor.
+     - ``test_lower_start_window_is_raised_to_the_floor``,
+       ``test_lower_start_window_just_over_the_floor_is_kept`` and
+       ``test_both_start_windows_under_the_floor_fail``. The case on the ``rfdc_top`` schematic at
+       ss_cold is not run yet. It comes with step 8 of the plan, which draws ``rfdc_bias`` and the
+       schematic of ``rfdc_top``.
+   * - B5
+     - The neighbour bench would count its budget in 100 ns load periods, 90 RF cycles each,
+       beyond the time limit of one run, and the projection did not count it.
+     - high
+     - The neighbour bench settles the rf bench first and judges an 8-period window of 720 RF
+       cycles. The projection counts every bench at its largest allowed count, the neighbour
+       bench at 480 + 720 RF cycles.
+     - ``benches/ci_times.py`` and ``test_rows_medians_and_projection_by_hand``. The neighbour
+       bench itself is not built. It comes with step 16 of the plan (proof), and its cycles are
+       counted in the projection until then.
+
+Held start
+----------
+
+These cases were found while the held start was built and run on the extracted ``rfdc_rect``.
+The note "Steady state on ngspice transients" gives the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - A final run that starts free lets ``vout`` dip by 120 mV at 0 dBm (33 mV at -10 dBm)
+       while the match rings up. The PMOS gates then take a kick of +4.5 mV instead of the
+       +11.4 mV read in the held windows, and the first final run was refused on the PMOS gate
+       means at 2.4e-3 to 3.2e-3 of ``vout`` at 0 dBm at tt, ss_cold and ff_hot.
+     - high
+     - The final run holds ``vout`` at its start through a switch for 20 cycles and then
+       releases it, so that the gates take the kick that the held windows read.
+     - The signoff run of this change (note "CI time table").
+   * - H2
+     - The currents of the start windows carry the kick of the gates, 1.1 uA at 0 dBm and
+       0.46 uA at -10 dBm, so the secant lands 0.2 to 0.4 % low. Over windows 30 % either side
+       the curvature adds more, and the secant at -10 dBm landed 3.7 % low. Every run then
+       needed a restart, and the -10 dBm runs were still refused after three.
+     - high
+     - A check window of 30 cycles is held at the secant with every slow node at its level less
+       the kick, and one Newton step with the slope of the parabola through the three windows
+       starts the final run. To stay within the budget the start windows take 25 cycles each.
+     - ``test_newton_steps_on_the_parabola_through_three_windows``,
+       ``test_newton_falls_back_to_the_chord_where_the_parabola_rises`` and the signoff run, where
+       the Newton step at -10 dBm and tt lands at 1.8745 V against a settled 1.8754 V.
+   * - H3
+     - ``xp`` and ``xn`` started at half of ``vout``. Held 1 % below and above the settled
+       ``vout`` at 0 dBm, the PMOS kick then read +35 mV and -12 mV, against +11.4 mV at the
+       settled value, so no interpolation could place the gates.
+     - medium
+     - The check window and the final runs start ``xp`` and ``xn`` at the running mean read in
+       the held windows. The kick then reads +11.4 mV at all three values.
+     - The history of each rf run, which prints the kicks of every window.
+   * - H4
+     - A hold through 1 kOhm, so that the ripple forms on the storage capacitor as it does when
+       ``vout`` is free, recovers from the ring-up on a mode of about 5 cycles. The check window
+       then read 0.43 % low at 0 dBm and every 0 dBm run needed a restart.
+     - medium
+     - None. The source holds ``vout`` directly.
+     - A trial run at every corner of the signoff points, not kept.
+   * - H5
+     - At +3 dBm into 100 kOhm the settled ``vout`` lies 0.12 to 0.38 % above the one that the
+       held check window gives, where the ripple is 1.3 %. The first final run is refused on the
+       PMOS gate means at 2.3e-3 to 2.9e-3 of ``vout``.
+     - medium
+     - None. The run is accepted on its first restart, at 480 cycles, within the budget.
+     - The signoff run of this change (note "CI time table").
+   * - H6
+     - The residual noise of a start window, taken from a quadratic fit over its later half,
+       read 1.9e-4 to 5.1e-4 V at +3 dBm because the ring-up was still in it, and sized the
+       first final window at 122 to 131 cycles where 100 gave 2e-3 of the bound.
+     - medium
+     - The noise comes from the third differences of the cycle means of the check window.
+     - ``test_held_window_against_a_hand_calculation`` and the signoff run.
+   * - H7
+     - Figures of two runs settled each on its own differ by up to the drift still to come,
+       0.2 % of ``vout`` and twice that in PCE, so a step that agrees within 0.1 % could not be
+       told from one that does not.
+     - medium
+     - ``make time-step`` repeats the final run of the T/400 reference at each step from the
+       same start values, so the runs differ by the step alone.
+     - ``make time-step`` (rfdc_rect note, rf bench).
+   * - H8
+     - The restart put ``vout`` at the end of the window plus its own mode times the slope,
+       which takes the slope of the window's middle to its end and leaves 0.18 of the remaining
+       deviation on a 280-cycle mode and about half on a 100-cycle one.
+     - medium
+     - ``vout`` restarts at the mean of the window plus its own mode times its slope.
+     - ``test_restart_puts_vout_of_an_exponential_tail_at_its_end``.
+   * - H9
+     - The restart of a PMOS gate moves it by its own slope, which also holds the drift of
+       ``vout`` that the gate follows through its bias, scaled up by the growth factor of up to
+       exp(2). In the synthetic case of B2 the PMOS gate restarts 1.2 mV off its level less the
+       kick.
+     - low
+     - None yet. Every restart of the signoff run was accepted.
+     - ``test_first_restart_on_the_own_mode_of_vout_is_accepted`` prints the restart.
+
 Harmonic core
 -------------
 
@@ -266,16 +430,18 @@ note "Steady state on ngspice transients" gives the figures.
      - The start windows begin 30 % below and above the guess, so that they bracket the settled
        ``vout`` at tt and ff_hot. No fix yet at ss_cold. The check itself is unchanged, so the
        case costs time, never a wrong figure.
-     - ``make steady-benchmark``, which prints the history of each corner. The restart of T5
-       now corrects the start of a refused final run, and the rf bench takes 680 cycles at
-       ss_cold as at tt.
+     - The held start windows and the check window (B1, H2) replaced the free windows. The rf
+       bench now takes 280 cycles at ss_cold, 0 dBm and 10 kOhm as at tt (note "CI time
+       table").
    * - T4
      - The ripple figure of the rf bench at T/100 reads 0.4 % below T/400 at both binding points
        (1.0321 % against 1.0359 % at 0 dBm), while every other figure agrees within 0.06 %.
        Peak-to-peak follows the sharp conduction edges, which a coarse step rounds.
      - medium
-     - The bench runs at T/200, where every figure agrees within 0.1 %. It costs twice the CPU of
-       T/100.
+     - The ripple is now held to 1 % of its value and every other figure to 0.1 %, with the
+       runs of each step started from the same values (H7). T/100 then passes at tt but not at
+       ss_cold and -10 dBm, where the input impedance differs by 0.13 % and the run is refused,
+       so the bench stays at T/200, twice the CPU of T/100.
      - ``make time-step`` (rfdc_rect note, rf bench).
    * - T5
      - With the bench replica both gates of a type return through one resistance, so their
@@ -287,11 +453,9 @@ note "Steady state on ngspice transients" gives the figures.
      - A refused final run restarts from the starts that ``restart_starts`` derives from the
        slopes at its end, with the PMOS gates taken against ``vout``. The step is held to three
        times the excursion the run showed.
-     - ``test_restart_start_of_a_kicked_gate_against_a_hand_calculation``,
-       ``test_restart_settles_a_kicked_gate_on_the_first_doubling``,
-       ``test_run_from_the_operating_point_alone_is_still_refused_at_400_cycles``,
-       ``test_restart_takes_a_gate_against_its_rail`` and
-       ``test_restart_step_is_held_to_three_excursions_of_the_run``.
+     - The kick is now read in held windows and cancelled before the first final run (B1).
+       ``test_first_restart_on_the_own_mode_of_vout_is_accepted`` and
+       ``test_restart_step_is_held_to_three_excursions_of_the_run`` hold the restart.
    * - T6
      - The input impedance of the extracted cell differs from the schematic's by 40 % in its real
        part at 0 dBm, and the -10 dBm match has a loaded Q of 22. On the schematic behind the
@@ -392,6 +556,8 @@ The note "First cut from the device tables and the Bessel model" gives the figur
        see the cell draw current at both held voltages, and the secant lands below 0 V. Behind
        a match near their own the runs settle only after 3080 cycles.
      - medium
-     - The study starts those points from the match that -15 dBm converged to. The start and
-       its budget at low power belong to the settled-run step.
+     - The study starts those points from the match that -15 dBm converged to. With the held
+       start of the settled-run step they settle in 680 cycles, two restarts over the budget.
+       The study gives the bench no floor for its start windows, because ``rfdc_rect`` holds no
+       reference.
      - ``make firstcut-study``, which prints the cycles of each point.

@@ -9,14 +9,12 @@ from pathlib import Path
 
 import numpy as np
 
-from micawave import match, ngspice, replica, steady
+from micawave import match, ngspice, psrr, replica, steady
 from micawave.harmonics import dbm_to_watt, source_amplitude
+from micawave.settings import BIAS_N, BIAS_P, MATCH, ROOT, SCHEMATIC, BenchError, condition, signoff_environment
 
-ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "rf_rect.sp"
 NOTE = ROOT / "doc" / "rfdc_rect.md"
-MATCH = ROOT / "benches" / "match.toml"
-SCHEMATIC = ROOT / "build" / "netlist" / "rfdc_rect.spice"
 
 GATES = ("xdut.gn1", "xdut.gn2", "xdut.gp1", "xdut.gp2")
 SOURCE_OHM = 50.0
@@ -29,23 +27,27 @@ DEVICES = {
     "mp2": ("xdut.xn", "xdut.gp2", "vout", "vout"),
 }
 
-# The NMOS gates sit BIAS_N above gnd and the PMOS gates BIAS_P below vout. The levels are
-# chosen in the rfdc_rect note (Bench bias).
-BIAS_N = 0.4
-BIAS_P = 0.4
+# Fast nodes that a final run starts at their running mean
+RUNNING = ("xdut.xp", "xdut.xn")
 
-# The largest step whose figures agree with T/400 within 0.1 % at tt (make time-step).
+# Own mode of each gate, from the slow-node table of the rfdc_rect note
+GATE_MODES = {"xdut.gn1": "NMOS gates with the bench replica", "xdut.gn2": "NMOS gates with the bench replica",
+              "xdut.gp1": "PMOS gates with the bench replica", "xdut.gp2": "PMOS gates with the bench replica"}
+
+# The largest step whose figures agree with T/400 within 0.1 %, the ripple within 1 %, at tt and
+# ss_cold (make time-step).
 STEPS_PER_CYCLE = 200
 
 STORE_F = 5e-12
 
+# The reference is held to start at 1.0 V, so no start window lies under it plus 10 %.
+REFERENCE_START = 1.0
+# Stated error of the fallback guess from the pce_0dbm row
+FALLBACK_ERROR = 0.3
+
 # An L-section sized once for 1626 - j2671 Ohm, the input impedance of the cell settled behind
 # it at tt, 0 dBm and 10 kOhm. It starts the iteration of micawave match.
 TEST_MATCH = {"lseries": 48.3e-9, "cshunt": 272.8e-15}
-
-
-class BenchError(RuntimeError):
-    """A bench that cannot be set up or whose run gives no figure."""
 
 
 @dataclass
@@ -69,6 +71,7 @@ class RfBench:
     note: Path = NOTE
     deck: Path = DECK
     replica_table: Path = replica.TABLE
+    start_floor: float = REFERENCE_START * (1 + steady.REFERENCE_MARGIN)
 
     @property
     def period(self):
@@ -86,6 +89,12 @@ class RfBench:
         return ([steady.Node("vout", "mean", tau), steady.Node("rfp", "fundamental"),
                  steady.Node("rfn", "fundamental")]
                 + [steady.Node(gate, "fundamental", tau) for gate in GATES])
+
+    def modes(self):
+        """Own mode of each gate in cycles, for its kick and its restart."""
+        table = steady.read_slow_nodes(self.note)
+        return {gate: steady.slow_mode(table, mode, self.corner, self.frequency)
+                for gate, mode in GATE_MODES.items()}
 
     def operating_point(self, vout):
         """The gates without RF, where Rg and the replica resistance carry no current."""
@@ -107,7 +116,9 @@ class RfBench:
             return path.read_text()
         return "\n".join(ngspice.corner_lines(self.corner)) + "\n"
 
-    def setup(self, starts, cycles):
+    def setup(self, starts, cycles, hold=None, release=None):
+        """The deck's settings. With hold, a source holds vout at that level, through a switch that
+        opens after release cycles when release is given."""
         vout_start = starts["vout"]
         step = self.period / self.steps_per_cycle
         amplitude = source_amplitude(SOURCE_OHM, dbm_to_watt(self.power_dbm))
@@ -115,12 +126,27 @@ class RfBench:
             f".param fin={self.frequency:.9g} vhalf={amplitude / 2:.9g}",
             f".param rl={self.rload:.9g} cl={self.cstore:.9g}",
             f".param lseries={self.lseries:.9g} cshunt={self.cshunt:.9g}",
-        ] + self.bias_lines() + [
-            # xp and xn sit between two off devices at the operating point, which then fails to
-            # converge at -40 C. They start at half of vout, near their running mean.
-            f".ic v(xdut.xp)={vout_start / 2:.9g} v(xdut.xn)={vout_start / 2:.9g} "
-            + " ".join(f"v({name})={value:.9g}" for name, value in starts.items()),
-            ".save " + " ".join(f"v({name})" for name in self.probes()) + " i(vip) i(vin)",
+        ] + self.bias_lines()
+
+        # xp and xn sit between two off devices at the operating point, which then fails to
+        # converge at -40 C, so they start at half of vout unless a running mean is given.
+        initial = {"xdut.xp": vout_start / 2, "xdut.xn": vout_start / 2}
+        initial.update(starts)
+        saved = " i(vip) i(vin)"
+        if hold is not None and release is None:
+            lines.append(f"Vhold vout 0 dc {hold:.9g}")
+            saved += " i(vhold)"
+        elif hold is not None:
+            opening = release * self.period
+            lines += [f"Vhold held 0 dc {hold:.9g}",
+                      "Shold held vout hold_control 0 hold_switch",
+                      f"Vhold_control hold_control 0 pwl(0 1 {opening:.12g} 1 {opening + step:.12g} 0)",
+                      ".model hold_switch sw vt=0.5 vh=0 ron=1e-3 roff=1e13"]
+            saved += " i(vhold)"
+
+        lines += [
+            ".ic " + " ".join(f"v({name})={value:.9g}" for name, value in initial.items()),
+            ".save " + " ".join(f"v({name})" for name in self.probes()) + saved,
             f".tran {step:.12g} {cycles * self.period:.12g} 0 {step:.12g}",
         ]
         return "\n".join(lines) + "\n"
@@ -129,7 +155,7 @@ class RfBench:
         return ["vout", "rfp", "rfn"] + list(GATES) + ["xdut.xp", "xdut.xn"]
 
     def simulate(self, jobs):
-        """Waves of each (tag, start values, cycles), run side by side."""
+        """Waves of each steady.Job, run side by side."""
         cell = Path(self.netlist)
         if not cell.is_file():
             raise ngspice.SpiceError(f"no netlist {cell}")
@@ -137,21 +163,21 @@ class RfBench:
             raise ngspice.SpiceError(f"no bench deck {self.deck}")
         corner = self.corner_text()
         runs = []
-        for tag, starts, cycles in jobs:
+        for job in jobs:
             runs.append({
                 "deck": Path(self.deck).read_text(),
-                "folder": Path(self.folder) / tag,
-                "files": {"corner.spi": corner, "setup.spi": self.setup(starts, cycles),
+                "folder": Path(self.folder) / job.tag,
+                "files": {"corner.spi": corner, "setup.spi": self.setup(job.starts, job.cycles, job.hold, job.release),
                           "cell.spice": cell.read_text()},
                 "targets": self.probes(),
             })
         results = ngspice.run_many(runs, self.workers)
         waves = []
-        for result in results:
+        for job, result in zip(jobs, results):
             plot = result.plot()
             values = {name: plot[f"v({name})"] for name in self.probes()}
-            values["i(vip)"] = plot["i(vip)"]
-            values["i(vin)"] = plot["i(vin)"]
+            currents = ("i(vip)", "i(vin)") + (("i(vhold)",) if job.hold is not None else ())
+            values.update({name: plot[name] for name in currents})
             waves.append(steady.Waves(plot["time"], values, result.cpu_seconds))
         return waves
 
@@ -244,10 +270,10 @@ def start_guess(bench, efficiency=0.45):
     return (efficiency * dbm_to_watt(bench.power_dbm) * bench.rload) ** 0.5
 
 
-def settled_run(bench, guess=None, **options):
+def settled_run(bench, guess=None, error=FALLBACK_ERROR, **options):
     guess = start_guess(bench) if guess is None else guess
-    return steady.settle(bench.simulate, bench.nodes(), bench.period, bench.cstore, guess,
-                         initial=bench.operating_point, **options)
+    return steady.settle(bench.simulate, bench.nodes(), bench.period, bench.cstore, guess, bench.modes(),
+                         bench.operating_point, error=error, floor=bench.start_floor, running=RUNNING, **options)
 
 
 @dataclass
@@ -279,27 +305,6 @@ def describe(settled):
 
 
 # COMMAND
-
-def signoff_environment():
-    """The bench's conditions from signoff, or None while designing."""
-    if "SIGNOFF_HEADER" not in os.environ:
-        return None
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"signoff set SIGNOFF_HEADER but not {', '.join(missing)}")
-    return {name: os.environ[name] for name in names}
-
-
-def condition(name, value):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise BenchError(f"{name} must be a number, not {value!r}") from None
-    if not math.isfinite(number):
-        raise BenchError(f"{name} must be finite, not {value!r}")
-    return number
-
 
 def rf_bench(arguments):
     parser = argparse.ArgumentParser(prog="python -m micawave.bench rf")
@@ -349,9 +354,6 @@ def rf_bench(arguments):
 
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
-    # psrr imports this module for its settings, so it is imported only here
-    from micawave import psrr
-
     benches = {"rf": rf_bench, "psrr": psrr.main}
     if not arguments or arguments[0] not in benches:
         print(f"usage: python -m micawave.bench {{{','.join(benches)}}} [options]", file=sys.stderr)

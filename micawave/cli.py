@@ -70,11 +70,12 @@ def _config_files(path):
 
 # MATCH
 
-def size_match(point, netlist, folder, corner="tt", rounds=MATCH_ROUNDS, start=None):
+def size_match(point, netlist, folder, corner="tt", rounds=MATCH_ROUNDS, start=None, floor=None):
     """Settle behind the match, synthesise it again from the input impedance, until it stops moving.
 
-    The first round runs behind start (an LSection), or behind the test match. Returns the match
-    point, the history of the rounds and the settled result of the last round.
+    The first round runs behind start (an LSection), or behind the test match. floor, when given,
+    replaces the bench's lowest start window. Returns the match point, the history of the rounds
+    and the settled result of the last round.
     """
     power, rload, frequency = point
     section = start or network.LSection(bench.TEST_MATCH["lseries"], bench.TEST_MATCH["cshunt"])
@@ -83,6 +84,8 @@ def size_match(point, netlist, folder, corner="tt", rounds=MATCH_ROUNDS, start=N
         rf = bench.RfBench(netlist=netlist, folder=Path(folder) / f"round{attempt}", corner=corner,
                            frequency=frequency, power_dbm=power, rload=rload,
                            lseries=section.lseries, cshunt=section.cshunt)
+        if floor is not None:
+            rf.start_floor = floor
         result = bench.measure(rf)
         zin = complex(result.figures["zin_re_ohm"], result.figures["zin_im_ohm"])
         following = network.l_section(zin, frequency)

@@ -261,7 +261,7 @@ def run_many(jobs, count=None):
 # NETS OF A DECK
 
 NODE_COUNTS = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "d": 2, "b": 2, "f": 2, "h": 2,
-               "e": 4, "g": 4, "m": 4, "j": 3, "q": 3, "k": 0}
+               "e": 4, "g": 4, "m": 4, "s": 4, "w": 2, "j": 3, "q": 3, "k": 0}
 
 
 def _logical_lines(path, seen):

@@ -9,11 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
-from micawave import bench, match, ngspice, replica
+from micawave import match, ngspice, replica, settings
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = settings.ROOT
 DECK = ROOT / "benches" / "psrr_rect.sp"
-SCHEMATIC = ROOT / "build" / "netlist" / "rfdc_rect.spice"
+SCHEMATIC = settings.SCHEMATIC
 
 FREQUENCIES = {"10k": 10e3, "1m": 1e6}
 INPUTS = ("rfp", "rfn")
@@ -36,12 +36,12 @@ MATCH_POINT = (0.0, 10e3, 900e6)
 
 def bench_match():
     """Series L of each leg and shunt C across the legs."""
-    section = match.lookup(match.read(bench.MATCH), *MATCH_POINT).section
+    section = match.lookup(match.read(settings.MATCH), *MATCH_POINT).section
     return section.lseries, section.cshunt
 
 
 def bias_levels():
-    return bench.BIAS_N, bench.BIAS_P
+    return settings.BIAS_N, settings.BIAS_P
 
 
 def bench_lines(corner, replica_table=replica.TABLE):
@@ -143,19 +143,19 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
 
     try:
-        environment = bench.signoff_environment()
+        environment = settings.signoff_environment()
         if environment is None:
-            corner, vdc = options.corner, bench.condition("vdc", options.vdc)
+            corner, vdc = options.corner, settings.condition("vdc", options.vdc)
             header = design_header(corner, vdc)
             netlist = Path(options.netlist)
             folder = Path(options.folder) if options.folder else ROOT / "build" / "psrr" / f"{corner}_{vdc:g}v"
         else:
             corner, netlist = environment["SIGNOFF_CORNER"], Path(environment["SIGNOFF_NETLIST"])
-            vdc = bench.condition("SIGNOFF_VDC", os.environ.get("SIGNOFF_VDC"))
+            vdc = settings.condition("SIGNOFF_VDC", os.environ.get("SIGNOFF_VDC"))
             header = signoff_header(environment["SIGNOFF_HEADER"], vdc)
             folder = Path(environment["SIGNOFF_DIR"]) / "psrr"
         values = measure(netlist, folder, header, corner)
-    except (PsrrError, bench.BenchError, ngspice.SpiceError, replica.ReplicaError, match.MatchError,
+    except (PsrrError, settings.BenchError, ngspice.SpiceError, replica.ReplicaError, match.MatchError,
             OSError) as error:
         print(f"psrr bench: {error}", file=sys.stderr)
         return 1

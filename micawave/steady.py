@@ -14,9 +14,14 @@ DRIFT_LIMIT = 2e-3  # of vout
 NOISE_SHARE = 0.1  # of the drift bound
 SAMPLES_PER_CYCLE = 64
 SHORTEST_WINDOW = 8
-TAIL_SHARE = 0.5  # of a start window, where the storage current is read
+TAIL_SHARE = 0.5  # of a start window, where its current, kicks and noise are read
 RESTART_GROWTH = 2.0  # largest tau multiple by which a restart scales a slope back to the start
 RESTART_REACH = 3.0  # largest restart step, in excursions of the refused run
+RESTARTS = 3
+HOLD_CYCLES = 20  # of a final run, with vout held through the ring-up of the match
+REFERENCE_MARGIN = 0.1  # above the start voltage of the reference, the lowest start window
+NOISE_AIM = 0.5  # of NOISE_SHARE, where the first final window puts the slope noise
+LENGTHENING = 1.5  # least growth of an undecided window
 CYCLE_TOLERANCE = 1e-6  # of a period, where a run ends on a cycle boundary
 
 SLOW_NODE_FREQUENCY = 900e6  # the slow-node tables give RF cycles at this frequency
@@ -24,11 +29,23 @@ SLOW_NODE_CORNERS = ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold")
 
 
 class SteadyStateError(ValueError):
-    """A run that cannot be judged, or that did not settle within its cycle budget."""
+    """A run that cannot be judged, or that did not settle within its cycle budget.
+
+    history holds the lines of an accelerated start that ended in the error.
+    """
+
+    history = ()
 
 
 class WindowError(SteadyStateError):
-    """A window too short to resolve the drift that the check bounds."""
+    """A window too short to resolve the drift that the check bounds.
+
+    verdict is set when the run would have been accepted but for the slope noise.
+    """
+
+    def __init__(self, message, verdict=None):
+        super().__init__(message)
+        self.verdict = verdict
 
 
 @dataclass(frozen=True)
@@ -199,9 +216,33 @@ def judge(time, waves, period, nodes, window, vout="vout"):
         largest = verdict.worst(unresolved)
         raise WindowError(f"a window of {window} cycles cannot resolve the drift of {largest.name}: "
                           f"slope noise times tau is {largest.value:.3g} of the bound, "
-                          f"a tenth is the most")
+                          f"a tenth is the most", verdict)
     verdict.settled = True
     return verdict
+
+
+def first_accepted(time, waves, period, nodes, window, vout="vout"):
+    """The cycles of a run up to the end of the first of its back-to-back windows, counted from
+    t = 0, that the check accepts, or None when it accepts none. An undecided window counts as
+    not accepted."""
+    time = np.asarray(time, dtype=float)
+    first, count = whole_cycles(time, period)
+    if count < window:
+        raise WindowError(f"the run holds {count} whole cycles, fewer than one window of {window}")
+    for end in range(first + window, first + count + 1, window):
+        # one point either side, so that the window's edges fall inside the slice
+        low = max(int(np.searchsorted(time, (end - window) * period)) - 1, 0)
+        high = int(np.searchsorted(time, end * period)) + 1
+        try:
+            verdict = judge(time[low:high], {name: np.asarray(values)[low:high] for name, values in waves.items()},
+                            period, nodes, window, vout)
+        except WindowError as undecided:
+            if undecided.verdict is None:
+                raise
+            continue
+        if verdict.settled:
+            return end
+    return None
 
 
 # SLOW-NODE TABLE
@@ -260,11 +301,36 @@ def slow_mode(table, mode, corner, frequency):
 
 # ACCELERATED START
 
+@dataclass(frozen=True)
+class Job:
+    """One transient: its .ic values, its length and, for a start window, the level vout is held at."""
+
+    tag: str
+    starts: dict
+    cycles: int
+    hold: float | None = None
+    release: int | None = None  # cycles after which the hold opens
+
+
 @dataclass
 class Waves:
     time: np.ndarray
     values: dict
     cpu_seconds: float = 0.0
+
+
+@dataclass(frozen=True)
+class Held:
+    """What a start window with vout held gives: the mean of vout and the current the source takes
+    from it (the output current of the cell less the load), the kick of each slow node, the
+    residual noise of its cycle means and the running mean of each fast node."""
+
+    vout: float
+    current: float
+    kicks: dict
+    noise: dict
+    running: dict = field(default_factory=dict)
+    hold: float = 0.0
 
 
 @dataclass
@@ -275,22 +341,65 @@ class Settled:
     cycles_run: int
     cpu_seconds: float
     history: list = field(default_factory=list)
+    starts: dict = field(default_factory=dict)
+    own_cycles: float = 0.0
+
+
+def _tail(time, period):
+    first, count = whole_cycles(time, period)
+    tail = int(count * TAIL_SHARE)
+    if tail < SHORTEST_WINDOW:
+        raise WindowError(f"a start window of {count} cycles is too short to be read")
+    return first + count - tail, tail
+
+
+def held_window(waves, period, hold, levels, modes, starts, running=(), current="i(vhold)", vout="vout"):
+    """Read a start window in which a source held vout near hold, from the later half of its cycles.
+
+    levels(v) gives the level of each slow node at vout = v and starts the value each started
+    from. The kick is the jump of a slow node's deviation from its level, extrapolated back to
+    the start along its own mode, less the deviation it started with.
+    """
+    names = [current, vout] + list(modes) + list(running)
+    missing = [name for name in names if name not in waves.values]
+    if missing:
+        raise SteadyStateError(f"the start window holds no {', '.join(missing)}")
+    time, arrays = _run_arrays(waves.time, {name: waves.values[name] for name in names})
+    start, tail = _tail(time, period)
+
+    def tail_means(name):
+        return cycle_components(time, arrays[name], period, start, tail)[0]
+
+    level = float(np.mean(tail_means(vout)))
+    targets = levels(level)
+    centres = start + np.arange(tail) + 0.5
+    kicks, noise = {}, {}
+    for name, tau in modes.items():
+        if name not in targets or name not in starts:
+            raise SteadyStateError(f"no level or start value for the slow node {name}")
+        means = tail_means(name)
+        weights = np.exp(-centres / tau)
+        deviation = means - targets[name]
+        kicks[name] = float(np.sum(deviation * weights) / np.sum(weights ** 2)) - (starts[name] - targets[name])
+
+        # Third differences take out what is left of the ring-up, and white noise of sigma
+        # gives them a variance of 20 sigma^2.
+        noise[name] = math.sqrt(float(np.mean(np.diff(means, 3) ** 2)) / 20)
+    means = {name: float(np.mean(tail_means(name))) for name in running}
+    return Held(level, float(np.mean(tail_means(current))), kicks, noise, means, hold)
 
 
 def storage_current(waves, period, cstore, vout="vout"):
     """Cycle-mean vout and the mean current into the storage capacitor over the later half of a run."""
     time, arrays = _run_arrays(waves.time, {vout: waves.values[vout]})
-    first, count = whole_cycles(time, period)
-    tail = int(count * TAIL_SHARE)
-    if tail < SHORTEST_WINDOW:
-        raise WindowError(f"a start window of {count} cycles is too short for the secant")
-    means, _ = cycle_components(time, arrays[vout], period, first + count - tail, tail)
+    start, tail = _tail(time, period)
+    means, _ = cycle_components(time, arrays[vout], period, start, tail)
     slope, _ = line_fit(means)
     return float(np.mean(means)), cstore * float(slope) / period
 
 
 def secant(first, second):
-    """The vout where the storage current crosses zero, from two (vout, current) points."""
+    """The vout where the current into vout crosses zero, from two (vout, current) points."""
     (v1, i1), (v2, i2) = first, second
     if i1 == i2 or v1 == v2:
         raise SteadyStateError(f"the start windows give equal points ({v1} V, {i1} A) and ({v2} V, {i2} A)")
@@ -300,91 +409,223 @@ def secant(first, second):
     return estimate
 
 
-def restart_starts(waves, period, nodes, window, starts, vout="vout"):
+def output_conductance(first, second):
+    """The fall of the current into vout per volt: the load in parallel with the cell's output."""
+    (v1, i1), (v2, i2) = first, second
+    conductance = -(i2 - i1) / (v2 - v1)
+    if not (math.isfinite(conductance) and conductance > 0):
+        raise SteadyStateError(f"the current into vout does not fall as vout rises, ({v1} V, {i1} A) and "
+                               f"({v2} V, {i2} A), so vout has no mode of its own")
+    return conductance
+
+
+def start_windows(guess, error, floor):
+    """vout of the two start windows: the guess less and plus its stated error, the lower never
+    under floor."""
+    if not (math.isfinite(guess) and guess > 0):
+        raise SteadyStateError(f"the start guess must be a positive vout, not {guess}")
+    if not 0 < error < 1:
+        raise SteadyStateError(f"the stated error of the guess must lie between 0 and 1, not {error}")
+    if not (math.isfinite(floor) and floor >= 0):
+        raise SteadyStateError(f"the floor of the start windows must be a vout of 0 V or more, not {floor}")
+    low, high = guess * (1 - error), guess * (1 + error)
+    if high <= floor:
+        raise SteadyStateError(f"both start windows, {low:.4g} V and {high:.4g} V, lie under the floor of "
+                               f"{floor:.4g} V")
+    return max(low, floor), high
+
+
+def noise_window(noise, tau, bound):
+    """The shortest window whose slope noise times tau stays at NOISE_AIM of the noise limit."""
+    allowed = NOISE_AIM * NOISE_SHARE * bound / tau
+    if noise <= 0:
+        return SHORTEST_WINDOW
+    # the standard error of a fitted slope over N cycles is noise sqrt(12 / (N^3 - N))
+    window = max(math.ceil((12 * (noise / allowed) ** 2) ** (1 / 3)), SHORTEST_WINDOW)
+    while noise * math.sqrt(12 / (window ** 3 - window)) > allowed:
+        window += 1
+    return window
+
+
+def interpolate(first, second, level, name="kicks"):
+    """The kicks or running means of two held windows taken to a vout, straight between them."""
+    share = (level - first.vout) / (second.vout - first.vout)
+    one, other = getattr(first, name), getattr(second, name)
+    return {key: one[key] + share * (other[key] - one[key]) for key in one}
+
+
+def newton(points, check):
+    """The vout where the current into vout is zero, one Newton step from the check window.
+
+    The slope is that of the parabola through the three held windows at the check window,
+    or of the chord through the other two when the parabola does not fall there.
+    """
+    volts = np.array([point[0] for point in points] + [check[0]])[-3:]
+    amps = np.array([point[1] for point in points] + [check[1]])[-3:]
+    if len(set(volts.tolist())) < 3:
+        slope = -output_conductance(*points[:2])
+    else:
+        curve = np.polyfit(volts, amps, 2)
+        slope = float(np.polyval(np.polyder(curve), check[0]))
+        if not slope < 0:
+            slope = -output_conductance(*points[:2])
+    estimate = check[0] - check[1] / slope
+    if not (math.isfinite(estimate) and estimate > 0):
+        raise SteadyStateError(f"the check window puts vout at {estimate} V")
+    return estimate, -slope
+
+
+def restart_starts(waves, period, window, starts, modes, own, vout="vout"):
     """Start values of the next final run, from the slopes at the end of a refused one.
 
-    A slow node relaxes as x(t) = T + (x0 + K - T) exp(-t / tau), where K is the fast kick of
-    the match ringing up, which is the same in every run from the same kind of start. The slope
-    fitted over the window is the slope at its middle, t_mid, so starting from
-    x0 + tau slope exp(t_mid / tau) cancels what is left. vout follows the gates on their slow
-    mode and starts at its own T, the end of the window plus tau times its slope.
+    A slow node relaxes as x(t) = T + (x0 + K - T) exp(-t / tau) on its own mode, where K is what
+    is left of the kick of the match ringing up. The slope fitted over the window is the slope at
+    its middle, t_mid, so starting from x0 + tau slope exp(t_mid / tau) cancels what is left.
+    vout restarts on its own mode at the mean of the window plus own times its slope.
     """
-    slow = [node for node in nodes if node.tau_cycles is not None]
-    missing = [node.name for node in slow if node.name not in starts]
+    slow = {vout: own, **modes}
+    missing = [name for name in slow if name not in starts]
     if missing:
         raise SteadyStateError(f"no start value for {', '.join(missing)}, so no restart can be derived")
-    time, arrays = _run_arrays(waves.time, {node.name: waves.values[node.name] for node in slow})
+    time, arrays = _run_arrays(waves.time, {name: waves.values[name] for name in slow})
     first, count = whole_cycles(time, period)
+    if count < window:
+        raise WindowError(f"the run holds {count} whole cycles, fewer than the window of {window}")
     middle = count - window / 2
     following = {}
-    for node in slow:
-        means, _ = cycle_components(time, arrays[node.name], period, first, count)
+    for name, tau in slow.items():
+        means, _ = cycle_components(time, arrays[name], period, first, count)
         slope, _ = line_fit(means[-window:])
         slope = float(slope)
-        start = starts[node.name]
-        if node.name == vout:
-            value = float(np.mean(means[-window:])) + slope * (window - 1) / 2 + node.tau_cycles * slope
+        start = starts[name]
+        if name == vout:
+            value = float(np.mean(means[-window:])) + tau * slope
         else:
-            value = start + node.tau_cycles * slope * math.exp(min(middle / node.tau_cycles, RESTART_GROWTH))
+            value = start + tau * slope * math.exp(min(middle / tau, RESTART_GROWTH))
 
         # Where the mode is not the single exponential assumed, the step is held to a few times
         # the largest excursion that the run itself showed.
         reach = RESTART_REACH * float(np.max(np.abs(means - start)))
-        following[node.name] = min(max(value, start - reach), start + reach)
-    if vout not in following or not (math.isfinite(following[vout]) and following[vout] > 0):
-        raise SteadyStateError(f"the restart puts {vout} at {following.get(vout)} V")
+        following[name] = min(max(value, start - reach), start + reach)
+    if not (math.isfinite(following[vout]) and following[vout] > 0):
+        raise SteadyStateError(f"the restart puts {vout} at {following[vout]} V")
     return following
 
 
-def settle(simulate, nodes, period, cstore, guess, spread=0.3, start_cycles=40, final_cycles=200,
-           doublings=3, vout="vout", initial=None):
-    """Settle a bench from two start windows, a secant and a final run judged on its later half.
+def settle(simulate, nodes, period, cstore, guess, modes, levels, error=0.3, floor=0.0, running=(),
+           start_cycles=25, check_cycles=30, final_cycles=200, hold_cycles=HOLD_CYCLES, restarts=RESTARTS, vout="vout",
+           current="i(vhold)"):
+    """Settle a bench from held start windows and final runs that hold vout through the ring-up.
 
-    The start windows begin spread below and above the guess, so that they bracket the settled
-    vout when the guess is near it. simulate takes a list of (tag, start values, cycles), where
-    the start values map nets to their .ic, and returns their Waves in order. initial gives the
-    start values of the other slow nodes for a vout, their operating point without RF. A refused
-    final run is followed by one of twice its cycles from the starts that restart_starts derives.
+    simulate takes a list of Jobs and returns their Waves in order. modes maps each slow node
+    other than vout to its own mode in cycles, and levels(v) gives the level that each of them
+    and every other node with a start value takes in steady state at vout = v. running names
+    fast nodes that start at the running mean read from the held windows. The acceptance
+    bounds of the check come from nodes and are not used to start or restart a run.
     """
-    initial = initial or (lambda level: {})
-    if not (math.isfinite(guess) and guess > 0):
-        raise SteadyStateError(f"the start guess must be a positive vout, not {guess}")
-    if not 0 < spread < 1:
-        raise SteadyStateError(f"the spread of the start windows must lie between 0 and 1, not {spread}")
-    starts = [guess * (1 - spread), guess * (1 + spread)]
+    low, high = start_windows(guess, error, floor)
     history = []
-    windows = simulate([(f"start{index + 1}", {vout: value, **initial(value)}, start_cycles)
-                        for index, value in enumerate(starts)])
-    points = [storage_current(waves, period, cstore, vout) for waves in windows]
-    cpu = sum(waves.cpu_seconds for waves in windows)
-    for value, (level, current), waves in zip(starts, points, windows):
-        history.append(f"start from {value:.5f} V: vout {level:.5f} V, storage current {current:.4e} A "
-                       f"({start_cycles} cycles, {waves.cpu_seconds:.2f} s of CPU)")
-    estimate = secant(*points)
-    history.append(f"secant: vout {estimate:.5f} V")
-    cycles_run = 2 * start_cycles
+    if low > guess * (1 - error):
+        history.append(f"lower start window raised from {guess * (1 - error):.5f} V to the floor of {floor:.5f} V")
 
-    cycles = final_cycles
-    begin = {vout: estimate, **initial(estimate)}
+    def note(read, waves, cycles):
+        kicks = ", ".join(f"{name} {kick * 1e3:+.2f} mV" for name, kick in read.kicks.items())
+        history.append(f"window held at {read.hold:.5f} V: vout {read.vout:.5f} V, current into vout "
+                       f"{read.current:.4e} A, kicks {kicks} ({cycles} cycles, {waves.cpu_seconds:.2f} s of CPU)")
+
+    # BRACKET
+    jobs = [Job(f"start{index + 1}", {vout: level, **levels(level)}, start_cycles, hold=level)
+            for index, level in enumerate((low, high))]
+    windows = simulate(jobs)
+    reads = [held_window(waves, period, job.hold, levels, modes, job.starts, running, current, vout)
+             for job, waves in zip(jobs, windows)]
+    for read, waves in zip(reads, windows):
+        note(read, waves, start_cycles)
+    cpu = sum(waves.cpu_seconds for waves in windows)
+    cycles_run = 2 * start_cycles
+    points = [(read.vout, read.current) for read in reads]
+    estimate = secant(*points)
+
+    # CHECK WINDOW
+    # The bracket's currents carry the kick of the gates, so the check window at the secant
+    # starts every slow node at its level less that kick and reads the current that is left.
+    slope = {key: (reads[1].running[key] - reads[0].running[key]) / (reads[1].vout - reads[0].vout)
+             for key in running}
+    kicks = interpolate(*reads, estimate)
+    means = interpolate(*reads, estimate, "running")
+    check_levels = levels(estimate)
+    check_starts = {**check_levels, **means, vout: estimate}
+    check_starts.update({name: check_levels[name] - kick for name, kick in kicks.items()})
+    waves = simulate([Job("check", check_starts, check_cycles, hold=estimate)])[0]
+    check = held_window(waves, period, estimate, levels, modes, check_starts, running, current, vout)
+    note(check, waves, check_cycles)
+    cpu += waves.cpu_seconds
+    cycles_run += check_cycles
+    target, conductance = newton(points, (check.vout, check.current))
+    means = {key: check.running[key] + slope[key] * (target - check.vout) for key in running}
+    kicks = check.kicks
+    own = cstore / conductance / period
+    history.append(f"secant {estimate:.5f} V, Newton from the check window {target:.5f} V, own mode of vout "
+                   f"{own:.1f} cycles")
+
+    # FIRST FINAL RUN
+    final_levels = levels(target)
+    begin = {**final_levels, **means}
+    begin.update({name: final_levels[name] - kick for name, kick in kicks.items()})
+    begin[vout] = target
+
+    bound = DRIFT_LIMIT * target
+    longest = max(node.tau_cycles for node in nodes if node.tau_cycles is not None)
+    largest = max(check.noise.values(), default=0.0)
+    window = max(final_cycles // 2, noise_window(largest, longest, bound))
+    history.append(f"first final window {window} cycles for a residual noise of {largest:.2e} V "
+                   f"in the check window")
+
+    cycles = 2 * window
     reason = ""
-    for attempt in range(doublings + 1):
-        waves = simulate([(f"final{attempt}", begin, cycles)])[0]
+    for attempt in range(restarts + 1):
+        waves = simulate([Job(f"final{attempt}", begin, cycles, hold=begin[vout], release=hold_cycles)])[0]
         cpu += waves.cpu_seconds
         cycles_run += cycles
+        label = f"final run of {cycles} cycles, window {window}"
         try:
-            verdict = judge(waves.time, waves.values, period, nodes, cycles // 2, vout)
-        except WindowError as error:
-            reason = str(error)
-        else:
-            if verdict.settled:
-                history.append(f"final run of {cycles} cycles accepted ({waves.cpu_seconds:.2f} s of CPU)")
-                return Settled(verdict, waves, begin[vout], cycles_run, cpu, history)
-            failure = verdict.worst(verdict.failures())
-            reason = f"{failure.name} at {failure.value:.3e} against {failure.limit:g}"
-        history.append(f"final run of {cycles} cycles refused ({waves.cpu_seconds:.2f} s of CPU): {reason}")
-        if attempt < doublings:
-            begin = restart_starts(waves, period, nodes, cycles // 2, begin, vout)
-            history.append("restart: " + ", ".join(f"{name} {value:.5f} V" for name, value in begin.items()))
-        cycles *= 2
-    raise SteadyStateError(f"not settled after a final run of {cycles // 2} cycles "
-                           f"({cycles_run} in all): {reason}")
+            verdict = judge(waves.time, waves.values, period, nodes, window, vout)
+        except WindowError as refusal:
+            if refusal.verdict is None:
+                raise
+            worst = refusal.verdict.worst(refusal.verdict.noise)
+            reason = f"undecided for noise, {worst.name} at {worst.value:.3e} against {worst.limit:g}"
+            history.append(f"{label}: {reason} ({waves.cpu_seconds:.2f} s of CPU)")
+            growth = max(LENGTHENING, (worst.value / (NOISE_AIM * NOISE_SHARE)) ** (2 / 3))
+            window = math.ceil(window * growth)
+            cycles = 2 * window
+            continue
+        if verdict.settled:
+            history.append(f"{label}: accepted ({waves.cpu_seconds:.2f} s of CPU)")
+            return Settled(verdict, waves, begin[vout], cycles_run, cpu, history, begin, own)
+        worst = verdict.worst(verdict.failures())
+        kind = "drift" if worst in verdict.drifts else "harmonic change"
+        reason = f"refused for {kind}, {worst.name} at {worst.value:.3e} against {worst.limit:g}"
+        history.append(f"{label}: {reason} ({waves.cpu_seconds:.2f} s of CPU)")
+        if attempt == restarts:
+            break
+
+        # vout's own mode is refreshed from the storage current of the refused run
+        level, charging = storage_current(waves, period, cstore, vout)
+        if abs(level - target) > 1e-4 * target:
+            try:
+                conductance = output_conductance((target, 0.0), (level, charging))
+            except SteadyStateError:
+                pass
+            else:
+                own = cstore / conductance / period
+        begin = {**begin, **restart_starts(waves, period, window, begin, modes, own, vout)}
+        time, arrays = _run_arrays(waves.time, {key: waves.values[key] for key in running})
+        first, count = whole_cycles(time, period)
+        begin.update({key: float(np.mean(cycle_components(time, arrays[key], period, first + count - window,
+                                                          window)[0])) for key in running})
+        history.append(f"restart on own modes (vout {own:.1f} cycles): "
+                       + ", ".join(f"{name} {value:.5f} V" for name, value in begin.items()))
+    failure = SteadyStateError(f"not settled after {restarts} restarts, {cycles_run} cycles in all: {reason}")
+    failure.history = tuple(history)
+    raise failure

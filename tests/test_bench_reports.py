@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from micawave.steady import Figure, Verdict
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -14,7 +16,6 @@ def script(name):
 
 
 time_step = script("time_step")
-ci_times = script("ci_times")
 
 REFERENCE = {"pce_pct": 65.0, "vout_v": 2.5, "ripple_pct": 1.0, "vterm_max_v": 4.0,
              "zin_re_ohm": 960.0, "zin_im_ohm": -2160.0}
@@ -22,11 +23,17 @@ REFERENCE = {"pce_pct": 65.0, "vout_v": 2.5, "ripple_pct": 1.0, "vterm_max_v": 4
 
 # TIME STEP
 
-@pytest.mark.parametrize("share, disagrees", [(0.999e-3, False), (1.001e-3, True)])
-def test_agreement_just_inside_and_just_past_a_tenth_of_a_percent(share, disagrees):
-    figures = dict(REFERENCE, ripple_pct=REFERENCE["ripple_pct"] * (1 - share))
+@pytest.mark.parametrize("name, tolerance", [("vout_v", 1e-3), ("ripple_pct", 1e-2)])
+@pytest.mark.parametrize("share, disagrees", [(0.999, False), (1.001, True)])
+def test_agreement_just_inside_and_just_past_its_tolerance(name, tolerance, share, disagrees):
+    figures = dict(REFERENCE, **{name: REFERENCE[name] * (1 - share * tolerance)})
     found = time_step.disagreeing(REFERENCE, figures)
-    assert [name for name, _ in found] == (["ripple_pct"] if disagrees else [])
+    assert [found_name for found_name, _ in found] == ([name] if disagrees else [])
+
+
+def test_ripple_error_of_a_tenth_of_a_percent_agrees():
+    figures = dict(REFERENCE, ripple_pct=REFERENCE["ripple_pct"] * 1.002)
+    assert time_step.disagreeing(REFERENCE, figures) == []
 
 
 def test_agreement_reads_errors_of_either_sign_and_every_figure():
@@ -45,48 +52,16 @@ def test_agreement_without_a_figure_or_with_a_zero_reference_fails():
         time_step.disagreeing(dict(REFERENCE, ripple_pct=0.0), REFERENCE)
 
 
-# CI TIME TABLE
-
-def write_run(base, bench, name, text):
-    folder = base / "spec" / bench / name
-    folder.mkdir(parents=True)
-    (folder / "command.log").write_text(text)
-
-
-def test_ci_times_reads_each_run_and_projects_by_hand(tmp_path, capsys):
-    rf_runs = {"tt_freq_900000000.0_pav_dbm_0_rload_10000.0": 50.0,
-               "ss_cold_freq_900000000.0_pav_dbm_0_rload_10000.0": 110.0,
-               "tt_freq_900000000.0_pav_dbm_-10_rload_100000.0": 70.0}
-    for name, seconds in rf_runs.items():
-        write_run(tmp_path, "rf_rect", name, f"pce_pct = 60\ncpu_s = {seconds}\n")
-    write_run(tmp_path, "psrr_rect", "tt_vdc_2.0", "psrr_10k_db = 32\ncpu_s = 0.2\n")
-    assert ci_times.main([str(tmp_path), "rf_rect", "psrr_rect"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    # median rf run 70 s: 115 x 70 s + 135 x 0.2 s on two cores is 67.3 minutes
-    assert float(printed["rf_cpu_median_s"]) == pytest.approx(70.0)
-    assert float(printed["projected_rf_psrr_minutes_on_2_cores_top_factor_1"]) == pytest.approx(
-        (115 * 70 + 135 * 0.2) / 2 / 60, abs=0.05)
+@pytest.mark.parametrize("window, expected", [(100, 0.04), (200, 0.04 * 2 ** 1.5)])
+def test_slope_noise_taken_to_the_budget_window(window, expected):
+    # a noise of 0.04 of the bound on a 200-cycle window is 0.113 on a 100-cycle one
+    verdict = Verdict(settled=True, cycles=2 * window, window=window, vout=2.5,
+                      noise=[Figure("vout mean", 0.01, 0.1), Figure("xdut.gp1 mean", 0.04, 0.1)])
+    noise, node = time_step.budget_noise(verdict)
+    assert noise == pytest.approx(expected)
+    assert node == "xdut.gp1 mean"
 
 
-@pytest.mark.parametrize("order", [(30.0, 90.0), (90.0, 30.0)])
-def test_ci_times_largest_run_in_either_order(tmp_path, capsys, order):
-    for sample, seconds in enumerate(order, start=1):
-        write_run(tmp_path, "rf_rect", f"tt_freq_900000000.0_pav_dbm_0_rload_10000.0_sample_{sample}",
-                  f"cpu_s = {seconds}\n")
-    write_run(tmp_path, "psrr_rect", "tt_vdc_2.0", "cpu_s = 0.2\n")
-    assert ci_times.main([str(tmp_path), "rf_rect", "psrr_rect"]) == 0
-    assert "| 60.00 | 90.00 |" in capsys.readouterr().out
-
-
-@pytest.mark.parametrize("text", ["pce_pct = 60\n", "cpu_s = 1\ncpu_s = 2\n", "cpu_s = fast\n"])
-def test_ci_times_fails_on_a_log_without_one_readable_time(tmp_path, text):
-    write_run(tmp_path, "rf_rect", "tt_freq_900000000.0_pav_dbm_0_rload_10000.0", text)
-    write_run(tmp_path, "psrr_rect", "tt_vdc_2.0", "cpu_s = 0.2\n")
-    with pytest.raises(SystemExit, match="cpu_s"):
-        ci_times.main([str(tmp_path), "rf_rect", "psrr_rect"])
-
-
-def test_ci_times_fails_without_the_runs_of_a_bench(tmp_path):
-    write_run(tmp_path, "rf_rect", "tt_freq_900000000.0_pav_dbm_0_rload_10000.0", "cpu_s = 1\n")
-    with pytest.raises(SystemExit, match="no runs of bench psrr_rect"):
-        ci_times.main([str(tmp_path), "rf_rect", "psrr_rect"])
+def test_slope_noise_of_a_run_without_one_fails():
+    with pytest.raises(ValueError, match="no slope noise"):
+        time_step.budget_noise(Verdict(settled=True, cycles=200, window=100, vout=2.5))

@@ -169,10 +169,10 @@ def bench_point(power):
 
 @pytest.mark.parametrize("power", [
     pytest.param(-25.0, id="m25dbm", marks=pytest.mark.xfail(
-        strict=True, reason="0.466 V against 0.419 V, 11.3 % high; the cause is not found yet")),
+        strict=True, reason="0.466 V against 0.418 V, 11.4 % high; the cause is not found yet")),
     pytest.param(-20.0, id="m20dbm"),
     pytest.param(-15.0, id="m15dbm", marks=pytest.mark.xfail(strict=True, reason=f"0.981 V against 1.247 V, 21 % low; {ABOVE_THRESHOLD}")),
-    pytest.param(-10.0, id="m10dbm", marks=pytest.mark.xfail(strict=True, reason=f"1.096 V against 1.908 V, 43 % low; {ABOVE_THRESHOLD}")),
+    pytest.param(-10.0, id="m10dbm", marks=pytest.mark.xfail(strict=True, reason=f"1.096 V against 1.907 V, 43 % low; {ABOVE_THRESHOLD}")),
 ])
 def test_cell_model_vout_against_the_rf_bench(power):
     document, point = bench_point(power)

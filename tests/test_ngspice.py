@@ -155,3 +155,15 @@ def test_measure_with_a_raw_file_fails(tmp_path):
     # ngspice skips .meas in batch mode when it writes a raw file, and says so
     with pytest.raises(SpiceError, match="No .measure possible"):
         run(deck("rc_measure_fails.sp"), tmp_path)
+
+
+def test_nets_of_the_switch_that_releases_a_held_vout(tmp_path):
+    shutil.copy(os.path.join(CASES, "rfdc_rect.spice"), tmp_path)
+    text = open(os.path.join(CASES, "nets_bench.sp")).read().replace(
+        "\n.end\n", "\nVhold held 0 dc 2.5\nShold held vout hold_control 0 hold_switch\n"
+                      "Vhold_control hold_control 0 pwl(0 1 1e-9 1 1.1e-9 0)\n"
+                      ".model hold_switch sw vt=0.5 vh=0 ron=1e-3 roff=1e13\n.end\n")
+    (tmp_path / "nets_bench.sp").write_text(text)
+    found = nets(tmp_path / "nets_bench.sp")
+    assert {"held", "hold_control", "vout"} <= found
+    assert "hold_switch" not in found

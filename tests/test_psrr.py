@@ -1,4 +1,6 @@
 import math
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -204,3 +206,10 @@ def test_schematic_runs_at_ss_cold(tmp_path, capsys, monkeypatch):
     print(output)
     assert status == 0
     assert list(printed_figures(output))[:2] == ["psrr_10k_db", "psrr_1m_db"]
+
+
+def test_psrr_bench_imports_no_rf_bench():
+    # the benches form one line of imports: settings, then psrr, then bench
+    probe = "import sys, micawave.psrr; print('micawave.bench' in sys.modules)"
+    result = subprocess.run([sys.executable, "-c", probe], capture_output=True, text=True, check=True)
+    assert result.stdout.strip() == "False"

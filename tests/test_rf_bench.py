@@ -37,7 +37,7 @@ def test_matched_load_receives_the_available_power(tmp_path):
     section = network.l_section(load, FREQUENCY)
     rf = bench.RfBench(netlist=CASES / "rfdc_rect_load.spice", folder=tmp_path, power_dbm=0.0,
                        lseries=section.lseries, cshunt=section.cshunt)
-    waves = rf.simulate([("run", {"vout": 1.0}, 300)])[0]
+    waves = rf.simulate([steady.Job("run", {"vout": 1.0}, 300)])[0]
     time = np.asarray(waves.time)
     first, count = steady.whole_cycles(time, rf.period)
     voltage = steady.cycle_components(time, waves.values["rfp"] - waves.values["rfn"], rf.period,
@@ -87,8 +87,8 @@ def test_command_on_a_garbled_raw_file_fails(tmp_path):
 def test_unsettled_run_fails_and_gives_no_figure(tmp_path):
     section = match.lookup(match.read(bench.MATCH), 0.0, 10e3, FREQUENCY).section
     rf = bench.RfBench(netlist=SCHEMATIC, folder=tmp_path, lseries=section.lseries, cshunt=section.cshunt)
-    with pytest.raises(steady.SteadyStateError, match="not settled after a final run of 16 cycles"):
-        bench.measure(rf, final_cycles=16, doublings=0)
+    with pytest.raises(steady.SteadyStateError, match="not settled after 0 restarts"):
+        bench.measure(rf, final_cycles=16, hold_cycles=4, restarts=0)
 
 
 def test_signoff_environment_needs_every_variable(monkeypatch):
@@ -109,3 +109,18 @@ def test_operating_point_without_a_match_fails(tmp_path):
     result = command(["rf", "--pav-dbm", "7", "--folder", str(tmp_path)], tmp_path)
     assert result.returncode != 0
     assert "7 dBm" in result.stderr
+
+
+# HELD STARTS
+
+def test_held_window_and_released_final_run_in_the_deck(tmp_path):
+    rf = bench.RfBench(netlist=SCHEMATIC, folder=tmp_path, **bench.TEST_MATCH)
+    held = rf.setup({"vout": 2.5, "xdut.gn1": 0.4}, 25, hold=2.5)
+    assert "Vhold vout 0 dc 2.5\n" in held and "i(vhold)" in held and "Shold" not in held
+    released = rf.setup({"vout": 2.5, "xdut.xp": 1.3}, 200, hold=2.5, release=20)
+    # the switch opens one step after 20 periods of 900 MHz
+    assert "Shold held vout hold_control 0 hold_switch" in released
+    assert f"pwl(0 1 {20 / 900e6:.12g} 1 {20 / 900e6 + 1 / 900e6 / 200:.12g} 0)" in released
+    assert "v(xdut.xp)=1.3 " in released and "v(xdut.xn)=1.25 " in released
+    free = rf.setup({"vout": 2.5}, 200)
+    assert "Vhold" not in free and "i(vhold)" not in free

@@ -4,9 +4,11 @@ import os
 import numpy as np
 import pytest
 
-from micawave.steady import (DRIFT_LIMIT, SHORTEST_WINDOW, Figure, Node, SteadyStateError, Verdict,
-                             Waves, WindowError, judge, line_fit, read_slow_nodes, restart_starts, secant, settle,
-                             slow_mode, storage_current)
+from micawave.steady import (DRIFT_LIMIT, LENGTHENING, NOISE_AIM, NOISE_SHARE, SHORTEST_WINDOW, Figure, Held,
+                             Job, Node, SteadyStateError, Verdict, Waves, WindowError, first_accepted, held_window,
+                             interpolate,
+                             judge, line_fit, newton, noise_window, output_conductance, read_slow_nodes,
+                             restart_starts, secant, settle, slow_mode, start_windows, storage_current)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NOTE = os.path.join(ROOT, "doc", "rfdc_rect.md")
@@ -15,6 +17,11 @@ PERIOD = 1 / 900e6
 POINTS = 100  # a cycle, as the rf bench writes them
 BIAS = 0.3
 WINDOW = 100
+END = 2.4
+CSTORE = 5e-12
+KICK = -0.01  # of each gate when the match rings up
+GATE_MODE = 100
+MODES = {"gn": GATE_MODE, "gp": GATE_MODE}
 
 
 def flat(value):
@@ -280,115 +287,290 @@ def test_secant_finds_the_zero_of_a_line_in_either_order():
 
 
 def test_storage_current_against_a_hand_calculation():
-    # vout rising 1 mV a cycle into 5 pF is 5 pF x 1 mV x 900 MHz = 4.5 uA
-    time, waves = run(40, lambda n: 2.0 + 1e-3 * n)
-    level, current = storage_current(Waves(time, waves), PERIOD, 5e-12)
+    # vout rising 1 mV a cycle into 5 pF is 5 pF x 1 mV x 900 MHz = 4.5 uA, read over cycles 13 to 24
+    time, waves = run(25, lambda n: 2.0 + 1e-3 * n)
+    level, current = storage_current(Waves(time, waves), PERIOD, CSTORE)
     assert current == pytest.approx(4.5e-6, rel=1e-3)
-    assert level == pytest.approx(2.0 + 1e-3 * 30, rel=1e-4)
-
-
-class LinearCell:
-    """A synthetic bench: vout relaxes on one mode towards its end value from any start."""
-
-    def __init__(self, end, tau, offset=0.0):
-        self.end, self.tau, self.offset, self.calls = end, tau, offset, []
-
-    def __call__(self, jobs):
-        waves = []
-        for tag, starts, cycles in jobs:
-            self.calls.append((tag, starts, cycles))
-            start = starts["vout"]
-            start = start + self.offset if tag.startswith("final") else start
-            time, values = run(cycles, lambda n: self.end + (start - self.end) * np.exp(-n / self.tau))
-            waves.append(Waves(time, values, cpu_seconds=0.01 * cycles))
-        return waves
+    assert level == pytest.approx(2.0 + 1e-3 * 19, rel=1e-4)
 
 
 def operating_point(level):
     return {"gn": BIAS, "gp": level - BIAS}
 
 
-def test_accelerated_start_settles_a_linear_cell():
-    cell = LinearCell(end=2.4, tau=45)
-    settled = settle(cell, nodes(45), PERIOD, 5e-12, guess=2.1, initial=operating_point)
+class SyntheticCell:
+    """A linear cell: vout relaxes on its own mode towards end, and the gates take a kick at the
+    start of every run and relax on their own mode towards their level.
+
+    Final runs end shift above the end that the held windows see, so the secant misses by as much.
+    """
+
+    def __init__(self, end=END, own=100, share=0.0, shift=0.0, noise=0.0, growth=0.0, seed=1):
+        self.end, self.own, self.share, self.shift = end, own, share, shift
+        self.noise, self.growth, self.seed = noise, growth, seed
+        self.calls = []
+
+    def __call__(self, jobs):
+        return [self.simulate(job) for job in jobs]
+
+    def simulate(self, job):
+        self.calls.append(job)
+        final = job.tag.startswith("final")
+        end = self.end * (1 + self.shift) if final else self.end
+        start = job.starts["vout"] if job.hold is None else job.hold
+        release = 0 if job.hold is None else job.cycles if job.release is None else job.release
+
+        def vout(n):
+            return end + (start - end) * np.exp(-np.maximum(n - release, 0) / self.own)
+
+        amplitude = (lambda n: 1.2 * (1 + self.growth * n)) if final else None
+        time, values = run(job.cycles, vout, amplitude=amplitude)
+        n = time / PERIOD
+        held = n < release
+        level = vout(n)
+
+        # vout noise and hold current
+        cycle = np.minimum(np.floor(n).astype(int), job.cycles - 1)
+        offsets = np.random.default_rng(self.seed + len(self.calls)).standard_normal(job.cycles)
+        values["vout"] += self.noise * offsets[cycle] * ~held
+        values["i(vhold)"] = np.where(held, CSTORE * (self.end - level) / (self.own * PERIOD), 0.0)
+
+        # gate kicks
+        for name, target in operating_point(start).items():
+            values[name] += (job.starts[name] - target + KICK) * np.exp(-n / GATE_MODE)
+        values["gn"] += self.share * (level - start)
+        return Waves(time, values, cpu_seconds=0.01 * job.cycles)
+
+
+def held_job(level, **starts):
+    return Job("start1", {"vout": level, **operating_point(level), **starts}, 25, hold=level)
+
+
+def accelerated(cell, tau=100, guess=2.1, **options):
+    return settle(cell, nodes(tau), PERIOD, CSTORE, guess, MODES, operating_point, **options)
+
+
+# HELD WINDOWS
+
+def test_held_window_against_a_hand_calculation():
+    # 5 pF charged by 0.4 V over 100 cycles of 900 MHz takes 18 uA. gp starts at its level less
+    # the kick and so stays on its level, yet still reads the kick, which the final start needs.
+    job = held_job(2.0, gp=2.0 - BIAS - KICK)
+    read = held_window(SyntheticCell()([job])[0], PERIOD, 2.0, operating_point, MODES, job.starts)
+    assert read.vout == pytest.approx(2.0, abs=1e-6)
+    assert read.current == pytest.approx(18e-6, rel=1e-9)
+    assert read.kicks["gn"] == pytest.approx(KICK, abs=1e-5)
+    assert read.kicks["gp"] == pytest.approx(KICK, abs=1e-5)
+    assert read.noise["gp"] < 1e-9
+
+
+def test_held_window_without_the_hold_current_fails():
+    job = held_job(2.0)
+    waves = SyntheticCell()([job])[0]
+    del waves.values["i(vhold)"]
+    with pytest.raises(SteadyStateError, match=r"holds no i\(vhold\)"):
+        held_window(waves, PERIOD, 2.0, operating_point, MODES, job.starts)
+
+
+def test_kick_of_a_gate_that_follows_vout_is_read_from_held_windows_only():
+    cell = SyntheticCell(share=0.3)
+    settled = accelerated(cell)
     print("\n".join(settled.history))
-    assert settled.vout_start == pytest.approx(2.4, rel=2e-3)
-    assert settled.verdict.settled
-    assert settled.cycles_run == 2 * 40 + 200
-    assert [call[0] for call in cell.calls] == ["start1", "start2", "final0"]
+    assert settled.starts["gn"] == pytest.approx(BIAS - KICK, abs=1e-4)
+    assert settled.starts["gp"] == pytest.approx(settled.starts["vout"] - BIAS - KICK, abs=1e-4)
+    assert settled.cycles_run == 2 * 25 + 30 + 200
+    assert [job.tag for job in cell.calls] == ["start1", "start2", "check", "final0"]
+
+    free = Job("free", {"vout": 0.7 * END, **operating_point(0.7 * END)}, 25)
+    read = held_window(cell([free])[0], PERIOD, None, operating_point, MODES, free.starts)
+    print(f"gn kick from a free window = {read.kicks['gn'] * 1e3:.2f} mV")
+    assert abs(read.kicks["gn"] - KICK) > 10e-3
 
 
-def test_accelerated_start_doubles_then_fails_with_its_cycles_and_drift():
-    # the final runs start 10 % off on a 400-cycle mode and never settle within 1600 cycles
-    cell = LinearCell(end=2.4, tau=400, offset=0.24)
-    with pytest.raises(SteadyStateError, match=r"not settled after a final run of 1600 cycles \(3080 in all\): "
-                                               r"vout mean at .* against 0.002"):
-        settle(cell, nodes(400), PERIOD, 5e-12, guess=2.0, initial=operating_point)
-    assert [call[2] for call in cell.calls] == [40, 40, 200, 400, 800, 1600]
+# START WINDOWS
+
+def test_lower_start_window_is_raised_to_the_floor():
+    assert start_windows(1.2, 0.3, 1.1) == pytest.approx((1.1, 1.56))
+    cell = SyntheticCell(end=1.4)
+    settled = accelerated(cell, guess=1.2, error=0.3, floor=1.1)
+    assert cell.calls[0].hold == 1.1
+    assert cell.calls[0].starts == {"vout": 1.1, **operating_point(1.1)}
+    assert settled.history[0].startswith("lower start window raised")
 
 
-def test_restart_without_a_start_for_a_slow_node_fails():
-    cell = LinearCell(end=2.4, tau=400, offset=0.24)
-    with pytest.raises(SteadyStateError, match="no start value for gn, gp"):
-        settle(cell, nodes(400), PERIOD, 5e-12, guess=2.0)
+def test_lower_start_window_just_over_the_floor_is_kept():
+    low, high = start_windows(1.1001 / 0.7, 0.3, 1.1)
+    assert low == pytest.approx(1.1001, abs=1e-12)
+    assert high == pytest.approx(1.1001 / 0.7 * 1.3)
+
+
+def test_both_start_windows_under_the_floor_fail():
+    with pytest.raises(SteadyStateError, match="lie under the floor of 1.1 V"):
+        start_windows(1.0, 0.05, 1.1)
 
 
 def test_accelerated_start_needs_a_positive_guess():
     with pytest.raises(SteadyStateError, match="positive vout"):
-        settle(LinearCell(2.4, 45), nodes(45), PERIOD, 5e-12, guess=float("nan"))
+        accelerated(SyntheticCell(), guess=float("nan"))
 
 
-class KickedCell:
-    """vout settles on its own within tens of cycles, while the NMOS gate mean takes a kick K when
-    the match rings up and then relaxes towards T on a 300-cycle mode from its start value."""
+# CHECK WINDOW AND NEWTON STEP
 
-    def __init__(self, end=2.4, target=0.31, kick=-0.01, tau=300):
-        self.end, self.target, self.kick, self.tau, self.calls = end, target, kick, tau, []
+def test_newton_steps_on_the_parabola_through_three_windows():
+    # 60 uA/V through 2.5 V, bending by 40 uA/V^2
+    def current(v):
+        return -60e-6 * (v - 2.5) - 40e-6 * (v - 2.5) ** 2
 
-    def __call__(self, jobs):
-        waves = []
-        for tag, starts, cycles in jobs:
-            self.calls.append((tag, dict(starts), cycles))
-            time, values = run(cycles, lambda n: self.end + (starts["vout"] - self.end) * np.exp(-n / 20))
-            n = time / PERIOD
-            gate = self.target + (starts.get("gn", BIAS) + self.kick - self.target) * np.exp(-n / self.tau)
-            values["gn"] = gate - 0.9 * 1.2 * np.cos(2 * math.pi * n)
-            waves.append(Waves(time, values, cpu_seconds=0.01 * cycles))
-        return waves
+    estimate, conductance = newton([(v, current(v)) for v in (2.0, 2.6)], (2.49, current(2.49)))
+    assert estimate == pytest.approx(2.5, abs=1e-4)
+    assert conductance == pytest.approx(59.2e-6, rel=1e-6)
 
 
-def test_restart_start_of_a_kicked_gate_against_a_hand_calculation():
-    # From 0.30 V the gate ends a 200-cycle run 0.02 exp(-200/300) below 0.31 V. Starting at
-    # T - K = 0.32 V cancels the kick.
-    cell = KickedCell()
-    waves = cell([("final0", {"vout": 2.4, "gn": BIAS}, 200)])[0]
-    following = restart_starts(waves, PERIOD, nodes(300), 100, {"vout": 2.4, "gn": BIAS, "gp": 2.1})
-    assert following["gn"] == pytest.approx(0.32, abs=2e-4)
-    assert following["vout"] == pytest.approx(2.4, abs=1e-6)
+def test_newton_falls_back_to_the_chord_where_the_parabola_rises():
+    estimate, conductance = newton([(2.0, 30e-6), (2.6, -6e-6)], (2.5, -10e-6))
+    assert conductance == pytest.approx(60e-6)
+    assert estimate == pytest.approx(2.5 - 10 / 60)
 
 
-def test_restart_settles_a_kicked_gate_on_the_first_doubling():
-    cell = KickedCell()
-    settled = settle(cell, nodes(300), PERIOD, 5e-12, guess=2.2, initial=operating_point)
+def test_newton_under_zero_fails():
+    with pytest.raises(SteadyStateError, match="check window puts vout at"):
+        newton([(2.0, 30e-6), (2.6, -6e-6)], (1.0, -200e-6))
+
+
+def test_interpolate_in_either_order():
+    low = Held(2.0, 20e-6, {"gn": -0.010}, {}, {"rfp": 0.1})
+    high = Held(2.6, -6e-6, {"gn": -0.016}, {}, {"rfp": 0.4})
+    for pair in ((low, high), (high, low)):
+        assert interpolate(*pair, 2.3) == pytest.approx({"gn": -0.013})
+        assert interpolate(*pair, 2.3, "running") == pytest.approx({"rfp": 0.25})
+
+
+def test_current_rising_with_vout_has_no_own_mode():
+    with pytest.raises(SteadyStateError, match="does not fall as vout rises"):
+        output_conductance((2.0, 1e-6), (2.6, 5e-6))
+
+
+# FINAL RUNS AND RESTARTS
+
+@pytest.mark.parametrize("share, window", [(0.0, SHORTEST_WINDOW), (1 - 1e-6, 150), (1 + 1e-6, 151)])
+def test_noise_window_just_inside_and_just_past_its_limit(share, window):
+    tau, bound = 300, DRIFT_LIMIT * 2.4
+    limit = NOISE_AIM * NOISE_SHARE * bound / tau * math.sqrt((150 ** 3 - 150) / 12)
+    assert noise_window(share * limit, tau, bound) == window
+
+
+def refused_run():
+    """final0 of a cell on a 280-cycle mode whose free end lies 0.5 % above the held windows."""
+    cell = SyntheticCell(own=280, shift=0.005)
+    job = Job("final0", {"vout": END, **operating_point(END)}, 200, hold=END, release=20)
+    return cell([job])[0], job.starts
+
+
+def test_first_restart_on_the_own_mode_of_vout_is_accepted():
+    # vout's own mode is 280 cycles, its storage mode with the load 450
+    cell = SyntheticCell(own=280, shift=0.005)
+    settled = accelerated(cell, tau=450)
     print("\n".join(settled.history))
+    assert "final run of 200 cycles, window 100: refused for drift" in settled.history[-3]
+    assert settled.history[-1].startswith("final run of 200 cycles, window 100: accepted")
+    assert settled.own_cycles == pytest.approx(280, rel=0.01)
+    assert settled.cycles_run == 280 + 200
+
+
+@pytest.mark.parametrize("own", [280, 450])
+def test_restart_of_vout_against_a_hand_calculation(own):
+    # exact cycle means of the free tail from cycle 20, fitted over the window with polyfit, and
+    # the step held to three times the rise of the run
+    waves, starts = refused_run()
+    cycles = np.arange(100, 200)
+    means = END * 1.005 - END * 0.005 * 280 * (1 - math.exp(-1 / 280)) * np.exp(-(cycles - 20) / 280)
+    slope, _ = np.polyfit(cycles, means, 1)
+    hand = min(means.mean() + own * slope, END + 3 * (means[-1] - END))
+    following = restart_starts(waves, PERIOD, 100, starts, MODES, own)
+    assert following["vout"] == pytest.approx(hand, abs=1e-6)
+
+
+def test_restart_on_the_storage_mode_lands_further_from_the_end():
+    waves, starts = refused_run()
+    own, storage = (restart_starts(waves, PERIOD, 100, starts, MODES, tau)["vout"] - END * 1.005
+                    for tau in (280, 450))
+    print(f"restart_own_mv = {own * 1e3:.3f}, restart_storage_mv = {storage * 1e3:.3f}")
+    assert abs(storage) > 2 * abs(own)
+
+
+def test_restart_puts_vout_of_an_exponential_tail_at_its_end():
+    # the run leaves 6.3 mV to go, and the window mean plus own times slope is 0.02 mV from the end
+    waves, starts = refused_run()
+    following = restart_starts(waves, PERIOD, 100, starts, MODES, 280)
+    assert following["vout"] == pytest.approx(END * 1.005, abs=0.3e-3)
+
+
+def test_undecided_window_is_lengthened_and_accepted():
+    cell = SyntheticCell(noise=1e-3)
+    settled = accelerated(cell, tau=300)
+    print("\n".join(settled.history))
+    assert "final run of 200 cycles, window 100: undecided for noise" in settled.history[-2]
     assert settled.verdict.settled
-    assert [call[2] for call in cell.calls] == [40, 40, 200, 400]
-    assert cell.calls[3][1]["gn"] == pytest.approx(0.32, abs=2e-4)
+    assert settled.verdict.window >= math.ceil(LENGTHENING * 100)
+    assert settled.cycles_run == 280 + 2 * settled.verdict.window
+
+    job = Job("final1", settled.starts, 200, hold=settled.starts["vout"], release=20)
+    waves = cell([job])[0]
+    with pytest.raises(WindowError, match="cannot resolve the drift of vout mean") as undecided:
+        judge(waves.time, waves.values, PERIOD, nodes(300), 100)
+    assert undecided.value.verdict is not None
 
 
-def test_run_from_the_operating_point_alone_is_still_refused_at_400_cycles():
-    # the same cell without the restart, so the case above is not settled by its length alone
-    cell = KickedCell()
-    waves = cell([("final1", {"vout": 2.4, "gn": BIAS}, 400)])[0]
-    verdict = judge(waves.time, waves.values, PERIOD, nodes(300), 200)
-    assert not verdict.settled
+def test_accelerated_start_fails_after_its_restarts_with_cycles_and_history():
+    cell = SyntheticCell(growth=3e-4)
+    with pytest.raises(SteadyStateError, match=r"not settled after 3 restarts, 880 cycles in all: "
+                                               r"refused for harmonic change") as failure:
+        accelerated(cell)
+    finals = [line for line in failure.value.history if line.startswith("final run of")]
+    assert len(finals) == 4
+    assert all("200 cycles, window 100: refused for harmonic change" in line for line in finals)
+
+
+def test_restart_without_a_start_for_a_slow_node_fails():
+    waves, starts = refused_run()
+    del starts["gn"]
+    with pytest.raises(SteadyStateError, match="no start value for gn"):
+        restart_starts(waves, PERIOD, 100, starts, MODES, 280)
 
 
 def test_restart_step_is_held_to_three_excursions_of_the_run():
-    # vout creeps from 2.0 V towards 3.0 V on a 2000-cycle mode, while the nodes name 10000
-    # cycles, so tau times the slope would put the restart near 6.6 V
-    cell = LinearCell(end=3.0, tau=2000)
-    waves = cell([("final0", {"vout": 2.0}, 200)])[0]
+    # vout creeps from 2.0 V towards 3.0 V on a 2000-cycle mode, while 10000 cycles are
+    # named, so tau times the slope would put the restart near 6.6 V
+    job = Job("final0", {"vout": 2.0, **operating_point(2.0)}, 200)
+    waves = SyntheticCell(end=3.0, own=2000)([job])[0]
     moved = 1.0 * (1 - math.exp(-200 / 2000))
-    following = restart_starts(waves, PERIOD, [Node("vout", "mean", 10000)], 100, {"vout": 2.0})
+    following = restart_starts(waves, PERIOD, 100, {"vout": 2.0}, {}, 10000)
     assert following["vout"] == pytest.approx(2.0 + 3 * moved, rel=1e-3)
+
+
+# PLAIN TRANSIENT
+
+def test_first_accepted_window_of_a_plain_run():
+    # 10 % below a 2 V end on a 200-cycle mode: 0.1 exp(-750 / 200) = 2.4e-3 of vout at the middle
+    # of the window ending at 800, refused, and 1.4e-3 at 900, accepted
+    time, waves = run(1200, lambda n: 2.0 * (1 - 0.1 * np.exp(-n / 200)))
+    assert first_accepted(time, waves, PERIOD, nodes(200), 100) == 900
+
+
+def test_plain_run_that_never_settles_gives_none():
+    time, waves = run(400, lambda n: 2.0 * (1 - 0.1 * np.exp(-n / 1000)))
+    assert first_accepted(time, waves, PERIOD, nodes(1000), 100) is None
+
+
+def test_undecided_windows_are_not_accepted():
+    # 0.1 mV of noise on the cycle means of a 1000-cycle filter node leaves every window undecided
+    time, waves = run(300, flat(1.0), filter_mean=flat(0.6), mean_noise=1e-4)
+    with pytest.raises(WindowError):
+        judge(time, waves, PERIOD, nodes(100, filter_tau=1000), 100)
+    assert first_accepted(time, waves, PERIOD, nodes(100, filter_tau=1000), 100) is None
+
+
+def test_plain_run_shorter_than_a_window_fails():
+    time, waves = run(50, flat(2.0))
+    with pytest.raises(WindowError, match="fewer than one window"):
+        first_accepted(time, waves, PERIOD, nodes(100), 100)

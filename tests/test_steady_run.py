@@ -7,7 +7,7 @@ import pytest
 from micawave import match
 from micawave.bench import MATCH, TEST_MATCH, RfBench, describe, settled_run, start_guess
 from micawave.ngspice import SpiceError
-from micawave.steady import judge, whole_cycles
+from micawave.steady import Job, judge, whole_cycles
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "netlist" / "rfdc_rect.spice"
@@ -66,14 +66,14 @@ def test_bench_stops_on_a_netlist_without_the_gates(tmp_path):
     netlist.write_text(text)
     bench = RfBench(netlist=netlist, folder=tmp_path / "runs", **TEST_MATCH)
     with pytest.raises(SpiceError, match="no net xdut.gp1 in the netlist"):
-        bench.simulate([("start1", {"vout": 2.0}, 40)])
+        bench.simulate([Job("start1", {"vout": 2.0}, 40)])
     assert not (tmp_path / "runs" / "start1" / "ngspice.log").exists()
 
 
 def test_bench_without_its_netlist_fails(tmp_path):
     bench = RfBench(netlist=tmp_path / "absent.spice", folder=tmp_path / "runs", **TEST_MATCH)
     with pytest.raises(SpiceError, match="no netlist"):
-        bench.simulate([("start1", {"vout": 2.0}, 40)])
+        bench.simulate([Job("start1", {"vout": 2.0}, 40)])
 
 
 def test_start_guess_of_the_pce_row():

@@ -41,7 +41,9 @@ def one(point):
     folder = FOLDER / f"{power:g}dbm_{rload:g}ohm"
     start = LOW_POWER_START if power < -10 else None
     try:
-        _, history, result = cli.size_match((power, rload, FREQUENCY), NETLIST, folder, CORNER, start=start)
+        # rfdc_rect holds no reference, so its start windows may lie under the reference's start voltage
+        _, history, result = cli.size_match((power, rload, FREQUENCY), NETLIST, folder, CORNER, start=start,
+                                            floor=0.0)
     except (bench.BenchError, ngspice.SpiceError, steady.SteadyStateError, cli.CommandError) as error:
         return point, [str(error)], None
     return point, history, result

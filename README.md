@@ -48,6 +48,7 @@ make test    # netlists, layouts, Python tests and signoff
 | `micawave.steady` | The steady-state check on a transient and the accelerated start, see `doc/steady_state.md` |
 | `micawave.bench` | The rf bench (`python -m micawave.bench rf`, deck `benches/rf_rect.sp`) and the entry of the psrr bench, for signoff and while designing, see the rfdc_rect note (Benches) |
 | `micawave.psrr` | The psrr bench (`python -m micawave.bench psrr`, deck `benches/psrr_rect.sp`) |
+| `micawave.settings` | The match table, bench bias levels and signoff conditions that the rf and psrr benches share, so that `psrr` imports no bench and `bench` imports `psrr` |
 | `micawave.replica` | The slope factor of the gate-bias replicas per corner and their resistance n Vt / I, read from `benches/replica.toml` |
 | `micawave.network` | The lossless L-section of the bench match and ABCD helpers |
 | `micawave.match` | The match table `benches/match.toml`, read and written |
@@ -57,6 +58,6 @@ make test    # netlists, layouts, Python tests and signoff
 | `micawave.firstcut` | The cell model of `rfdc_rect` built on the same integrals, and the first-cut sizes (`micawave firstcut`), see the note "First cut from the device tables and the Bessel model" |
 | `predict`, `search` | Not written yet |
 
-`make table-vi` compares the extractor on the ideal class-E waveforms with Table VI of the waveform-guided paper and prints every entry's error. It is also the command of the planted fault `harmonic_phase_flipped`. `make steady` runs the steady-state tests on synthetic runs and is the command of the planted fault `first_cycle_read`. `make steady-benchmark` compares the accelerated start with a fixed 2000-cycle transient on the extracted cell and takes about five minutes on eight cores. `make slow-nodes` prints the time constants of the slow nodes of `rfdc_rect` at every corner. `make tables-check` compares the device tables with ngspice at 400 points off their grid, and `make firstcut-study` sets the cell model beside settled rf runs on the schematic from -25 to 0 dBm.
+`make table-vi` compares the extractor on the ideal class-E waveforms with Table VI of the waveform-guided paper and prints every entry's error. It is also the command of the planted fault `harmonic_phase_flipped`. `make steady` runs the steady-state tests on synthetic runs and is the command of the planted fault `first_cycle_read`. `make steady-benchmark` compares the accelerated start with a plain transient from the operating point and with a fixed 2000-cycle transient on the extracted cell at both binding points, and took 18 minutes on eight cores. `make slow-nodes` prints the time constants of the slow nodes of `rfdc_rect` at every corner. `make tables-check` compares the device tables with ngspice at 400 points off their grid, and `make firstcut-study` sets the cell model beside settled rf runs on the schematic from -25 to 0 dBm.
 
-The rf and psrr benches run on `rfdc_rect` with the match and gate bias supplied by the bench. Under signoff they take the extracted netlist and the corner from signoff. While designing they take `--corner`, `--netlist` and the operating point (`make rf`, `make psrr` on the extracted netlist). `make extract` writes that netlist with `signoff extract`. `make match` sizes the bench match of every operating point of the rf rows at tt and writes `benches/match.toml`, `make replica` fits the replica table, `make time-step` compares the time steps of the rf bench with T/400, `make unbiased` runs the rf bench with the gate bias off at tt and ss_cold, `make bias-study` sweeps the bench bias levels, and `make ci-times` prints the CI time table from the last signoff run. Each of these takes minutes and none of them runs in `make test`.
+The rf and psrr benches run on `rfdc_rect` with the match and gate bias supplied by the bench. Under signoff they take the extracted netlist and the corner from signoff. While designing they take `--corner`, `--netlist` and the operating point (`make rf`, `make psrr` on the extracted netlist). `make extract` writes that netlist with `signoff extract`. `make match` sizes the bench match of every operating point of the rf rows at tt and writes `benches/match.toml`, `make replica` fits the replica table, `make time-step` compares the time steps of the rf bench with T/400 at tt and ss_cold, `make unbiased` runs the rf bench with the gate bias off at tt and ss_cold, `make bias-study` sweeps the bench bias levels, and `make ci-times` prints the CI time table from the last signoff run. Each of these takes minutes and none of them runs in `make test`.

@@ -86,17 +86,17 @@ At the default point (900 MHz, 0 dBm, 10 kOhm, tt) `make run` prints one PMOS un
 
 ## Against the rf bench
 
-`make firstcut-study` runs the rf bench on the schematic of `rfdc_rect` at tt, settled under the steady-state check behind a match that `micawave match` iterates for each point, and sets the cell model beside it on the schematic's sizes (10 um and 20 um, Cy of 0.5 pF, Rg of 220 kOhm, 0.4 V of bias). The runs at -25 and -20 dBm start from the match that -15 dBm converged to (review case F7). The stated error of the first cut is 10 % of `vout` from -25 to -10 dBm.
+`make firstcut-study` runs the rf bench on the schematic of `rfdc_rect` at tt, settled under the steady-state check behind a match that `micawave match` iterates for each point, and sets the cell model beside it on the schematic's sizes (10 um and 20 um, Cy of 0.5 pF, Rg of 220 kOhm, 0.4 V of bias). The runs at -25 and -20 dBm start from the match that -15 dBm converged to (review case F7). The bench figures are from the run of the change that brought the held start, which settles these points in 280 to 680 cycles. The stated error of the first cut is 10 % of `vout` from -25 to -10 dBm.
 
 | Point | Bench `vout` | Bench PCE | Cycles | Model `vout` | Model PCE | Peak gate drive | Error of `vout` |
 |---|---|---|---|---|---|---|---|
-| -25 dBm, 100 kOhm | 0.419 V | 55.4 % | 3080 | 0.466 V | 68.7 % | 0.667 V | +11.3 % |
-| -20 dBm, 100 kOhm | 0.767 V | 58.8 % | 3080 | 0.798 V | 63.7 % | 0.805 V | +4.1 % |
-| -15 dBm, 100 kOhm | 1.247 V | 49.2 % | 680 | 0.981 V | 30.4 % | 0.892 V | -21.3 % |
-| -10 dBm, 100 kOhm | 1.908 V | 36.4 % | 680 | 1.096 V | 12.0 % | 0.948 V | -42.6 % |
-| 0 dBm, 10 kOhm | 2.571 V | 66.1 % | 680 | 1.272 V | 16.2 % | 1.034 V | -50.5 % |
+| -25 dBm, 100 kOhm | 0.418 V | 55.3 % | 680 | 0.466 V | 68.7 % | 0.667 V | +11.4 % |
+| -20 dBm, 100 kOhm | 0.766 V | 58.7 % | 680 | 0.798 V | 63.7 % | 0.805 V | +4.1 % |
+| -15 dBm, 100 kOhm | 1.247 V | 49.2 % | 480 | 0.981 V | 30.4 % | 0.892 V | -21.3 % |
+| -10 dBm, 100 kOhm | 1.907 V | 36.4 % | 280 | 1.096 V | 12.0 % | 0.948 V | -42.5 % |
+| 0 dBm, 10 kOhm | 2.570 V | 66.1 % | 280 | 1.272 V | 16.2 % | 1.034 V | -50.5 % |
 
-The threshold is 0.650 V (NMOS) and 0.658 V (PMOS), so the gates pass it at every point, barely at -25 dBm. The model meets the stated error at -20 dBm only. Above it the error grows with the gate drive, and the model's PCE falls much faster than the bench's (12 % against 36 % at -10 dBm), so the model loses too much in the devices. The likely cause is the exponential form, which overstates the current of a gate past threshold and with it the reverse current while the gate turns on. We have not split the loss by device and direction to confirm this. At -25 dBm the model reads 11.3 % high, and we have not found the loss it misses there. The three points outside the stated error are listed misses (`test_cell_model_vout_against_the_rf_bench`, which holds the bench figures of this run in `tests/cases/firstcut_vs_bench.toml`).
+The threshold is 0.650 V (NMOS) and 0.658 V (PMOS), so the gates pass it at every point, barely at -25 dBm. The model meets the stated error at -20 dBm only. Above it the error grows with the gate drive, and the model's PCE falls much faster than the bench's (12 % against 36 % at -10 dBm), so the model loses too much in the devices. The likely cause is the exponential form, which overstates the current of a gate past threshold and with it the reverse current while the gate turns on. We have not split the loss by device and direction to confirm this. At -25 dBm the model reads 11.4 % high, and we have not found the loss it misses there. The three points outside the stated error are listed misses (`test_cell_model_vout_against_the_rf_bench`, which holds the bench figures of this run in `tests/cases/firstcut_vs_bench.toml`).
 
 ## Limits
 

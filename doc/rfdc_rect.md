@@ -90,16 +90,24 @@ Both benches hold the extracted `rfdc_rect` under signoff and the xschem netlist
 | `cycles` | Every cycle simulated, the start windows included |
 | `cpu_s` | ngspice CPU time of all runs of the bench |
 
-The time step is T/200, the largest of T/200, T/100 and T/55 whose figures agree with T/400 within 0.1 % at tt, at 0 dBm into 10 kOhm and at -10 dBm into 100 kOhm (`make time-step`, `benches/time_step.py`).
+The time step is T/200, the largest of T/200, T/100 and T/55 whose figures agree with T/400 within 0.1 %, the ripple within 1 % of its value, at tt and ss_cold, at 0 dBm into 10 kOhm and at -10 dBm into 100 kOhm, and whose slope noise on a 100-cycle window stays under half its limit (`make time-step`, `benches/time_step.py`). Each point settles once at T/400, and its accepted final run is repeated at every other step from the same start values, so that two runs differ by the step alone. The table gives the CPU time of that 200-cycle final run, the largest error of a figure other than the ripple, the error of the ripple, and the slope noise as a share of the drift bound.
 
-| Step | CPU at 0 dBm | Largest disagreement at 0 dBm | CPU at -10 dBm | Largest disagreement at -10 dBm |
-|---|---|---|---|---|
-| T/400 | 96.8 s | reference | 207.1 s | reference |
-| T/200 | 49.5 s | 0.064 % (`ripple_pct`) | 107.1 s | 0.037 % (`ripple_pct`) |
-| T/100 | 25.7 s | 0.37 % (`ripple_pct`) | 55.6 s | 0.41 % (`ripple_pct`) |
-| T/55 | 15.3 s | 0.96 % (`ripple_pct`) | 32.0 s | 0.97 % (`ripple_pct`), 0.25 % (`pce_pct`) |
+| Point | Step | CPU | Largest error | Ripple error | Slope noise |
+|---|---|---|---|---|---|
+| tt, 0 dBm | T/200 | 16.2 s | 0.013 % (`zin_im_ohm`) | 0.06 % | 3.7e-3 |
+| tt, 0 dBm | T/100 | 9.8 s | 0.045 % (`zin_re_ohm`) | 0.45 % | 3.8e-3 |
+| tt, 0 dBm | T/55 | 6.1 s | 0.055 % (`zin_re_ohm`) | 0.87 % | 3.8e-3 |
+| tt, -10 dBm | T/200 | 17.1 s | 0.012 % (`zin_re_ohm`) | 0.07 % | 1.6e-2 |
+| tt, -10 dBm | T/100 | 8.6 s | 0.024 % (`zin_im_ohm`) | 0.39 % | 1.5e-2 |
+| tt, -10 dBm | T/55 | 6.5 s | 0.067 % (`zin_im_ohm`) | 1.24 % | 1.4e-2 |
+| ss_cold, 0 dBm | T/200 | 15.9 s | 0.013 % (`zin_im_ohm`) | 0.10 % | 4.6e-3 |
+| ss_cold, 0 dBm | T/100 | 8.0 s | 0.061 % (`zin_re_ohm`) | 0.35 % | 4.8e-3 |
+| ss_cold, 0 dBm | T/55 | 5.0 s | 0.090 % (`zin_re_ohm`) | 1.13 % | 4.9e-3 |
+| ss_cold, -10 dBm | T/200 | 17.5 s | 0.046 % (`zin_re_ohm`) | 0.02 % | 1.6e-2 |
+| ss_cold, -10 dBm | T/100 | 11.4 s | 0.134 % (`zin_re_ohm`) | 0.09 % | 2.0e-2 |
+| ss_cold, -10 dBm | T/55 | 4.7 s | 0.276 % (`pce_pct`) | 0.10 % | 2.9e-2 |
 
-At T/100 every figure but the ripple agrees within 0.06 %. The peak-to-peak of `vout` follows the sharp edges of the conduction pulses, which a coarse step rounds, so the ripple alone sets the step. At 0 dBm the run took 680 cycles at every step and at -10 dBm 1480.
+T/100 passes at tt and at 0 dBm, but at ss_cold and -10 dBm its input impedance is off by 0.13 % and its final run is refused where the T/400 run from the same values is accepted. T/55 misses the ripple at three of the four points. The slope noise stays far under its limit of 5e-2 at every step, so the noise does not set the step. T/400 takes 45 to 46 s for 280 cycles.
 
 ### Bench match
 
@@ -134,22 +142,22 @@ The first cut therefore misses psrr_10k by about 8 dB. A fix needs the PMOS path
 
 ### Figures on the extracted cell
 
-`signoff run signoff/rfdc.toml` measures the rows of our own on the extracted `rfdc_rect` (the run of this change, `build/signoff/rfdc/spec/values.csv`). Each rf run settled under the check, in 680 or 1480 cycles.
+`signoff run signoff/rfdc.toml` measures the rows of our own on the extracted `rfdc_rect` (the run of this change, `build/signoff/rfdc/spec/values.csv`). Each rf run settled under the check, in 280 or 480 cycles (note "CI time table").
 
 | Row | tt | ss_cold | ff_hot | sf_hot | fs_cold | Limit |
 |---|---|---|---|---|---|---|
-| `rect_pce_0dbm` | 65.50 % | 67.55 % | 62.83 % | | | at least 45 % |
-| `rect_vout_m10dbm` | 1.876 V | 1.986 V | 1.719 V | | | at least 1.0 V |
-| `rect_ripple_0dbm` (stretch) | 1.035 % | 1.007 % | 1.079 % | | | at most 2 % |
+| `rect_pce_0dbm` | 65.47 % | 67.53 % | 62.81 % | | | at least 45 % |
+| `rect_vout_m10dbm` | 1.875 V | 1.985 V | 1.718 V | | | at least 1.0 V |
+| `rect_ripple_0dbm` (stretch) | 1.037 % | 1.007 % | 1.079 % | | | at most 2 % |
 | `vterm_0dbm` (stretch) | 4.12 V | 4.18 V | 4.04 V | 4.16 V | 4.06 V | at most 3.3 V |
 | `rect_vterm_3dbm` at 10 kOhm (stretch) | 5.72 V | 5.80 V | 5.63 V | | | at most 3.3 V |
-| `rect_vterm_3dbm` at 100 kOhm (stretch) | 8.67 V | 8.81 V | 8.49 V | | | at most 3.3 V |
+| `rect_vterm_3dbm` at 100 kOhm (stretch) | 8.65 V | 8.80 V | 8.46 V | | | at most 3.3 V |
 | `rect_psrr_10k` (stretch) | 32.25 dB | 31.75 dB | 32.68 dB | | | at least 40 dB |
 | `rect_psrr_1m` (stretch) | 0.84 dB | 0.75 dB | 0.99 dB | | | at least 30 dB |
 
 Both binding figures hold with wide margin at all three corners. The largest terminal voltage at 0 dBm lies between the gate and the drain of an off device, 4.0 to 4.2 V at every corner, beside 5.6 to 5.8 V at +3 dBm into 10 kOhm and 8.5 to 8.8 V into 100 kOhm, where `vout` reaches 5.3 to 5.5 V. vterm_0dbm is therefore entered as a stretch row and listed as a miss, and so are rect_psrr_10k and rect_psrr_1m. The +3 dBm stress needs the shunt limiter that the plan leaves to a later study.
 
-At tt the extracted cell reads 965.9 - j2162.8 Ohm at 0 dBm and 331.1 - j2867.0 Ohm at -10 dBm, within 0.1 % of the impedances that sized the match.
+At tt the extracted cell reads 965.2 - j2161.7 Ohm at 0 dBm and 331.3 - j2866.7 Ohm at -10 dBm, within 0.1 % of the impedances that sized the match.
 
 ### Unbiased start
 

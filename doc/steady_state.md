@@ -24,13 +24,22 @@ The PMOS gate means are the slowest quantity after a restart. Their bias `vbp` i
 
 ## The accelerated start
 
-1. Two start windows of 40 cycles run side by side from `.ic` values of `vout` 30 % below and above a guess.
-2. The mean current into the storage capacitor is C times the fitted slope of the cycle means of `vout` over the later half of each window. A secant through the two points gives the `vout` at which it is zero.
-3. The final run starts from that `vout` with `.ic`, never `uic`, and runs 200 cycles. The gates start at their operating point without RF, which the bench gives for the `vout` start. The check judges the later half of the run.
-4. A refused or undecided final run is run again with twice the cycles (400, 800, 1600). After the third doubling the start fails with its cycle count and the remaining drift.
-5. Each run after a refused one starts from values derived from the refused run (`restart_starts`). When the match rings up, the gate means take a kick of 10 to 20 mV and then relax over their slow mode. A gate that relaxes as x(t) = T + (x0 + K - T) exp(-t / tau) reaches T from the start x0 + tau s exp(t_mid / tau), where s is the slope fitted over the window and t_mid the middle of the window. `vout` starts at the end of the window plus tau times its slope. Each step is held to three times the largest excursion of that mean in the refused run, because the relaxation is only close to a single exponential.
+In periodic steady state no capacitor carries a mean current and the gates draw none, so the mean of each gate equals the level behind its Rg (`vbn`, or `vout` less `vbp`). Once `vout` is known, the gates are known too, except for the kick that the match gives them as it rings up. The start therefore finds `vout` with the gates out of the way and then cancels the kick.
 
-`.ic` also sets `xp` and `xn` to half the start value of `vout`, because at -40 C the operating point does not converge with both nets between two off devices. Every probe and `.ic` target is checked against the netlist before ngspice starts, because ngspice only warns about an `.ic` on a missing node and runs on. Until the first cut supplies a guess, the guess is the `vout` that the load would see at the 45 % PCE of the pce_0dbm row, sqrt(0.45 P R), which is 2.12 V at 0 dBm into 10 kOhm.
+| Run | Cycles | `vout` | Slow nodes start at | Read from its later half |
+|---|---|---|---|---|
+| `start1`, `start2` | 25 each, side by side | held by a source at the guess less and plus its stated error, the lower never under the start voltage of the reference plus 10 % | their level | current of the source, kick of each slow node, running mean of `xp` and `xn` |
+| `check` | 30 | held at the secant of the two start windows | their level less the kick interpolated to the secant | the current left, the kick again, the residual noise |
+| `final0` | 200 | held at the Newton step from the check window for 20 cycles, then free | their level less the kick of the check window | judged over its last 100 cycles |
+
+1. The source current of a held window is the output current of the cell less the load current at that `vout`. A secant through the two start windows gives the `vout` at which it is zero.
+2. The kick of a slow node is its deviation from its level, fitted over the later half of the window as K exp(-t / tau) on its own mode (NMOS or PMOS gates with the bench replica, from the slow-node table) and taken back to t = 0, less the deviation it started with. At tt and 0 dBm on the extracted cell it is -5 to -7 mV on the NMOS gates and +10 to +12 mV on the PMOS gates.
+3. In the start windows the gates still carry their kick, which moves the current by 0.5 to 1.1 uA, 0.2 to 0.4 % of `vout`. The check window starts every slow node at its level less the kick, so its current is that of the settled gates. One Newton step from it, with the slope of the parabola through the three windows, gives the start of the final run, and that slope gives the output conductance. `vout` relaxes on its own mode, the storage capacitor over the load in parallel with the output conductance: 17 to 30 cycles at 0 and +3 dBm, 62 to 74 cycles at -10 dBm into 100 kOhm.
+4. The final run holds `vout` at its start through a switch for the 20 cycles in which the match rings up and then releases it. A free start lets `vout` dip by 120 mV at 0 dBm while the match rings up, and the PMOS gates then take a kick of +4.5 mV instead of the +11.4 mV read in the held windows. `xp` and `xn` start at their running mean, read in the held windows, and not at half of `vout`.
+5. The first final window is 100 cycles, or longer when the residual noise of the check window needs it to resolve the bound at the longest mode with half the allowed slope noise. The noise comes from the third differences of the cycle means, which take out what is left of the ring-up.
+6. A run refused for drift restarts with the same number of cycles. `vout` starts at the mean of the window plus its own mode times its slope, the own mode refreshed from the storage current of the refused run. Each gate starts at x0 + tau s exp(t_mid / tau) on its own mode, where s is the slope over the window and t_mid its middle, which cancels what is left of the kick. Each step is held to three times the largest excursion of that mean in the run. An undecided run is lengthened instead, by at least half, so that the slope noise falls to half its limit, because a better start does not lower the noise on a window of fixed length. After three restarts the start fails with its cycle count and the reason, and every final run writes whether drift, a harmonic or noise refused it.
+
+The budget is 280 cycles for a run that the first final window settles and 480 with one restart. The acceptance bound of the check still uses the longest mode, never the own modes. Every probe and `.ic` target is checked against the netlist before ngspice starts, because ngspice only warns about an `.ic` on a missing node and runs on. Until the first cut or the predictor supplies a guess, the guess is the `vout` that the load would see at the 45 % PCE of the pce_0dbm row, sqrt(0.45 P R), which is 2.12 V at 0 dBm into 10 kOhm, with a stated error of 30 %. At +3 dBm into 100 kOhm that guess is 9.5 V against a settled 5.3 to 5.5 V, so both start windows lie above the end and the secant misses by 5 %. The check window then takes the Newton step, and the run needs one restart (Design review, H5).
 
 ## Runs
 
@@ -48,35 +57,43 @@ A run fails with the line that showed the fault when ngspice prints an error, a 
 
 ## The real run
 
-The rf bench of the rfdc_rect note (Benches) drives the cell from the balun source through the bench match, with the bench bias of 0.4 V behind the replica resistances, 5 pF and 10 kOhm on `vout`, and a step of T/200. `tests/test_steady_run.py` runs it on the `rfdc_rect` schematic at tt and 0 dBm behind the match of `benches/match.toml`, which was sized on the extracted cell (`make pytest`):
+The rf bench of the rfdc_rect note (Benches) drives the cell from the balun source through the bench match, with the bench bias of 0.4 V behind the replica resistances, 5 pF and 10 kOhm on `vout`, and a step of T/200. `tests/test_steady_run.py` runs it on the `rfdc_rect` schematic at tt and 0 dBm behind the match of `benches/match.toml`, which was sized on the extracted cell (`make pytest`). The figures are those the test prints, from the last cycle of the accepted run.
 
 | Figure | Value |
 |---|---|
-| Start windows | 1.485 V and 2.758 V, read at 2.122 V and 2.515 V |
-| Secant start | 2.4588 V |
-| Cycles in all | 280, the final run accepted at 200 |
-| `vout` | 2.46837 V |
-| PCE | 60.93 % |
-| Input impedance | 1578.5 - j2615.1 Ohm |
-| Worst drift | 1.83e-3 of `vout` (`gn2` mean) |
-| Worst harmonic change | 3.2e-6 a cycle (`rfp` fundamental) |
-| Slope noise | 4.3e-2 of the drift bound |
+| Start windows | held at 1.485 V and 2.758 V, 240.1 uA and -76.4 uA |
+| Check window | held at the secant of 2.4504 V, 3.30 uA |
+| Final start | 2.4633 V, own mode of `vout` 17.6 cycles |
+| Cycles in all | 280, the first final run accepted |
+| `vout` | 2.46726 V |
+| PCE | 60.87 % |
+| Input impedance | 1577.2 - j2612.5 Ohm |
+| Worst drift | 8.1e-4 of `vout` (`gp2` mean) |
+| Worst harmonic change | 1.3e-6 a cycle (`gp2` fundamental) |
+| Slope noise | 1.1e-2 of the drift bound |
 
-The same run cut after 20 cycles and judged over those 20 is refused, with a drift of 0.35 of `vout` and a change of 1.3e-2 a cycle in the fundamental at `rfp`. The extracted cell behind its own match takes 680 cycles at tt, because its gates start further from their end (rfdc_rect note, rf bench).
+The same run cut after 20 cycles and judged over those 20 is refused, with a drift of 0.10 of `vout` and a change of 1.2e-2 a cycle in the fundamental at `rfp`. On the extracted cell every rf run of the signoff run is accepted within 480 cycles (note "CI time table").
 
 ## Benchmark
 
-`make steady-benchmark` (`benches/steady_benchmark.py`) runs the rf bench on the extracted cell at tt and 0 dBm into 10 kOhm both ways, three times each, side by side on one thread each, and compares the median CPU time of the ngspice runs. The fixed transient starts from `vout` at 0 V and runs 2000 cycles, and its figures are read at its last cycle. The figures below are from one run of `make steady-benchmark` on the 8-core machine of this project.
+`make steady-benchmark` (`benches/steady_benchmark.py`) runs the rf bench on the extracted cell at tt in three ways at both binding points, each run on one thread side by side with the others, three times each, and compares the median CPU time of the ngspice runs.
 
-| Figure | Accelerated start | Fixed 2000 cycles |
-|---|---|---|
-| Cycles | 680 | 2000 |
-| CPU time (median of three) | 50.3 s | 145.3 s |
-| `vout` | 2.55927 V | 2.55124 V |
-| PCE | 65.50 % | 65.09 % |
-| Input impedance | 965.8 - j2162.6 Ohm | 959.1 - j2150.8 Ohm |
+- The accelerated start, as above.
+- A plain transient from the operating point with `vout` at 0.05 V, judged by the same check over every 100-cycle window and stopped at the first window it accepts. One search run of 8000 cycles finds that window, and the three timed runs end on it. A plain run with no accepted window within 8000 cycles has failed.
+- A fixed transient of 2000 cycles from `vout` at 0 V.
 
-The CPU ratio is 2.89 and the cycle ratio 2.94, so the ratio of at least 5 is not met on this bench. The fixed run is not settled either: the check refuses its last 1000 cycles, and its `vout` lies 8.0 mV (0.31 %) below the accelerated one. The gate common mode through the bench replica relaxes over 320 to 410 cycles, against 100 cycles for Rg with Cy alone, so both ways take longer than on the bench without the replica, where the ratio was 5.98. The miss is listed in `signoff/pending`. At ss_cold the accelerated start takes 680 cycles and 47.2 s of CPU and ends with a drift of 6.2e-4 of `vout`.
+Each way's figures come from its last 100 cycles. The figures below are from one run of `make steady-benchmark` on the eight-core machine of this project, at T/200.
+
+| Figure | 0 dBm, 10 kOhm: accelerated | plain | fixed | -10 dBm, 100 kOhm: accelerated | plain | fixed |
+|---|---|---|---|---|---|---|
+| Cycles | 280 | 2900 | 2000 | 280 | 4100 | 2000 |
+| CPU time (median of three) | 24.5 s | 233.2 s | 146.1 s | 21.3 s | 322.6 s | 147.4 s |
+| CPU ratio against the accelerated start | | 9.53 | 5.97 | | 15.15 | 6.92 |
+| PCE | 65.467 % | 65.421 % | 65.041 % | 35.173 % | 35.109 % | 33.163 % |
+| `vout` | 2.55865 V | 2.55774 V | 2.55032 V | 1.87544 V | 1.87375 V | 1.82106 V |
+| Input impedance (Ohm) | 965.2 - j2161.7 | 964.4 - j2160.3 | 958.4 - j2149.4 | 331.3 - j2866.7 | 331.5 - j2865.3 | 338.9 - j2832.2 |
+
+The ratio against the plain transient is 9.5 at 0 dBm and 15.2 at -10 dBm, over the 5 required at both points. The aim of 10 is met at -10 dBm and missed at 0 dBm. The accelerated and plain ways agree within 0.18 % in PCE, `vout` and the input impedance at both points. The fixed read does not agree, because 2000 cycles do not settle the cell. It lies 0.65 % low in PCE at 0 dBm and 5.7 % low at -10 dBm, where C R_L is 450 cycles and the gate modes reach 366 cycles. That miss is listed in `signoff/pending` as `miss:steady_benchmark_fixed_read`. The run took 18 minutes on eight cores.
 
 ## Synthetic cases
 
@@ -92,9 +109,18 @@ The CPU ratio is 2.89 and the cycle ratio 2.94, so the ratio of at least 5 is no
 | Odd harmonics of `vout` at 1e-8 of the fundamental | accepted |
 | Fundamental growing 3e-4 a cycle under a flat mean | refused |
 | `vout` restarted 0.5 % off on a 100-cycle mode | accepted after 140 cycles with its own tau, 460 with a 1000-cycle tau |
-| A gate kicked 10 mV by the ring-up on a 300-cycle mode, restarted after 200 cycles | restart start 0.32 V against 0.32 V by hand, accepted on the first doubling, while the same run from the operating point is refused at 400 cycles |
+| A gate that follows 0.3 of the transient of `vout` in free runs (B1) | started within 0.1 mV of its level less its kick, the first final run accepted at 280 cycles, while a free window misreads the kick by 45 mV |
+| `vout` on a 280-cycle own mode beside a 450-cycle storage mode, its free end 0.5 % above the held one (B2) | refused once, accepted on the first restart at 480 cycles; the restart by the storage mode lands 4.6 mV from the end, by the own mode 0.02 mV |
+| 1 mV of noise on the cycle means of `vout` (B3) | the 100-cycle window undecided, lengthened to 270 cycles and accepted; the same run repeated at 100 cycles still undecided |
+| A guess of 1.2 V with 30 % error and a floor of 1.1 V (B4) | lower window raised to 1.1 V; 1.1001 V kept; both windows under the floor an error |
+| Held window of a linear cell | current 18 uA and the kick of -10 mV against a hand calculation |
+| Newton step on a parabola through three windows | root within 0.1 mV; the chord where the parabola rises; a step under 0 V an error |
+| Noise window at its limit and just past it | 150 and 151 cycles |
+| Plain run 10 % below its end on a 200-cycle mode | first accepted 100-cycle window ends at cycle 900, by hand |
+| A run that never settles, or whose every window is undecided | no window accepted |
+| A run that fails every final run | error after three restarts with its cycles and one history line a run |
 | A restart whose tau times slope would reach 6.6 V | held to three excursions of the refused run |
-| A restart without a start value for a slow node | error |
+| A restart without a start value for a slow node, a held window without the hold current, a current that rises with `vout`, a plain run shorter than a window | error |
 | NaN, an empty run, time going backwards or standing still, a window longer than the run or too noisy, a missing node | error |
 | A missing note, section or table, a garbled table | error |
 
