@@ -303,7 +303,8 @@ def slow_mode(table, mode, corner, frequency):
 
 @dataclass(frozen=True)
 class Job:
-    """One transient: its .ic values, its length and, for a start window, the level vout is held at."""
+    """One transient: its .ic values, its length and the level vout is held at, through the whole of
+    a start window or the ring-up of a final run."""
 
     tag: str
     starts: dict

@@ -116,7 +116,7 @@ The ratio against the plain transient is 9.5 at 0 dBm and 15.2 at -10 dBm, over 
 | Held window of a linear cell | current 18 uA and the kick of -10 mV against a hand calculation |
 | Newton step on a parabola through three windows | root within 0.1 mV; the chord where the parabola rises; a step under 0 V an error |
 | Noise window at its limit and just past it | 150 and 151 cycles |
-| Plain run 10 % below its end on a 200-cycle mode | first accepted 100-cycle window ends at cycle 900, by hand |
+| Plain run 10 % below its end on a 200-cycle mode | first accepted 100-cycle window ends at cycle 900, as a hand calculation gives |
 | A run that never settles, or whose every window is undecided | no window accepted |
 | A run that fails every final run | error after three restarts with its cycles and one history line a run |
 | A restart whose tau times slope would reach 6.6 V | held to three excursions of the refused run |
