@@ -48,6 +48,18 @@ def budget_noise(verdict):
     return worst.value * (verdict.window / BUDGET_WINDOW) ** 1.5, worst.name
 
 
+def refusals(reference, figures, verdict):
+    """Why a step fails against the reference: a figure that disagrees, a final run that the check
+    does not accept from the reference's start values, or slope noise over what the budget allows."""
+    reasons = [f"{name} disagrees with T/{REFERENCE}" for name, _ in disagreeing(reference, figures)]
+    if not verdict.settled:
+        reasons.append("its final run is not accepted")
+    noise, _ = budget_noise(verdict)
+    if not noise < NOISE_ALLOWED:
+        reasons.append(f"slope noise over {NOISE_ALLOWED:g} of the bound at {BUDGET_WINDOW} cycles")
+    return reasons
+
+
 def make_bench(corner, point, steps):
     power, rload = point
     section = match.lookup(match.read(bench.MATCH), power, rload, 900e6).section
@@ -111,11 +123,8 @@ def main():
                         print(f"{tag}_t{steps}_{name}_error = {abs(figures[name] / settled.figures[name] - 1):.2e}")
                 if steps == REFERENCE:
                     continue
-                for name, _ in disagreeing(settled.figures, figures):
-                    print(f"{tag}_t{steps}: {name} disagrees with T/{REFERENCE}")
-                    passing.discard(steps)
-                if not noise < NOISE_ALLOWED:
-                    print(f"{tag}_t{steps}: slope noise over {NOISE_ALLOWED:g} of the bound at {BUDGET_WINDOW} cycles")
+                for reason in refusals(settled.figures, figures, verdict):
+                    print(f"{tag}_t{steps}: {reason}")
                     passing.discard(steps)
     print(f"largest_passing_step = T/{min(passing)}" if passing else "largest_passing_step = none")
     return 0

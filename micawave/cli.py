@@ -83,9 +83,8 @@ def size_match(point, netlist, folder, corner="tt", rounds=MATCH_ROUNDS, start=N
     for attempt in range(rounds):
         rf = bench.RfBench(netlist=netlist, folder=Path(folder) / f"round{attempt}", corner=corner,
                            frequency=frequency, power_dbm=power, rload=rload,
-                           lseries=section.lseries, cshunt=section.cshunt)
-        if floor is not None:
-            rf.start_floor = floor
+                           lseries=section.lseries, cshunt=section.cshunt,
+                           **({} if floor is None else {"start_floor": floor}))
         result = bench.measure(rf)
         zin = complex(result.figures["zin_re_ohm"], result.figures["zin_im_ohm"])
         following = network.l_section(zin, frequency)

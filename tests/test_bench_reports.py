@@ -65,3 +65,22 @@ def test_slope_noise_taken_to_the_budget_window(window, expected):
 def test_slope_noise_of_a_run_without_one_fails():
     with pytest.raises(ValueError, match="no slope noise"):
         time_step.budget_noise(Verdict(settled=True, cycles=200, window=100, vout=2.5))
+
+
+def settled_verdict(settled=True, noise=0.01):
+    return Verdict(settled=settled, cycles=200, window=100, vout=2.5, noise=[Figure("vout mean", noise, 0.1)])
+
+
+def test_step_that_agrees_settles_and_resolves_passes():
+    assert time_step.refusals(REFERENCE, dict(REFERENCE), settled_verdict()) == []
+
+
+def test_step_whose_final_run_is_refused_fails():
+    assert time_step.refusals(REFERENCE, dict(REFERENCE), settled_verdict(settled=False)) == [
+        "its final run is not accepted"]
+
+
+@pytest.mark.parametrize("noise, refused", [(0.0499, False), (0.0501, True)])
+def test_step_with_slope_noise_just_inside_and_just_past_half_its_limit(noise, refused):
+    reasons = time_step.refusals(REFERENCE, dict(REFERENCE), settled_verdict(noise=noise))
+    assert bool(reasons) == refused

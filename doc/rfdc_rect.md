@@ -90,7 +90,7 @@ Both benches hold the extracted `rfdc_rect` under signoff and the xschem netlist
 | `cycles` | Every cycle simulated, the start windows included |
 | `cpu_s` | ngspice CPU time of all runs of the bench |
 
-The time step is T/200, the largest of T/200, T/100 and T/55 whose figures agree with T/400 within 0.1 %, the ripple within 1 % of its value, at tt and ss_cold, at 0 dBm into 10 kOhm and at -10 dBm into 100 kOhm, and whose slope noise on a 100-cycle window stays under half its limit (`make time-step`, `benches/time_step.py`). Each point settles once at T/400, and its accepted final run is repeated at every other step from the same start values, so that two runs differ by the step alone. The table gives the CPU time of that 200-cycle final run, the largest error of a figure other than the ripple, the error of the ripple, and the slope noise as a share of the drift bound.
+The time step is T/200, the largest of T/200, T/100 and T/55 whose figures agree with T/400 within 0.1 %, the ripple within 1 % of its value, at tt and ss_cold, at 0 dBm into 10 kOhm and at -10 dBm into 100 kOhm, whose final run the check accepts, and whose slope noise on a 100-cycle window stays under half its limit (`make time-step`, `benches/time_step.py`). Each point settles once at T/400, and its accepted final run is repeated at every other step from the same start values, so that two runs differ by the step alone. The table gives the CPU time of that 200-cycle final run, the largest error of a figure other than the ripple, the error of the ripple, and the slope noise as a share of the drift bound.
 
 | Point | Step | CPU | Largest error | Ripple error | Slope noise |
 |---|---|---|---|---|---|
