@@ -11,7 +11,7 @@ CELLS := rfdc_rect
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all run test netlist layout picture tables tables-check extract replica match time-step rf psrr unbiased slow-nodes study bias-study steady-benchmark firstcut-study ci-times symmetry pytest table-vi steady signoff venv clean
+.PHONY: all run test netlist layout picture tables tables-check extract replica match time-step rf psrr unbiased slow-nodes study bias-study steady-benchmark firstcut-study predict-study predict-benchmark ci-times symmetry pytest table-vi steady signoff venv clean
 
 all: netlist layout
 
@@ -101,6 +101,14 @@ slow-nodes: venv
 firstcut-study: venv netlist tables
 	@mkdir -p build/study
 	set -o pipefail; $(PYTHON) benches/study/firstcut_vs_bench.py | tee build/study/firstcut_vs_bench.txt
+
+predict-study: venv netlist tables
+	@mkdir -p build/study
+	$(PYTHON) benches/study/predict_vs_bench.py bench
+	set -o pipefail; $(PYTHON) benches/study/predict_vs_bench.py compare | tee build/study/predict_vs_bench.txt
+
+predict-benchmark: venv netlist tables
+	$(PYTHON) benches/predict_benchmark.py
 
 steady-benchmark: venv extract
 	$(PYTHON) benches/steady_benchmark.py

@@ -561,3 +561,64 @@ The note "First cut from the device tables and the Bessel model" gives the figur
        The study gives the bench no floor for its start windows, because ``rfdc_rect`` holds no
        reference.
      - ``make firstcut-study``, which prints the cycles of each point.
+
+Harmonic-balance predictor
+--------------------------
+
+These cases were found while the predictor was built and compared with the rf bench on the
+``rfdc_rect`` schematic at tt. The note "Harmonic-balance predictor" gives the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - Integrated along Vds first and Vgs last, the drain charge of the tables gave dQd/dVds up
+       to 1 fF away from the Cdd table of a unit in the rectifier's part of the plane (p95
+       0.4 fF), because the Cdg and Cdd tables are not exactly derivatives of one charge.
+     - medium
+     - Each charge is integrated with its own voltage last, so Cgg and Cdd hold within 1 %. The
+       transcapacitance Cdg then carries the error, p95 0.57 fF of a unit.
+     - ``Table.charge`` in ``micawave/tables.py``, the note (Device charges).
+   * - P2
+     - The predictor reads 1 to 3.4 points of PCE over the bench at every point, most at -20 dBm
+       into 100 kOhm. Driven in ngspice by the predicted waveforms, Mp1 and Mn1 dissipate 0.87
+       and 0.62 uW at -20 dBm against 0.45 and 0.44 uW on the tables, and the gate terminal
+       takes most of the difference (``benches/study/predict_drive.py``). The tables hold quasi-static charges from a 1 MHz reading,
+       so a loss that PSP shows at 900 MHz is missing.
+     - medium
+     - None yet. The point stays a listed miss. Where the loss comes from in the kit model is
+       not traced yet.
+     - ``test_the_prediction_against_the_settled_rf_bench[m20dbm_100k]`` (strict xfail).
+   * - P3
+     - At +3 dBm into 100 kOhm ``vout`` reaches 5.4 V, and Vds of the off devices passes the
+       5 V edge of the tables by 1.2 V.
+     - low
+     - None. The solve runs on clipped tables and then refuses the solution with a table error
+       rather than return a figure. The row constrains nothing in the search.
+     - ``test_the_prediction_against_the_settled_rf_bench[p3dbm_100k]`` (strict xfail).
+   * - P4
+     - The first CPU reading of one prediction was 6.2 s against 0.96 s of wall time, because
+       numpy's BLAS ran eight threads.
+     - low
+     - The benchmark sets one BLAS thread before numpy loads, as every ngspice run has one.
+     - ``make predict-benchmark``.
+   * - P5
+     - ``cli.size_match`` returns the section synthesised after its last run, not the one that
+       run saw, so a predictor behind the returned match would not see the bench's match.
+     - low
+     - The study runs each point once more behind the returned match and records that run.
+     - ``benches/study/predict_vs_bench.py``, ``tests/cases/predict_vs_bench.toml``.
+   * - P6
+     - The kit's HV devices set the source and drain areas by the finger count, and the source
+       area of four fingers is not twice that of two.
+     - low
+     - None needed. The drain area and perimeter scale with the fingers, and the source junction
+       is shorted by the bulk tie. The reader refuses a device that is not whole table units,
+       or whose bulk is not on its source.
+     - ``test_a_device_the_tables_do_not_hold_fails``.

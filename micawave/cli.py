@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from itertools import product
 from pathlib import Path
 
-from micawave import bench, bessel, firstcut, match, network, ngspice, replica, steady, tables
+from micawave import bench, bessel, firstcut, match, network, ngspice, predict, replica, steady, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "rfdc.toml"
@@ -142,6 +142,36 @@ def firstcut_command(arguments):
     return 0
 
 
+# PREDICTION
+
+def predict_command(arguments):
+    parser = argparse.ArgumentParser(prog="micawave predict")
+    parser.add_argument("--netlist", default=str(bench.SCHEMATIC), help="sizes, the schematic netlist by default")
+    parser.add_argument("--frequency", type=float, default=900e6, help="Hz")
+    parser.add_argument("--power", type=float, default=0.0, help="available power, dBm")
+    parser.add_argument("--rload", type=float, default=10e3, help="Ohm")
+    parser.add_argument("--corner", default="tt", choices=list(tables.TABLE_CORNERS))
+    parser.add_argument("--lseries", type=float, help="series inductor of the match, H; the predicted own match "
+                                                       "at tt when not given")
+    parser.add_argument("--cshunt", type=float, help="shunt capacitor of the match, F")
+    parser.add_argument("--harmonics", type=int, default=predict.HARMONICS)
+    parser.add_argument("--tables", default=str(tables.FOLDER), help="folder of the device tables")
+    options = parser.parse_args(arguments)
+    if (options.lseries is None) != (options.cshunt is None):
+        raise CommandError("give both --lseries and --cshunt, or neither")
+    rf = bench.RfBench(netlist=Path(options.netlist), folder=predict.FOLDER, corner=options.corner,
+                       frequency=options.frequency, power_dbm=options.power, rload=options.rload,
+                       lseries=options.lseries or 0.0, cshunt=options.cshunt or 0.0)
+    if options.lseries is None:
+        result = predict.predict_matched(rf, options.harmonics, tables_folder=Path(options.tables))
+        match_line = "match = own L-section sized on the predicted input impedance at tt"
+    else:
+        result = predict.predict(rf, options.harmonics, tables_folder=Path(options.tables))
+        match_line = "match = given"
+    print("\n".join([f"corner = {options.corner}", match_line] + result.lines()))
+    return 0
+
+
 def _relative(path):
     try:
         return str(Path(path).resolve().relative_to(ROOT))
@@ -151,7 +181,7 @@ def _relative(path):
 
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
-    commands = {"match": match_command, "firstcut": firstcut_command}
+    commands = {"match": match_command, "firstcut": firstcut_command, "predict": predict_command}
     if not arguments or arguments[0] not in commands:
         print(f"usage: micawave {{{','.join(commands)}}} [options]", file=sys.stderr)
         return 2
@@ -159,7 +189,7 @@ def main(arguments=None):
         return commands[arguments[0]](arguments[1:])
     except (CommandError, bench.BenchError, ngspice.SpiceError, steady.SteadyStateError,
             network.NetworkError, match.MatchError, replica.ReplicaError, tables.TableError,
-            firstcut.FirstCutError, bessel.ModelError) as error:
+            firstcut.FirstCutError, bessel.ModelError, predict.PredictError) as error:
         print(f"micawave {arguments[0]}: {error}", file=sys.stderr)
         return 1
 

@@ -62,6 +62,8 @@ CAP_FREQUENCY = 1e6
 SCALE_VDS = 0.05
 SCALE_FLOOR = 1e-15
 CAPACITANCES = ("cgg", "cgd", "cdg", "cdd")
+# Each charge with the capacitance tables of its change by Vgs and by Vds, and its own voltage
+CHARGES = {"qg": ("cgg", "cgd", "vgs"), "qd": ("cdg", "cdd", "vds")}
 
 # Kit files whose change calls for new tables
 KIT_FILES = ("libs.tech/ngspice/models/cornerMOShv.lib",
@@ -330,6 +332,7 @@ class Table:
                                             kx=3, ky=3, s=0)
         self._cap = {name: RectBivariateSpline(self.cap_vgs, self.cap_vds, values, kx=3, ky=3, s=0)
                      for name, values in self.caps.items()}
+        self._charge = {}
 
     def _check_shapes(self):
         for name, grid in (("vgs", self.vgs), ("vds", self.vds), ("cap_vgs", self.cap_vgs),
@@ -370,6 +373,44 @@ class Table:
         gm = scale * (self._log_scale(vgs, 1) * np.sinh(shape) + np.cosh(shape) * self._current.ev(vgs, vds, dx=1))
         gds = scale * np.cosh(shape) * self._current.ev(vgs, vds, dy=1)
         return gm, gds
+
+    def current_and_conductances(self, vgs, vds, width=None):
+        """(Id, gm, gds) in one pass over the splines."""
+        vgs, vds = self._inside(vgs, vds, self.vgs, self.vds)
+        scale = self._scale(width) * np.exp(self._log_scale(vgs))
+        shape = self._current.ev(vgs, vds)
+        sinh, cosh = np.sinh(shape), np.cosh(shape)
+        gm = scale * (self._log_scale(vgs, 1) * sinh + cosh * self._current.ev(vgs, vds, dx=1))
+        gds = scale * cosh * self._current.ev(vgs, vds, dy=1)
+        return scale * sinh, gm, gds
+
+    def charge(self, name, vgs, vds, width=None):
+        """(Q, dQ/dVgs, dQ/dVds) of the gate ("qg") or drain ("qd"), from 0 at Vgs = Vds = 0."""
+        if name not in CHARGES:
+            raise TableError(f"no charge {name!r}, the tables hold {', '.join(CHARGES)}")
+        if name not in self._charge:
+            self._charge[name] = self._charge_spline(*CHARGES[name])
+        vgs, vds = self._inside(vgs, vds, self.cap_vgs, self.cap_vds)
+        spline, scale = self._charge[name], self._scale(width)
+        return (scale * spline.ev(vgs, vds), scale * spline.ev(vgs, vds, dx=1),
+                scale * spline.ev(vgs, vds, dy=1))
+
+    def _charge_spline(self, along_gate, along_drain, own):
+        # The path ends along the charge's own voltage (Vgs for the gate, Vds for the drain), so that
+        # its own capacitance holds up to the fit of the charge. The other one holds as far as the two capacitance tables are
+        # derivatives of one charge.
+        gate_axis, drain_axis = self.cap_vgs, self.cap_vds
+        if own == "vgs":
+            first = make_interp_spline(drain_axis, self._cap[along_drain].ev(np.zeros_like(drain_axis), drain_axis),
+                                       k=3).antiderivative()
+            last = make_interp_spline(gate_axis, self.caps[along_gate], k=3, axis=0).antiderivative()
+            charge = (first(drain_axis) - first(0.0))[None, :] + last(gate_axis) - last(0.0)[None, :]
+        else:
+            first = make_interp_spline(gate_axis, self._cap[along_gate].ev(gate_axis, np.zeros_like(gate_axis)),
+                                       k=3).antiderivative()
+            last = make_interp_spline(drain_axis, self.caps[along_drain], k=3, axis=1).antiderivative()
+            charge = (first(gate_axis) - first(0.0))[:, None] + last(drain_axis) - last(0.0)[:, None]
+        return RectBivariateSpline(gate_axis, drain_axis, charge, kx=3, ky=3, s=0)
 
     def capacitance(self, name, vgs, vds, width=None):
         """cgg, cgd, cdg or cdd: the change of gate or drain charge by gate or drain voltage."""

@@ -97,3 +97,22 @@ def test_firstcut_prints_each_size_with_its_reason(capsys):
 def test_firstcut_without_tables_fails(tmp_path, capsys):
     assert cli.main(["firstcut", "--tables", str(tmp_path)]) == 1
     assert "micawave firstcut: no table" in capsys.readouterr().err
+
+
+def test_predict_prints_each_figure_on_a_line(capsys):
+    assert cli.main(["predict", "--lseries", "47.5e-9", "--cshunt", "276e-15"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    names = [line.split(" = ")[0] for line in lines]
+    for name in ("pce_pct", "vout_v", "zin_re_ohm", "zin_im_ohm", "vterm_max_v", "mn1_voltage_distance"):
+        assert name in names
+    assert "match = given" in lines
+
+
+def test_predict_with_half_a_match_fails(capsys):
+    assert cli.main(["predict", "--lseries", "47.5e-9"]) == 1
+    assert "both --lseries and --cshunt" in capsys.readouterr().err
+
+
+def test_predict_without_its_netlist_fails(tmp_path, capsys):
+    assert cli.main(["predict", "--netlist", str(tmp_path / "none.spice")]) == 1
+    assert "no netlist" in capsys.readouterr().err

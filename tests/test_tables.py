@@ -201,3 +201,34 @@ def test_interpolation_errors_of_a_known_offset(nmos):
     figures = tables.interpolation_errors(nmos, points, simulated)
     assert figures["id_rel_max"] == pytest.approx(0.02 / 0.98, rel=1e-9)
     assert figures["cgg_max"] == 0
+
+
+# CHARGES AND ONE-PASS CONDUCTANCES
+
+def test_current_and_conductances_in_one_pass_agree(nmos):
+    vgs, vds = np.array([-1.0, 0.3, 0.7, 2.5]), np.array([0.05, -0.2, 1.5, 4.0])
+    current, gm, gds = nmos.current_and_conductances(vgs, vds, width=20e-6)
+    assert np.allclose(current, nmos.current(vgs, vds, width=20e-6), rtol=1e-12, atol=0)
+    reference_gm, reference_gds = nmos.conductances(vgs, vds, width=20e-6)
+    assert np.allclose(gm, reference_gm, rtol=1e-12) and np.allclose(gds, reference_gds, rtol=1e-12)
+
+
+@pytest.mark.parametrize("name, own, exact", [("qg", "cgg", 1), ("qd", "cdd", 2)])
+def test_each_charge_holds_its_own_capacitance(nmos, name, own, exact):
+    vgs, vds = np.array([-2.0, 0.4, 0.9, 3.0]), np.array([0.1, 2.0, -0.3, 4.5])
+    values = nmos.charge(name, vgs, vds)
+    assert np.allclose(values[exact], nmos.capacitance(own, vgs, vds), rtol=1e-2, atol=1e-18)
+    assert np.allclose(nmos.charge(name, 0.0, 0.0)[0], 0.0, atol=1e-20)
+
+
+def test_the_gate_charge_rises_with_the_gate_by_hand(nmos):
+    # Trapezoid of Cgg along Vgs at Vds = 0 against the charge difference
+    gate = np.linspace(0.0, 1.5, 301)
+    cgg = nmos.capacitance("cgg", gate, np.zeros_like(gate))
+    rise = float(np.sum((cgg[1:] + cgg[:-1]) / 2 * np.diff(gate)))
+    assert nmos.charge("qg", 1.5, 0.0)[0] - nmos.charge("qg", 0.0, 0.0)[0] == pytest.approx(rise, rel=1e-3)
+
+
+def test_an_unknown_charge_fails(nmos):
+    with pytest.raises(TableError, match="no charge"):
+        nmos.charge("qb", 0.0, 0.0)

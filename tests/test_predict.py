@@ -1,0 +1,222 @@
+import math
+import shutil
+import tomllib
+
+import numpy as np
+import pytest
+
+from micawave import bench, predict, tables
+from micawave.harmonics import dbm_to_watt, source_amplitude
+from micawave.settings import ROOT, SCHEMATIC
+
+CASES = ROOT / "tests" / "cases"
+BENCH_CASE = CASES / "predict_vs_bench.toml"
+FREQUENCY = 900e6
+
+
+def rf_bench(tmp_path, power=0.0, rload=10e3, lseries=47.5e-9, cshunt=276e-15, netlist=SCHEMATIC):
+    return bench.RfBench(netlist=netlist, folder=tmp_path, frequency=FREQUENCY, power_dbm=power, rload=rload,
+                         lseries=lseries, cshunt=cshunt)
+
+
+# LINEAR CASE
+# The four devices replaced by resistors, Cx, Cy and Rg ideal. By symmetry vout, vbn and vbp carry no
+# fundamental, so each input sees its half of the cell: Cx in series with the two device resistors in
+# parallel, and two gate branches of Cy in series with Rg.
+
+class Resistor:
+    def __init__(self, resistance):
+        self.conductance = 1 / resistance
+
+    def evaluate(self, vgs, vds):
+        zero = np.zeros_like(vds)
+        return (self.conductance * vds, zero, np.full_like(vds, self.conductance)) + (zero,) * 6
+
+
+CX, CY, RG, R_NMOS, R_PMOS = 2e-12, 0.5e-12, 220e3, 3e3, 5e3
+
+
+def linear_solver(rf, harmonics=8):
+    devices = [predict.Device("mp1", "pmos", "xp", "gp1", "vout", 1.0),
+               predict.Device("mp2", "pmos", "xn", "gp2", "vout", 1.0),
+               predict.Device("mn1", "nmos", "xp", "gn1", "0", 1.0),
+               predict.Device("mn2", "nmos", "xn", "gn2", "0", 1.0)]
+    elements = [predict.capacitor("xp", "rfp", CX, harmonics, FREQUENCY),
+                predict.capacitor("xn", "rfn", CX, harmonics, FREQUENCY)]
+    for gate, side in (("gp1", "rfn"), ("gn1", "rfn"), ("gp2", "rfp"), ("gn2", "rfp")):
+        elements.append(predict.capacitor(gate, side, CY, harmonics, FREQUENCY))
+        elements.append(predict.resistor(gate, "vbp" if gate.startswith("gp") else "vbn", RG, harmonics))
+    cell = predict.Cell(tuple(devices), (), "")
+    network = predict.bench_network(cell, rf, elements, harmonics)
+    models = [Resistor(R_PMOS), Resistor(R_PMOS), Resistor(R_NMOS), Resistor(R_NMOS)]
+    return predict.Solver(network, devices, models, predict.Basis(harmonics, 4 * harmonics, FREQUENCY))
+
+
+def test_the_linear_case_against_its_half_circuit(tmp_path):
+    rf = rf_bench(tmp_path, power=-5.0)
+    solver = linear_solver(rf)
+    x, _ = solver.newton(solver.start(1.0, rf), 1.0)
+    phasors = solver.all_nodes(x)
+
+    omega = 2 * math.pi * FREQUENCY
+    half = (1 / (1 / (1j * omega * CX) + R_NMOS * R_PMOS / (R_NMOS + R_PMOS))
+            + 2 / (1 / (1j * omega * CY) + RG))
+    source = 1 / (bench.SOURCE_OHM / 2 + 1j * omega * rf.lseries)
+    amplitude = source_amplitude(bench.SOURCE_OHM, dbm_to_watt(rf.power_dbm)) / 2
+    rfp = -1j * amplitude * source / (source + 2j * omega * rf.cshunt + half)
+    assert phasors["rfp"][1] == pytest.approx(rfp, rel=1e-9)
+    assert phasors["rfn"][1] == pytest.approx(-rfp, rel=1e-9)
+    assert abs(phasors["vout"][1]) < 1e-12 * abs(rfp)
+
+    # Gate levels at DC, the PMOS ones below vout, which the resistors hold at gnd
+    assert phasors["gn1"][0].real == pytest.approx(rf.bias_n, abs=1e-9)
+    assert phasors["gp2"][0].real == pytest.approx(-rf.bias_p, abs=1e-9)
+    assert abs(phasors["vout"][0]) < 1e-9
+    assert max(abs(phasors[name][2:]).max() for name in phasors) < 1e-12
+
+    # Differential input impedance of the cell
+    into = np.einsum("ij,j->i", solver.network.cell[1], [phasors[name][1] for name in solver.network.nodes])
+    current = (into[solver.network.index("rfp")] - into[solver.network.index("rfn")]) / 2
+    assert 2 * rfp / current == pytest.approx(2 / half, rel=1e-9)
+
+
+# REAL SOLUTION
+
+@pytest.fixture(scope="module")
+def solved(tmp_path_factory):
+    rf = rf_bench(tmp_path_factory.mktemp("predict"))
+    return rf, predict.solve(rf)
+
+
+def test_every_node_balances_within_the_newton_tolerance(solved):
+    _, (solver, x, _, _, _) = solved
+    assert solver.balance(x) < predict.TOLERANCE
+    assert set(solver.reduced.eliminated) == {"rfp", "rfn", "vbn", "vbp"}
+
+
+def test_the_power_into_the_cell_covers_the_load(solved):
+    rf, (solver, x, iterations, path, _) = solved
+    result = predict.figures(solver, x, rf, iterations, path)
+    load = result.vout_v ** 2 / rf.rload
+    assert load < result.input_power_w <= dbm_to_watt(rf.power_dbm) * (1 + 1e-9)
+
+
+def test_a_solve_cut_short_raises_with_its_residual(solved):
+    rf, (solver, _, _, _, _) = solved
+    with pytest.raises(predict.NoConvergence) as caught:
+        solver.newton(solver.start(2.0, rf), 1.0, iterations=1)
+    assert caught.value.residual > predict.TOLERANCE
+
+
+def test_the_cy_unit_is_the_kit_capacitance_by_hand(tmp_path):
+    # 1.5 fF/um2 over 18.2 x 18.2 um and 40 aF/um of perimeter at tt (cornerCAP.lib, cmim_core)
+    cell = predict.read_cell(SCHEMATIC)
+    elements = predict.read_passives(cell, "tt", FREQUENCY, 4, tmp_path)
+    unit = 1.5e-15 * 18.2 ** 2 + 40e-18 * 4 * 18.2
+    cy = next(e for e, p in zip(elements, cell.passives) if p.name == "xcyn1")
+    assert cy.admittance[1, 0, 0].imag / (2 * math.pi * FREQUENCY) == pytest.approx(unit, rel=2e-3)
+    assert cy.admittance[3, 0, 0].imag / (2 * math.pi * 3 * FREQUENCY) == pytest.approx(unit, rel=2e-3)
+
+
+# AGAINST THE RF BENCH
+
+def bench_points():
+    with open(BENCH_CASE, "rb") as handle:
+        case = tomllib.load(handle)
+    misses = {
+        (-20.0, 100e3): "PCE 62.19 % against 58.74 %, 3.44 points over; the quasi-static table charges miss "
+                        "gate loss that ngspice shows at 900 MHz",
+        (3.0, 100e3): "vout of 5.42 V drives Vds past the 5 V edge of the device tables",
+    }
+    points = []
+    for point in case["point"]:
+        key = (float(point["pav_dbm"]), float(point["rload_ohm"]))
+        marks = [pytest.mark.xfail(strict=True, reason=misses[key])] if key in misses else []
+        name = f"{'m' if key[0] < 0 else 'p'}{abs(key[0]):g}dbm_{key[1] / 1e3:g}k"
+        points.append(pytest.param(point, id=name, marks=marks))
+    return points
+
+
+@pytest.mark.parametrize("point", bench_points())
+def test_the_prediction_against_the_settled_rf_bench(point, tmp_path):
+    rf = rf_bench(tmp_path, point["pav_dbm"], point["rload_ohm"], point["lseries_h"], point["cshunt_f"])
+    result = predict.predict(rf)
+    _, _, within = predict.within_stated_error(result.pce_pct, result.vout_v, point["pce_pct"], point["vout_v"])
+    assert within
+
+
+@pytest.mark.parametrize("pce, vout, within", [
+    (62.99, 2.0, True), (63.01, 2.0, False), (57.01, 2.0, True), (56.99, 2.0, False),
+    (60.0, 2.099, True), (60.0, 2.101, False), (60.0, 1.901, True), (60.0, 1.899, False),
+])
+def test_the_stated_error_just_inside_and_past_each_limit(pce, vout, within):
+    assert predict.within_stated_error(pce, vout, 60.0, 2.0)[2] is within
+
+
+@pytest.mark.parametrize("values", [(float("nan"), 2.0, 60.0, 2.0), (60.0, 2.0, 60.0, 0.0),
+                                    ("60", 2.0, 60.0, 2.0), (60.0, None, 60.0, 2.0)])
+def test_a_garbled_figure_to_compare_fails(values):
+    with pytest.raises(predict.PredictError):
+        predict.within_stated_error(*values)
+
+
+# INPUTS
+
+def test_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(predict.PredictError, match="no netlist"):
+        predict.read_cell(tmp_path / "none.spice")
+
+
+def test_a_garbled_size_fails():
+    with pytest.raises(predict.PredictError, match="not a number"):
+        predict.read_cell(CASES / "rfdc_rect_garbled.spice")
+
+
+def test_an_unknown_device_fails():
+    with pytest.raises(predict.PredictError, match="nokit_nmos"):
+        predict.read_cell(CASES / "rfdc_rect_unknown_device.spice")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XMn1 xp gn1 gnd gnd", "XMn1 xp gn1 gnd xp", "bulk"),
+    ("w=10u l=0.45u ng=4", "w=11u l=0.45u ng=4", "table units"),
+    ("w=10u l=0.45u ng=4", "w=10u l=0.5u ng=4", "long"),
+])
+def test_a_device_the_tables_do_not_hold_fails(tmp_path, old, new, message):
+    text = (CASES / "rfdc_rect.spice").read_text()
+    assert old in text
+    path = tmp_path / "rfdc_rect.spice"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(predict.PredictError, match=message):
+        predict.read_cell(path)
+
+
+def test_missing_tables_fail(tmp_path):
+    with pytest.raises(tables.TableError, match="no table"):
+        predict.predict(rf_bench(tmp_path), tables_folder=tmp_path / "empty")
+
+
+def test_a_garbled_table_fails(tmp_path):
+    folder = tmp_path / "tables"
+    folder.mkdir()
+    for device in ("nmos", "pmos"):
+        shutil.copy(tables.path_of(device, "tt"), folder)
+    tables.path_of("nmos", "tt", folder).write_bytes(b"not a table")
+    with pytest.raises(tables.TableError, match="not a readable table"):
+        predict.predict(rf_bench(tmp_path), tables_folder=folder)
+
+
+def test_tables_of_another_kit_fail(tmp_path):
+    with pytest.raises(tables.TableError):
+        tables.load("nmos", "tt", kit="nokit")
+
+
+@pytest.mark.parametrize("text, value", [("10u", 10e-6), ("0.45u", 0.45e-6), ("18.2e-6", 18.2e-6), ("1meg", 1e6),
+                                         ("4", 4.0), ("2.5k", 2.5e3)])
+def test_spice_numbers(text, value):
+    assert predict._spice_number(text) == pytest.approx(value)
+
+
+def test_too_few_samples_for_the_harmonics_fail():
+    with pytest.raises(predict.PredictError, match="samples"):
+        predict.Basis(8, 16, FREQUENCY)

@@ -52,12 +52,13 @@ make test    # netlists, layouts, Python tests and signoff
 | `micawave.replica` | The slope factor of the gate-bias replicas per corner and their resistance n Vt / I, read from `benches/replica.toml` |
 | `micawave.network` | The lossless L-section of the bench match and ABCD helpers |
 | `micawave.match` | The match table `benches/match.toml`, read and written |
-| `micawave.cli` | The `micawave` command, with `micawave match` and `micawave firstcut` |
+| `micawave.cli` | The `micawave` command, with `micawave match`, `micawave firstcut` and `micawave predict` |
 | `micawave.tables` | Large-signal tables of sg13_hv_nmos and sg13_hv_pmos (drain current and the gate and drain capacitances over Vgs and Vds from -5 V to 5 V) at tt, ss_cold and ff_hot, built by `make tables`, with the threshold, I_s0 and slope factor read from them |
 | `micawave.bessel` | The subthreshold model of the CCDD thesis (eq. 3.7 as printed, the two-PMOS form that the quadrature of eq. 3.6 confirms, and the form with the fitted slope factor) |
 | `micawave.firstcut` | The cell model of `rfdc_rect` built on the same integrals, and the first-cut sizes (`micawave firstcut`), see the note "First cut from the device tables and the Bessel model" |
-| `predict`, `search` | Not written yet |
+| `micawave.predict` | The harmonic-balance predictor of the rf bench on the device tables (`micawave predict`), see the note "Harmonic-balance predictor" |
+| `search` | Not written yet |
 
-`make table-vi` compares the extractor on the ideal class-E waveforms with Table VI of the waveform-guided paper and prints every entry's error. It is also the command of the planted fault `harmonic_phase_flipped`. `make steady` runs the steady-state tests on synthetic runs and is the command of the planted fault `first_cycle_read`. `make steady-benchmark` compares the accelerated start with a plain transient from the operating point and with a fixed 2000-cycle transient on the extracted cell at both binding points, and took 18 minutes on eight cores. `make slow-nodes` prints the time constants of the slow nodes of `rfdc_rect` at every corner. `make tables-check` compares the device tables with ngspice at 400 points off their grid, and `make firstcut-study` sets the cell model beside settled rf runs on the schematic from -25 to 0 dBm.
+`make table-vi` compares the extractor on the ideal class-E waveforms with Table VI of the waveform-guided paper and prints every entry's error. It is also the command of the planted fault `harmonic_phase_flipped`. `make steady` runs the steady-state tests on synthetic runs and is the command of the planted fault `first_cycle_read`. `make steady-benchmark` compares the accelerated start with a plain transient from the operating point and with a fixed 2000-cycle transient on the extracted cell at both binding points, and took 18 minutes on eight cores. `make slow-nodes` prints the time constants of the slow nodes of `rfdc_rect` at every corner. `make tables-check` compares the device tables with ngspice at 400 points off their grid, `make firstcut-study` sets the cell model beside settled rf runs on the schematic from -25 to 0 dBm, `make predict-study` sets the predictor beside settled rf runs on the schematic from -20 to +3 dBm into 10 kOhm and 100 kOhm at tt, and `make predict-benchmark` times one predicted point against one settled ngspice run.
 
 The rf and psrr benches run on `rfdc_rect` with the match and gate bias supplied by the bench. Under signoff they take the extracted netlist and the corner from signoff. While designing they take `--corner`, `--netlist` and the operating point (`make rf`, `make psrr` on the extracted netlist). `make extract` writes that netlist with `signoff extract`. `make match` sizes the bench match of every operating point of the rf rows at tt and writes `benches/match.toml`, `make replica` fits the replica table, `make time-step` compares the time steps of the rf bench with T/400 at tt and ss_cold, `make unbiased` runs the rf bench with the gate bias off at tt and ss_cold, `make bias-study` sweeps the bench bias levels, and `make ci-times` prints the CI time table from the last signoff run. Each of these takes minutes and none of them runs in `make test`.
