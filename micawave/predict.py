@@ -95,7 +95,6 @@ class Device:
 class Cell:
     devices: tuple
     passives: tuple
-    text: str  # the passive instances as ngspice reads them, for the reading deck and its cache
 
     def nodes(self):
         names = []
@@ -170,8 +169,7 @@ def read_cell(path, name="rfdc_rect"):
                                f"does not read")
     if not devices:
         raise PredictError(f"{path}: {name} holds no sg13_hv_nmos or sg13_hv_pmos")
-    text = "\n".join(" ".join([p.name] + list(p.nodes) + [p.model] + list(p.parameters)) for p in passives)
-    return Cell(tuple(devices), tuple(passives), text)
+    return Cell(tuple(devices), tuple(passives))
 
 
 def _device(instance, path):
@@ -765,8 +763,7 @@ def figures(solver, x, rf, iterations=0, path=()):
     input_power = float(0.5 * (voltage * np.conj(current)).real)
 
     devices = {device.name: (device.drain, device.gate, device.source, device.source) for device in solver.devices}
-    waves_with_ground = dict(waves)
-    stress, at_device, pair = bench.terminal_stress(waves_with_ground, devices)
+    stress, at_device, pair = bench.terminal_stress(waves, devices)
 
     drain_waves = {}
     for kind in ("nmos", "pmos"):

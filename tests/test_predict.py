@@ -46,7 +46,7 @@ def linear_solver(rf, harmonics=8):
     for gate, side in (("gp1", "rfn"), ("gn1", "rfn"), ("gp2", "rfp"), ("gn2", "rfp")):
         elements.append(predict.capacitor(gate, side, CY, harmonics, FREQUENCY))
         elements.append(predict.resistor(gate, "vbp" if gate.startswith("gp") else "vbn", RG, harmonics))
-    cell = predict.Cell(tuple(devices), (), "")
+    cell = predict.Cell(tuple(devices), ())
     network = predict.bench_network(cell, rf, elements, harmonics)
     models = [Resistor(R_PMOS), Resistor(R_PMOS), Resistor(R_NMOS), Resistor(R_NMOS)]
     return predict.Solver(network, devices, models, predict.Basis(harmonics, 4 * harmonics, FREQUENCY))
