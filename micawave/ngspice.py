@@ -264,7 +264,8 @@ NODE_COUNTS = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "d": 2, "b": 2, "f": 2, "
                "e": 4, "g": 4, "m": 4, "s": 4, "w": 2, "j": 3, "q": 3, "k": 0}
 
 
-def _logical_lines(path, seen):
+def logical_lines(path, seen=frozenset()):
+    """The lines of a deck in lower case, continuations joined, includes read in, comments and control blocks left out."""
     path = Path(path).resolve()
     if path in seen:
         raise SpiceError(f"{path} includes itself")
@@ -293,7 +294,7 @@ def _logical_lines(path, seen):
             continue
         if lower.startswith((".include", ".inc ")):
             target = line.split(None, 1)[1].strip().strip("'\"")
-            lines.extend(_logical_lines(path.parent / target, seen | {path}))
+            lines.extend(logical_lines(path.parent / target, seen | {path}))
             continue
         lines.append(lower)
     return lines
@@ -318,7 +319,7 @@ def _element_nodes(tokens):
 
 def nets(deck_path):
     """Every net of a deck, inner nets of its own subcircuits as instance.net, in lower case."""
-    lines = _logical_lines(deck_path, frozenset())
+    lines = logical_lines(deck_path)
     subcircuits = {}
     top = []
     current = None

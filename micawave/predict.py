@@ -1,7 +1,9 @@
 """Harmonic-balance prediction of the rf bench around rfdc_rect on the device tables."""
 
+import dataclasses
 import hashlib
 import math
+import re
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -104,17 +106,14 @@ class Cell:
 
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$")
 
 
 def _spice_number(text):
-    lower = text.strip().lower()
-    for suffix in sorted(SUFFIXES, key=len, reverse=True):
-        if lower.endswith(suffix) and lower[:-len(suffix)]:
-            try:
-                return float(lower[:-len(suffix)]) * SUFFIXES[suffix]
-            except ValueError:
-                continue
-    return float(lower)
+    found = NUMBER.match(text.strip().lower())
+    if not found:
+        raise ValueError(text)
+    return float(found.group(1)) * SUFFIXES.get(found.group(2) or "", 1.0)
 
 
 def read_cell(path, name="rfdc_rect"):
@@ -122,17 +121,10 @@ def read_cell(path, name="rfdc_rect"):
     path = Path(path)
     if not path.is_file():
         raise PredictError(f"no netlist {path}")
-    lines = []
-    for raw in path.read_text(errors="replace").splitlines():
-        line = raw.split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise PredictError(f"{path}: a continuation line opens the file")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
+    try:
+        lines = ngspice.logical_lines(path)
+    except ngspice.SpiceError as error:
+        raise PredictError(str(error)) from None
     body, inside, ports = [], False, None
     for line in lines:
         tokens = line.split()
@@ -708,10 +700,12 @@ def start_vout(cell, rf, elements):
     """vout of the first cut for the cell's sizes, or of the pce_0dbm row where the cut gives none."""
     nmos = next((d for d in cell.devices if d.kind == "nmos"), None)
     pmos = next((d for d in cell.devices if d.kind == "pmos"), None)
+    if nmos is None or pmos is None:
+        return bench.start_guess(rf)
     gate_path = {}
     for element, passive in zip(elements, cell.passives):
         for device in (nmos, pmos):
-            if device is not None and device.gate in element.nodes and device.drain not in element.nodes:
+            if device.gate in element.nodes and device.drain not in element.nodes:
                 gate_path.setdefault((device.kind, passive.model), element)
     try:
         cy = {kind: gate_path[(kind, "cap_cmim")].admittance[1, 0, 0].imag / (2 * math.pi * rf.frequency)
@@ -720,8 +714,7 @@ def start_vout(cell, rf, elements):
         point, _ = firstcut.predict(nmos.width, pmos.width, cy["nmos"], cy["pmos"], rf.frequency, rf.power_dbm,
                                     rf.rload, "tt", firstcut.BIAS, rg)
         return point.vout
-    except (KeyError, AttributeError, ZeroDivisionError, firstcut.FirstCutError, bessel.ModelError,
-            tables.TableError):
+    except (KeyError, firstcut.FirstCutError, bessel.ModelError):
         return bench.start_guess(rf)
 
 
@@ -836,7 +829,7 @@ def predict_matched(rf, harmonics=HARMONICS, oversampling=OVERSAMPLING, tables_f
                     folder=FOLDER, rounds=MATCH_ROUNDS):
     """The figures behind the L-section synthesised from the predicted input impedance at tt, which stays
     at every other corner as the bench match does. rf's own match starts the rounds, or the test match."""
-    sized = _copy(rf, corner=MATCH_CORNER)
+    sized = dataclasses.replace(rf, corner=MATCH_CORNER)
     if not (sized.lseries > 0 and sized.cshunt > 0):
         sized.lseries, sized.cshunt = bench.TEST_MATCH["lseries"], bench.TEST_MATCH["cshunt"]
     start = None
@@ -856,7 +849,7 @@ def predict_matched(rf, harmonics=HARMONICS, oversampling=OVERSAMPLING, tables_f
         raise PredictError(f"the predicted match still moves after {rounds} rounds")
     if rf.corner == MATCH_CORNER:
         return result
-    return predict(_copy(rf, lseries=sized.lseries, cshunt=sized.cshunt), harmonics, oversampling, tables_folder,
+    return predict(dataclasses.replace(rf, lseries=sized.lseries, cshunt=sized.cshunt), harmonics, oversampling, tables_folder,
                    folder)
 
 
@@ -870,11 +863,3 @@ def within_stated_error(predicted_pce, predicted_vout, bench_pce, bench_vout):
     pce_error = predicted_pce - bench_pce
     vout_error = (predicted_vout - bench_vout) / bench_vout
     return pce_error, vout_error, abs(pce_error) <= PCE_ERROR and abs(vout_error) <= VOUT_ERROR
-
-
-def _copy(rf, **changes):
-    fields = {name: getattr(rf, name) for name in ("netlist", "folder", "corner", "frequency", "power_dbm", "rload",
-                                                    "cstore", "lseries", "cshunt", "bias_n", "bias_p",
-                                                    "replica_table")}
-    fields.update(changes)
-    return bench.RfBench(**fields)

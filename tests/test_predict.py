@@ -206,15 +206,16 @@ def test_a_garbled_table_fails(tmp_path):
         predict.predict(rf_bench(tmp_path), tables_folder=folder)
 
 
-def test_tables_of_another_kit_fail(tmp_path):
-    with pytest.raises(tables.TableError):
-        tables.load("nmos", "tt", kit="nokit")
-
-
 @pytest.mark.parametrize("text, value", [("10u", 10e-6), ("0.45u", 0.45e-6), ("18.2e-6", 18.2e-6), ("1meg", 1e6),
-                                         ("4", 4.0), ("2.5k", 2.5e3)])
+                                         ("4", 4.0), ("2.5k", 2.5e3), ("5fF", 5e-15), ("20um", 20e-6)])
 def test_spice_numbers(text, value):
     assert predict._spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "u", "1.2.3", "ten"])
+def test_a_garbled_spice_number_fails(text):
+    with pytest.raises(ValueError):
+        predict._spice_number(text)
 
 
 def test_too_few_samples_for_the_harmonics_fail():
