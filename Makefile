@@ -11,14 +11,14 @@ CELLS := rfdc_rect
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all run test netlist layout picture tables tables-check extract replica match time-step rf psrr unbiased slow-nodes study bias-study steady-benchmark firstcut-study predict-study predict-benchmark ci-times symmetry pytest table-vi steady signoff venv clean
+.PHONY: all run test netlist layout picture tables tables-check extract replica match time-step rf psrr unbiased slow-nodes study bias-study steady-benchmark settle-grid settle-cases firstcut-study predict-study predict-benchmark ci-times symmetry pytest signoff-report table-vi steady signoff venv clean
 
 all: netlist layout
 
 run: tables
 	$(VENV)/bin/micawave firstcut
 
-test: netlist layout symmetry pytest signoff
+test: netlist layout symmetry pytest signoff signoff-report
 
 venv: $(VENV)/.installed
 
@@ -113,6 +113,14 @@ predict-benchmark: venv netlist tables
 steady-benchmark: venv extract
 	$(PYTHON) benches/steady_benchmark.py
 
+settle-grid: venv netlist tables
+	@mkdir -p build/settle_grid
+	set -o pipefail; $(PYTHON) benches/settle_grid.py | tee build/settle_grid/settle_grid.txt
+
+settle-cases: venv netlist
+	@mkdir -p build/study
+	set -o pipefail; $(PYTHON) benches/study/settle_cases.py | tee build/study/settle_cases.txt
+
 study: venv netlist
 	@mkdir -p build/study
 	set -o pipefail; $(PYTHON) benches/study/unbiased_m10dbm.py | tee build/study/driver.log
@@ -122,7 +130,11 @@ symmetry: $(LAYOUTS)
 	klayout -zz -rd gds=build/gds/rfdc_rect.gds -r layout/symmetry.py
 
 pytest: venv netlist tables
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests --ignore=tests/signoff_report
+
+# Reads the last signoff run rather than starting one
+signoff-report: venv
+	$(PYTHON) -m pytest -q tests/signoff_report
 
 table-vi: venv
 	$(PYTHON) -m pytest -q -s --tb=short tests/test_table_vi.py

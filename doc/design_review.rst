@@ -236,13 +236,11 @@ Review of the settled-run budget
        estimate of the review, while C R_L is 450. A restart by the longest mode leaves -0.45 of
        the start error.
      - high
-     - ``vout`` restarts on its own mode, the storage capacitor over the load in parallel with
-       the output conductance from the Newton step, refreshed from every refused run. The
-       longest mode stays in the acceptance bound only. On the extracted cell the own mode at
-       -10 dBm is 62 to 74 cycles.
+     - ``vout``'s own mode is the storage capacitor over the load in parallel with the output
+       conductance from the last pair of held windows. The longest mode stays in the acceptance
+       bound only. The restart itself follows G5.
      - ``test_first_restart_on_the_own_mode_of_vout_is_accepted`` (280 against 450 cycles,
-       accepted on the first restart), ``test_restart_of_vout_against_a_hand_calculation`` and
-       ``test_restart_on_the_storage_mode_lands_further_from_the_end``.
+       accepted on the first restart) and ``test_fitted_mode_far_from_the_own_mode_is_not_taken``.
    * - B3
      - The slope noise of a window does not depend on the start, so a restart of the same length
        cannot mend an undecided run.
@@ -311,9 +309,9 @@ The note "Steady state on ngspice transients" gives the figures.
      - A check window of 30 cycles is held at the secant with every slow node at its level less
        the kick, and one Newton step with the slope of the parabola through the three windows
        starts the final run. To stay within the budget the start windows take 25 cycles each.
-     - ``test_newton_steps_on_the_parabola_through_three_windows``,
-       ``test_newton_falls_back_to_the_chord_where_the_parabola_rises`` and the signoff run, where
-       the Newton step at -10 dBm and tt lands at 1.8745 V against a settled 1.8754 V.
+     - The check window is still run. The Newton step after it was replaced by a regula falsi
+       step (G2), covered by
+       ``test_step_through_the_window_of_the_other_sign_on_a_bending_current``.
    * - H3
      - ``xp`` and ``xn`` started at half of ``vout``. Held 1 % below and above the settled
        ``vout`` at 0 dBm, the PMOS kick then read +35 mV and -12 mV, against +11.4 mV at the
@@ -453,9 +451,10 @@ note "Steady state on ngspice transients" gives the figures.
      - A refused final run restarts from the starts that ``restart_starts`` derives from the
        slopes at its end, with the PMOS gates taken against ``vout``. The step is held to three
        times the excursion the run showed.
-     - The kick is now read in held windows and cancelled before the first final run (B1).
-       ``test_first_restart_on_the_own_mode_of_vout_is_accepted`` and
-       ``test_restart_step_is_held_to_three_excursions_of_the_run`` hold the restart.
+     - The kick is now read in held windows and cancelled before the first final run (B1), and
+       every restart starts the gates at their level less that kick (G1). The slope-derived
+       restart of ``restart_starts`` is gone.
+       ``test_restart_holds_vout_through_the_ring_up_and_cancels_the_kick`` holds the restart.
    * - T6
      - The input impedance of the extracted cell differs from the schematic's by 40 % in its real
        part at 0 dBm, and the -10 dBm match has a loaded Q of 22. On the schematic behind the
@@ -561,6 +560,138 @@ The note "First cut from the device tables and the Bessel model" gives the figur
        The study gives the bench no floor for its start windows, because ``rfdc_rect`` holds no
        reference.
      - ``make firstcut-study``, which prints the cycles of each point.
+
+Review of the start on designs away from the first cut
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Every restart repeated the ring-up disturbance. A restart began with each gate at its bare
+       level, and the match ringing up kicked every gate again by about the amount that refused
+       the run before.
+     - high
+     - A restart starts the way the first final run does, with ``vout`` held through the ring-up
+       and each gate at its level less the kick of the newest held window.
+     - ``test_restart_holds_vout_through_the_ring_up_and_cancels_the_kick``, where the same
+       restart without the hold, or with the gates at their bare level, is refused for gate drift.
+   * - G2
+     - The step after the check window extrapolated from a window on the same side of the
+       answer, across the bend of the output current, and landed several times the accepted start
+       error away.
+     - high
+     - A regula falsi step between the newest held window and the nearest window of the other
+       sign, repeated with held windows (at most four) until the step is under a quarter of the
+       accepted start error, with the Illinois rule against a one-sided approach. Every window
+       counts in the budget.
+     - ``test_step_through_the_window_of_the_other_sign_on_a_bending_current`` (start within
+       0.01 mV against 2.1 mV accepted, where the same-side secant lands 42 mV off), the three
+       measured cases of the note "Steady state on ngspice transients" (Designs away from the first
+       cut).
+   * - G3
+     - The stored ``vout`` of a healthy design put both start windows on one side of a design
+       whose ``vout`` is 30 to 50 % lower, and the row fallback put them above the -10 dBm point
+       of the first cut behind a detuned match.
+     - high
+     - Further held windows step outward by the spacing of the start windows until the currents
+       change sign, at most four, and may go under the floor because the answer lies there. A
+       guess whose windows both lie under the floor starts at the floor and steps down. The rf
+       run under signoff starts from the ``vout`` stored beside its match (15 %), and a point
+       missing from the table, a point without ``vout_v`` and a garbled value are errors.
+     - ``test_windows_on_one_side_step_outward_until_they_bracket`` (an answer 45 % under the
+       guess), ``test_outward_window_goes_under_the_floor_where_the_answer_lies``,
+       ``test_guess_under_the_floor_starts_at_the_floor_and_steps_down``,
+       ``test_windows_that_never_bracket_fail_after_the_outward_steps``, the match table tests and
+       ``make signoff-report``.
+   * - G4
+     - Nothing held the chosen design to the cycle budget, and the benchmark judged agreement within
+       the bound that every accepted run meets.
+     - high
+     - Every rf run prints its cycles, the rows ``rect_cycles_0dbm``, ``rect_cycles_m10dbm`` and
+       ``rect_cycles_3dbm`` hold them to 480, the grid of ``make settle-grid`` runs 30 designs at
+       both binding points, and ``make steady-benchmark`` judges the start against a plain run
+       carried on to a tenth of the bound.
+     - ``test_run_over_the_budget_fails_the_cycles_row``, the signoff run, ``make settle-grid``
+       (``tests/cases/settle_grid.toml``) and ``make steady-benchmark``.
+   * - G5
+     - A restart clamped at the drift bound could move ``vout`` by 4.7 times the error left, and a
+       fitted end that took up the ring-up dip or a gate mode overshot.
+     - medium
+     - The move toward the fitted end is taken only when the fitted mode lies within 20 % of the
+       own mode, and is held to twice the error left on the own mode. Any other refusal restarts
+       ``vout`` at its last cycle mean.
+     - ``test_move_toward_the_fitted_end_is_held_to_twice_the_error_left``,
+       ``test_fitted_mode_just_inside_and_just_outside_the_agreement``,
+       ``test_fitted_mode_far_from_the_own_mode_is_not_taken`` and
+       ``test_restart_not_refused_by_vout_starts_at_its_last_cycle_mean``.
+
+Start on designs away from the first cut
+----------------------------------------
+
+These cases were found while the start of the review above was built and run on the schematic
+with small Cy and at detuned points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - Behind the high-Q match at -10 dBm the held current still carries the ring-up of the match
+       in the later half of a 30-cycle window. Its mean there lay 0.4 to 0.8 uA over the end it
+       settles to, which put the zero of the first-cut schematic 4 to 6 mV above the settled
+       ``vout`` of 0.973 V, and three restarts did not settle it.
+     - high
+     - The held current is the end of an exponential fitted to its cycle means over the later half,
+       where the fitted mode is shorter than half of those cycles (4 to 6 cycles here).
+     - ``test_held_current_is_read_at_the_end_of_the_ring_up`` (0.2000 uA read under a 5-cycle
+       ring-up whose tail mean is 0.34 uA) and the -10 dBm runs of
+       ``signoff sim signoff/rfdc.toml rf_rect --schematic`` (note "Steady state on ngspice
+       transients").
+   * - D2
+     - The accepted start error comes from ``vout``'s own mode alone, while gates that follow
+       ``vout`` drag it on their slower modes. On the schematic with 55 fF of Cy at -10 dBm a
+       start 0.9 mV off left a drift of 1.6e-3 against the 5.3 mV accepted.
+     - medium
+     - The regula falsi stops at a quarter of the accepted start error.
+     - The three measured cases of the note.
+   * - D3
+     - A start window still carries the kick of the gates, so its current can have the wrong sign
+       near the answer. On unbiased designs with small Cy at -10 dBm the regula falsi converged on
+       such a window.
+     - high
+     - When a step lands nearer to an uncorrected window of the other sign than to the newest
+       window, that window is held again with the kick cancelled, and where it keeps the sign of
+       the check window the windows step outward from it.
+     - ``test_start_window_whose_kick_flips_its_sign_is_held_again``.
+   * - D4
+     - At +3 dBm into 100 kOhm the held ``vout`` carries no ripple, and the zero of the held
+       current lies 40 mV (0.9 %) under the end of the free run on the first-cut schematic behind
+       the match sized on the extracted cell. A hold through 1 kOhm moved the zero to within
+       8 mV, but the final run then dipped through the hold and was refused at -10 dBm.
+     - medium
+     - None yet. The source still holds ``vout`` directly. The runs stay listed misses.
+     - ``signoff sim signoff/rfdc.toml rf_rect --schematic`` (note "Steady state on ngspice
+       transients").
+   * - D5
+     - The gate modes of the slow-node table belong to the first cut's Cy of 0.5 pF. A design with
+       55 fF of Cy has gate modes 4 to 5 times shorter, and the check bounded it by the first cut's
+       385 cycles.
+     - medium
+     - The grid scales the table to each design by its Cy and gate capacitance. The bench of a
+       searched design needs its own slow-node table, which comes with the resized cell.
+     - ``make settle-grid``.
 
 Harmonic-balance predictor
 --------------------------

@@ -44,6 +44,9 @@ STORE_F = 5e-12
 REFERENCE_START = 1.0
 # Stated error of the fallback guess from the pce_0dbm row
 FALLBACK_ERROR = 0.3
+# Stated error of the vout stored beside the match. It was settled at tt, and the extreme corners
+# read up to 9 % away from it at -10 dBm.
+STORED_ERROR = 0.15
 
 # An L-section sized once for 1626 - j2671 Ohm, the input impedance of the cell settled behind
 # it at tt, 0 dBm and 10 kOhm. It starts the iteration of micawave match.
@@ -342,9 +345,12 @@ def rf_bench(arguments):
     bench = RfBench(netlist=netlist, folder=folder, corner=corner, frequency=frequency, power_dbm=power,
                     rload=rload, lseries=point.lseries_h, cshunt=point.cshunt_f,
                     header=header, workers=workers)
+    # The stored vout was settled with the bench bias, so an unbiased run starts from the fallback guess
     if options.bias == "off":
         bench.bias_n = bench.bias_p = 0.0
-    result = measure(bench)
+        result = measure(bench)
+    else:
+        result = measure(bench, point.vout_v, error=STORED_ERROR)
     # The history goes to stderr under a prefix, so that no line of it reads as a figure
     for line in describe(result.settled) + [f"vterm at {result.stress_at}"]:
         print(f"steady-state check: {line}", file=sys.stderr)
@@ -362,7 +368,10 @@ def main(arguments=None):
         return benches[arguments[0]](arguments[1:])
     except (BenchError, ngspice.SpiceError, steady.SteadyStateError, match.MatchError,
             replica.ReplicaError) as error:
+        # the reason first, since signoff quotes the head of the log
         print(f"{arguments[0]} bench: {error}", file=sys.stderr)
+        for line in getattr(error, "history", ()):
+            print(f"steady-state check: {line}", file=sys.stderr)
         return 1
 
 

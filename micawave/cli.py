@@ -96,7 +96,8 @@ def size_match(point, netlist, folder, corner="tt", rounds=MATCH_ROUNDS, start=N
         if change < MATCH_MOVE:
             return match.MatchPoint(power_dbm=power, rload_ohm=rload, frequency_hz=frequency,
                                     zin_re_ohm=zin.real, zin_im_ohm=zin.imag, lseries_h=section.lseries,
-                                    cshunt_f=section.cshunt, corner=corner, netlist=_relative(netlist)), history, result
+                                    cshunt_f=section.cshunt, vout_v=result.figures["vout_v"], corner=corner,
+                                    netlist=_relative(netlist)), history, result
     raise CommandError("\n".join(history + [f"the match of {power:g} dBm into {rload:g} Ohm still moves "
                                             f"after {rounds} rounds"]))
 

@@ -1,5 +1,6 @@
 """Steady-state check on ngspice transients, cycle by cycle, and the accelerated start."""
 
+import dataclasses
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -15,9 +16,14 @@ NOISE_SHARE = 0.1  # of the drift bound
 SAMPLES_PER_CYCLE = 64
 SHORTEST_WINDOW = 8
 TAIL_SHARE = 0.5  # of a start window, where its current, kicks and noise are read
-RESTART_GROWTH = 2.0  # largest tau multiple by which a restart scales a slope back to the start
-RESTART_REACH = 3.0  # largest restart step, in excursions of the refused run
 RESTARTS = 3
+OUTWARD_STEPS = 4  # held windows stepped outward before the bracket is given up
+FALSI_STEPS = 4  # held windows after the check window
+AGREEMENT = 0.2  # of vout's own mode, within which a fitted mode moves a restart
+MOVE_LIMIT = 2.0  # of the error left on vout's own mode, the largest move of a restart
+LAST_PART = 0.5  # of a refused window, where the slope of the error left is read
+RING_SHARE = 0.5  # of the cycles read, the longest ring-up mode whose end is taken
+FALSI_MARGIN = 0.25  # of the start error accepted, the step that ends the regula falsi
 HOLD_CYCLES = 20  # of a final run, with vout held through the ring-up of the match
 REFERENCE_MARGIN = 0.1  # above the start voltage of the reference, the lowest start window
 NOISE_AIM = 0.5  # of NOISE_SHARE, where the first final window puts the slope noise
@@ -159,14 +165,16 @@ def line_fit(values):
 
 # CHECK
 
-def judge(time, waves, period, nodes, window, vout="vout"):
+def judge(time, waves, period, nodes, window, vout="vout", share=1.0):
     """Judge the last window cycles of a run.
 
     A run is refused when a harmonic changes by HARMONIC_LIMIT of its scale per cycle or more,
-    or when tau times the slope of a followed cycle mean reaches DRIFT_LIMIT of vout. A run that
-    would be accepted while the noise on a fitted slope, times tau, is a tenth of the drift bound
-    or more is undecided and raises WindowError.
+    or when tau times the slope of a followed cycle mean reaches share times DRIFT_LIMIT of vout.
+    A run that would be accepted while the noise on a fitted slope, times tau, is a tenth of that
+    drift bound or more is undecided and raises WindowError.
     """
+    if not (isinstance(share, (int, float)) and math.isfinite(share) and 0 < share <= 1):
+        raise SteadyStateError(f"the share of the drift bound must lie in (0, 1], not {share!r}")
     if isinstance(window, bool) or not isinstance(window, (int, np.integer)) or window < SHORTEST_WINDOW:
         raise WindowError(f"a window of {window!r} cycles is too short to fit a slope and its noise, "
                           f"the shortest is {SHORTEST_WINDOW}")
@@ -189,7 +197,7 @@ def judge(time, waves, period, nodes, window, vout="vout"):
     level = float(np.mean(spectra[vout][0]))
     if level <= 0:
         raise SteadyStateError(f"{vout} averages {level} V over the window, so no drift bound can be set")
-    bound = DRIFT_LIMIT * level
+    bound = share * DRIFT_LIMIT * level
     verdict = Verdict(settled=False, cycles=count, window=window, vout=level)
 
     for node in nodes:
@@ -206,7 +214,8 @@ def judge(time, waves, period, nodes, window, vout="vout"):
                 verdict.harmonics.append(Figure(f"{node.name} h{k}", abs(slope) / scale, HARMONIC_LIMIT))
         if node.tau_cycles is not None:
             slope, noise = line_fit(means)
-            verdict.drifts.append(Figure(f"{node.name} mean", node.tau_cycles * abs(slope) / level, DRIFT_LIMIT))
+            verdict.drifts.append(Figure(f"{node.name} mean", node.tau_cycles * abs(slope) / level,
+                                         share * DRIFT_LIMIT))
             verdict.noise.append(Figure(f"{node.name} mean", node.tau_cycles * noise / bound, NOISE_SHARE))
 
     if verdict.failures():
@@ -221,10 +230,10 @@ def judge(time, waves, period, nodes, window, vout="vout"):
     return verdict
 
 
-def first_accepted(time, waves, period, nodes, window, vout="vout"):
+def first_accepted(time, waves, period, nodes, window, vout="vout", share=1.0):
     """The cycles of a run up to the end of the first of its back-to-back windows, counted from
-    t = 0, that the check accepts, or None when it accepts none. An undecided window counts as
-    not accepted."""
+    t = 0, that the check accepts with share of its drift bound, or None when it accepts none.
+    An undecided window counts as not accepted."""
     time = np.asarray(time, dtype=float)
     first, count = whole_cycles(time, period)
     if count < window:
@@ -235,7 +244,7 @@ def first_accepted(time, waves, period, nodes, window, vout="vout"):
         high = int(np.searchsorted(time, end * period)) + 1
         try:
             verdict = judge(time[low:high], {name: np.asarray(values)[low:high] for name, values in waves.items()},
-                            period, nodes, window, vout)
+                            period, nodes, window, vout, share)
         except WindowError as undecided:
             if undecided.verdict is None:
                 raise
@@ -332,6 +341,8 @@ class Held:
     noise: dict
     running: dict = field(default_factory=dict)
     hold: float = 0.0
+    ring: float | None = None  # cycles, the mode of the ring-up left on the current
+    corrected: bool = False  # started with each slow node at its level less the kick
 
 
 @dataclass
@@ -344,6 +355,9 @@ class Settled:
     history: list = field(default_factory=list)
     starts: dict = field(default_factory=dict)
     own_cycles: float = 0.0
+    held: int = 0  # held windows run, the start windows included
+    restarts: int = 0
+    refusals: list = field(default_factory=list)  # what refused each final run that was not accepted
 
 
 def _tail(time, period):
@@ -387,16 +401,21 @@ def held_window(waves, period, hold, levels, modes, starts, running=(), current=
         # gives them a variance of 20 sigma^2.
         noise[name] = math.sqrt(float(np.mean(np.diff(means, 3) ** 2)) / 20)
     means = {name: float(np.mean(tail_means(name))) for name in running}
-    return Held(level, float(np.mean(tail_means(current))), kicks, noise, means, hold)
+    left, ring = ring_end(tail_means(current))
+    return Held(level, left, kicks, noise, means, hold, ring)
 
 
-def storage_current(waves, period, cstore, vout="vout"):
-    """Cycle-mean vout and the mean current into the storage capacitor over the later half of a run."""
-    time, arrays = _run_arrays(waves.time, {vout: waves.values[vout]})
-    start, tail = _tail(time, period)
-    means, _ = cycle_components(time, arrays[vout], period, start, tail)
-    slope, _ = line_fit(means)
-    return float(np.mean(means)), cstore * float(slope) / period
+def ring_end(means):
+    """The current that a held window settles to, from the cycle means of its later half, and the
+    mode of what the ring-up of the match leaves on it.
+
+    The end of an exponential fitted to the means is taken when its mode is shorter than
+    RING_SHARE of them, and their mean otherwise, with no mode.
+    """
+    fit = exponential_fit(means)
+    if fit is not None and fit[1] < RING_SHARE * len(means):
+        return fit[0], fit[1]
+    return float(np.mean(means)), None
 
 
 def secant(first, second):
@@ -422,7 +441,9 @@ def output_conductance(first, second):
 
 def start_windows(guess, error, floor):
     """vout of the two start windows: the guess less and plus its stated error, the lower never
-    under floor."""
+    under floor. A guess whose upper window lies under the floor puts the pair at the floor and as
+    far above it as the guess's lower window lies below, so the first step outward reaches that
+    window."""
     if not (math.isfinite(guess) and guess > 0):
         raise SteadyStateError(f"the start guess must be a positive vout, not {guess}")
     if not 0 < error < 1:
@@ -431,8 +452,7 @@ def start_windows(guess, error, floor):
         raise SteadyStateError(f"the floor of the start windows must be a vout of 0 V or more, not {floor}")
     low, high = guess * (1 - error), guess * (1 + error)
     if high <= floor:
-        raise SteadyStateError(f"both start windows, {low:.4g} V and {high:.4g} V, lie under the floor of "
-                               f"{floor:.4g} V")
+        return floor, 2 * floor - low
     return max(low, floor), high
 
 
@@ -455,68 +475,115 @@ def interpolate(first, second, level, name="kicks"):
     return {key: one[key] + share * (other[key] - one[key]) for key in one}
 
 
-def newton(points, check):
-    """The vout where the current into vout is zero, one Newton step from the check window.
+def outward_level(points, spacing):
+    """vout of the next held window when every window so far gives a current of one sign: one
+    spacing beyond the outermost window on the side where the answer lies, and never under half
+    the lowest window."""
+    if not (math.isfinite(spacing) and spacing > 0):
+        raise SteadyStateError(f"the spacing of the held windows must be positive, not {spacing}")
+    signs = {math.copysign(1.0, current) for _, current in points if current != 0}
+    if len(signs) != 1 or any(current == 0 for _, current in points):
+        raise SteadyStateError("the held windows already bracket the answer")
+    volts = [level for level, _ in points]
+    if signs == {1.0}:
+        return max(volts) + spacing
+    lowest = min(volts)
+    return max(lowest - spacing, lowest / 2)
 
-    The slope is that of the parabola through the three held windows at the check window,
-    or of the chord through the other two when the parabola does not fall there.
+
+def brackets(first, second):
+    """Whether the currents of two held windows lie on opposite sides of zero, or one is zero."""
+    return first[1] == 0 or second[1] == 0 or (first[1] > 0) != (second[1] > 0)
+
+
+def opposite(reads, check):
+    """The held window nearest in vout to check whose current has the opposite sign."""
+    others = [read for read in reads if read.current != 0 and (read.current > 0) != (check.current > 0)]
+    if not others:
+        raise SteadyStateError(f"no held window gives a current of the other sign than {check.current:.4e} A at "
+                               f"{check.vout:.5f} V")
+    return min(others, key=lambda read: abs(read.vout - check.vout))
+
+
+def start_error(window, own, longest, hold, level):
+    """The largest vout error at the end of the hold that a final run of two windows still accepts,
+    when vout relaxes on its own mode and the check bounds it by the longest mode."""
+    for name, value in (("window", window), ("own mode", own), ("longest mode", longest), ("vout", level)):
+        if not (math.isfinite(value) and value > 0):
+            raise SteadyStateError(f"the {name} must be positive, not {value}")
+    centres = window + np.arange(window) + 0.5
+    slope, _ = line_fit(np.exp(-(centres - hold) / own))
+    return DRIFT_LIMIT * level / (longest * abs(float(slope)))
+
+
+def exponential_fit(means):
+    """End and time constant in cycles of A + B exp(-n / tau) fitted to cycle means, or None when
+    the best time constant lies at the edge of the range searched (20 times under or over the
+    length)."""
+    means = np.asarray(means, dtype=float)
+    count = means.size
+    if count < SHORTEST_WINDOW:
+        raise WindowError(f"{count} cycle means are too few to fit an exponential")
+    index = np.arange(count, dtype=float)
+
+    def residual(tau):
+        basis = np.column_stack((np.ones(count), np.exp(-index / tau)))
+        coefficients, *_ = np.linalg.lstsq(basis, means, rcond=None)
+        return float(np.sum((basis @ coefficients - means) ** 2)), float(coefficients[0])
+
+    grid = np.geomspace(count / 20, 20 * count, 161)
+    errors = [residual(tau)[0] for tau in grid]
+    best = int(np.argmin(errors))
+    if best in (0, grid.size - 1):
+        return None
+    low, high = math.log(grid[best - 1]), math.log(grid[best + 1])
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left, right = high - golden * (high - low), low + golden * (high - low)
+        if residual(math.exp(left))[0] < residual(math.exp(right))[0]:
+            high = right
+        else:
+            low = left
+    tau = math.exp((low + high) / 2)
+    return residual(tau)[1], tau
+
+
+def restart_vout(waves, period, window, own, drifted, vout="vout"):
+    """vout of the next final run and the reason, from a refused run.
+
+    vout starts at the last cycle mean. Where its own drift refused the run, it moves toward the
+    end of an exponential fitted to the window, but only when the fitted time constant lies within
+    AGREEMENT of own, and never by more than MOVE_LIMIT times the error left on own (own times the
+    slope over the last LAST_PART of the window).
     """
-    volts = np.array([point[0] for point in points] + [check[0]])[-3:]
-    amps = np.array([point[1] for point in points] + [check[1]])[-3:]
-    if len(set(volts.tolist())) < 3:
-        slope = -output_conductance(*points[:2])
-    else:
-        curve = np.polyfit(volts, amps, 2)
-        slope = float(np.polyval(np.polyder(curve), check[0]))
-        if not slope < 0:
-            slope = -output_conductance(*points[:2])
-    estimate = check[0] - check[1] / slope
-    if not (math.isfinite(estimate) and estimate > 0):
-        raise SteadyStateError(f"the check window puts vout at {estimate} V")
-    return estimate, -slope
-
-
-def restart_starts(waves, period, window, starts, modes, own, vout="vout"):
-    """Start values of the next final run, from the slopes at the end of a refused one.
-
-    A slow node relaxes as x(t) = T + (x0 + K - T) exp(-t / tau) on its own mode, where K is what
-    is left of the kick of the match ringing up. The slope fitted over the window is the slope at
-    its middle, t_mid, so starting from x0 + tau slope exp(t_mid / tau) cancels what is left.
-    vout restarts on its own mode at the mean of the window plus own times its slope.
-    """
-    slow = {vout: own, **modes}
-    missing = [name for name in slow if name not in starts]
-    if missing:
-        raise SteadyStateError(f"no start value for {', '.join(missing)}, so no restart can be derived")
-    time, arrays = _run_arrays(waves.time, {name: waves.values[name] for name in slow})
+    time, arrays = _run_arrays(waves.time, {vout: waves.values[vout]})
     first, count = whole_cycles(time, period)
     if count < window:
         raise WindowError(f"the run holds {count} whole cycles, fewer than the window of {window}")
-    middle = count - window / 2
-    following = {}
-    for name, tau in slow.items():
-        means, _ = cycle_components(time, arrays[name], period, first, count)
-        slope, _ = line_fit(means[-window:])
-        slope = float(slope)
-        start = starts[name]
-        if name == vout:
-            value = float(np.mean(means[-window:])) + tau * slope
-        else:
-            value = start + tau * slope * math.exp(min(middle / tau, RESTART_GROWTH))
-
-        # Where the mode is not the single exponential assumed, the step is held to a few times
-        # the largest excursion that the run itself showed.
-        reach = RESTART_REACH * float(np.max(np.abs(means - start)))
-        following[name] = min(max(value, start - reach), start + reach)
-    if not (math.isfinite(following[vout]) and following[vout] > 0):
-        raise SteadyStateError(f"the restart puts {vout} at {following[vout]} V")
-    return following
+    means, _ = cycle_components(time, arrays[vout], period, first + count - window, window)
+    last = float(means[-1])
+    if not drifted:
+        return last, "last cycle mean"
+    fit = exponential_fit(means)
+    if fit is None:
+        return last, "last cycle mean, no exponential fits the window"
+    end, tau = fit
+    if abs(tau - own) > AGREEMENT * own:
+        return last, (f"last cycle mean, the fitted mode of {tau:.1f} cycles disagrees with the own mode "
+                      f"of {own:.1f}")
+    part = max(int(window * LAST_PART), SHORTEST_WINDOW)
+    slope, _ = line_fit(means[-part:])
+    left = own * abs(float(slope))
+    move = min(max(end - last, -MOVE_LIMIT * left), MOVE_LIMIT * left)
+    held = " (held)" if move != end - last else ""
+    return last + move, (f"last cycle mean moved {move * 1e3:+.3f} mV{held} toward the fitted end of "
+                         f"{end:.5f} V, mode {tau:.1f} cycles, {left * 1e3:.3f} mV left on the own mode")
 
 
 def settle(simulate, nodes, period, cstore, guess, modes, levels, error=0.3, floor=0.0, running=(),
            start_cycles=25, check_cycles=30, final_cycles=200, hold_cycles=HOLD_CYCLES, restarts=RESTARTS, vout="vout",
            current="i(vhold)"):
-    """Settle a bench from held start windows and final runs that hold vout through the ring-up.
+    """Settle a bench from held windows and final runs that hold vout through the ring-up.
 
     simulate takes a list of Jobs and returns their Waves in order. modes maps each slow node
     other than vout to its own mode in cycles, and levels(v) gives the level that each of them
@@ -527,63 +594,157 @@ def settle(simulate, nodes, period, cstore, guess, modes, levels, error=0.3, flo
     low, high = start_windows(guess, error, floor)
     history = []
     if low > guess * (1 - error):
-        history.append(f"lower start window raised from {guess * (1 - error):.5f} V to the floor of {floor:.5f} V")
+        history.append(f"lower start window raised from {guess * (1 - error):.5f} V to the floor of {floor:.5f} V"
+                       + (", the guess lies under it" if guess * (1 + error) <= floor else ""))
+    cpu, cycles_run, reads, held = 0.0, 0, [], 0
 
-    def note(read, waves, cycles):
+    def note(read, waves, cycles, kind):
         kicks = ", ".join(f"{name} {kick * 1e3:+.2f} mV" for name, kick in read.kicks.items())
-        history.append(f"window held at {read.hold:.5f} V: vout {read.vout:.5f} V, current into vout "
-                       f"{read.current:.4e} A, kicks {kicks} ({cycles} cycles, {waves.cpu_seconds:.2f} s of CPU)")
+        ring = "" if read.ring is None else f" at the end of a {read.ring:.1f}-cycle ring-up"
+        history.append(f"{kind} window held at {read.hold:.5f} V: vout {read.vout:.5f} V, current into vout "
+                       f"{read.current:.4e} A{ring}, kicks {kicks} ({cycles} cycles, {waves.cpu_seconds:.2f} s of CPU)")
+
+    def hold_windows(jobs, kind):
+        nonlocal cpu, cycles_run, held
+        windows = simulate(jobs)
+        found = []
+        for job, waves in zip(jobs, windows):
+            read = held_window(waves, period, job.hold, levels, modes, job.starts, running, current, vout)
+            read = dataclasses.replace(read, corrected=kind in ("check", "falsi"))
+            note(read, waves, job.cycles, kind)
+            cpu += waves.cpu_seconds
+            cycles_run += job.cycles
+            held += 1
+            found.append(read)
+        reads.extend(found)
+        return found
+
+    def corrected(level, kicks, means):
+        starts = levels(level)
+        starts.update(means)
+        starts.update({name: starts[name] - kick for name, kick in kicks.items()})
+        starts[vout] = level
+        return starts
+
+    def failed(message):
+        failure = SteadyStateError(message)
+        failure.history = tuple(history)
+        return failure
 
     # BRACKET
-    jobs = [Job(f"start{index + 1}", {vout: level, **levels(level)}, start_cycles, hold=level)
-            for index, level in enumerate((low, high))]
-    windows = simulate(jobs)
-    reads = [held_window(waves, period, job.hold, levels, modes, job.starts, running, current, vout)
-             for job, waves in zip(jobs, windows)]
-    for read, waves in zip(reads, windows):
-        note(read, waves, start_cycles)
-    cpu = sum(waves.cpu_seconds for waves in windows)
-    cycles_run = 2 * start_cycles
-    points = [(read.vout, read.current) for read in reads]
-    estimate = secant(*points)
+    # Windows step outward by their spacing until their currents change sign.
+    hold_windows([Job(f"start{index + 1}", {vout: level, **levels(level)}, start_cycles, hold=level)
+                  for index, level in enumerate((low, high))], "start")
+    spacing = high - low
+    for step in range(OUTWARD_STEPS + 1):
+        points = [(read.vout, read.current) for read in reads]
+        if any(brackets(points[-1], point) for point in points[:-1]):
+            break
+        if step == OUTWARD_STEPS:
+            raise failed(f"the held windows at {', '.join(f'{level:.4f}' for level, _ in points)} V give currents of "
+                         f"one sign after {OUTWARD_STEPS} steps outward")
+        level = outward_level(points, spacing)
+        if level < floor:
+            history.append(f"outward window at {level:.5f} V, under the floor of {floor:.5f} V")
+        hold_windows([Job(f"outward{step + 1}", {vout: level, **levels(level)}, start_cycles, hold=level)],
+                     "outward")
+    newest = reads[-1]
+    partner = min((read for read in reads[:-1] if brackets((read.vout, read.current), (newest.vout, newest.current))),
+                  key=lambda read: abs(read.vout - newest.vout))
+    estimate = secant((partner.vout, partner.current), (newest.vout, newest.current))
 
     # CHECK WINDOW
     # The bracket's currents carry the kick of the gates, so the check window at the secant
     # starts every slow node at its level less that kick and reads the current that is left.
-    slope = {key: (reads[1].running[key] - reads[0].running[key]) / (reads[1].vout - reads[0].vout)
-             for key in running}
-    kicks = interpolate(*reads, estimate)
-    means = interpolate(*reads, estimate, "running")
-    check_levels = levels(estimate)
-    check_starts = {**check_levels, **means, vout: estimate}
-    check_starts.update({name: check_levels[name] - kick for name, kick in kicks.items()})
-    waves = simulate([Job("check", check_starts, check_cycles, hold=estimate)])[0]
-    check = held_window(waves, period, estimate, levels, modes, check_starts, running, current, vout)
-    note(check, waves, check_cycles)
-    cpu += waves.cpu_seconds
-    cycles_run += check_cycles
-    target, conductance = newton(points, (check.vout, check.current))
-    means = {key: check.running[key] + slope[key] * (target - check.vout) for key in running}
-    kicks = check.kicks
-    own = cstore / conductance / period
-    history.append(f"secant {estimate:.5f} V, Newton from the check window {target:.5f} V, own mode of vout "
-                   f"{own:.1f} cycles")
+    check = hold_windows([Job("check", corrected(estimate, interpolate(partner, newest, estimate),
+                                                  interpolate(partner, newest, estimate, "running")),
+                              check_cycles, hold=estimate)], "check")[0]
+    other = None if check.current == 0 else opposite(reads, check)
+    ends = (partner, newest) if other is None else (other, check)
+    own = cstore / output_conductance(*((read.vout, read.current) for read in ends)) / period
 
-    # FIRST FINAL RUN
-    final_levels = levels(target)
-    begin = {**final_levels, **means}
-    begin.update({name: final_levels[name] - kick for name, kick in kicks.items()})
-    begin[vout] = target
-
-    bound = DRIFT_LIMIT * target
+    bound = DRIFT_LIMIT * check.vout
     longest = max(node.tau_cycles for node in nodes if node.tau_cycles is not None)
     largest = max(check.noise.values(), default=0.0)
     window = max(final_cycles // 2, noise_window(largest, longest, bound))
-    history.append(f"first final window {window} cycles for a residual noise of {largest:.2e} V "
-                   f"in the check window")
+    accepted = start_error(window, own, longest, hold_cycles, check.vout)
+    history.append(f"first final window {window} cycles for a residual noise of {largest:.2e} V in the check "
+                   f"window, own mode of vout {own:.1f} cycles, start error accepted {accepted * 1e3:.3f} mV")
 
+    # REGULA FALSI
+    # Each step lies between the newest window and the nearest of the other sign, and held
+    # windows repeat it until it is smaller than FALSI_MARGIN of the start error the first final
+    # window accepts. The margin is there because gates that follow vout drag it on their own
+    # slower modes, so the own mode alone overstates the start error that a run accepts. Where the
+    # same window of the other sign is kept, its current is halved (the Illinois rule), so a
+    # bending current cannot hold the steps on one side.
+    target, weight = check.vout, 1.0
+    for step in range(FALSI_STEPS + 1):
+        if other is None:
+            break
+        target = secant((other.vout, weight * other.current), (check.vout, check.current))
+        move = target - check.vout
+        history.append(f"regula falsi between {check.vout:.5f} V and {other.vout:.5f} V"
+                       + (f" at {weight:g} of its current" if weight != 1 else "")
+                       + f": {target:.5f} V, a step of {move * 1e3:+.3f} mV")
+        # A window of the other sign that still carries its kick can be of the wrong sign. When the
+        # step lands nearer to it than to the newest window, it is held again with the kick cancelled.
+        doubtful = not other.corrected and abs(target - other.vout) < abs(move)
+        if abs(move) < FALSI_MARGIN * accepted and not doubtful:
+            break
+        if step == FALSI_STEPS:
+            history.append(f"the step is still over {FALSI_MARGIN * accepted * 1e3:.3f} mV after {FALSI_STEPS} held "
+                           f"windows")
+            break
+
+        level = other.vout if doubtful else target
+        newest = hold_windows([Job(f"falsi{step + 1}", corrected(level, check.kicks,
+                                                                  interpolate(other, check, level, "running")),
+                                   check_cycles, hold=level)], "falsi")[0]
+        if newest.current == 0:
+            check, other, target = newest, None, newest.vout
+            break
+        if doubtful and (newest.current > 0) == (check.current > 0):
+            # the bracket was false, so the steps go on outward from the window just held
+            history.append(f"the window at {newest.vout:.5f} V held with its kick cancelled keeps the sign of the "
+                           f"check window")
+            reads[:] = [read for read in reads if read.corrected]
+            check = newest
+            try:
+                other = opposite(reads, check)
+            except SteadyStateError:
+                other = None
+            while other is None:
+                if len(reads) > FALSI_STEPS + OUTWARD_STEPS:
+                    raise failed(f"the held windows with their kick cancelled give currents of one sign up to "
+                                 f"{check.vout:.4f} V")
+                level = outward_level([(read.vout, read.current) for read in reads], spacing)
+                check = hold_windows([Job(f"falsi_outward{len(reads)}", corrected(level, check.kicks,
+                                                                                check.running),
+                                          check_cycles, hold=level)], "falsi")[0]
+                if check.current == 0:
+                    target = check.vout
+                    break
+                other = opposite(reads, check) if any(brackets((read.vout, read.current), (check.vout, check.current))
+                                                      for read in reads[:-1]) else None
+            weight = 1.0
+            continue
+        kept = other
+        check = newest
+        other = opposite(reads, check)
+        weight = weight / 2 if other is kept else 1.0
+        if other.corrected:
+            own = cstore / output_conductance((other.vout, other.current), (check.vout, check.current)) / period
+            accepted = start_error(window, own, longest, hold_cycles, check.vout)
+    if other is not None:
+        own = cstore / output_conductance((other.vout, other.current), (check.vout, check.current)) / period
+    kicks = check.kicks
+    means = check.running if other is None else interpolate(other, check, target, "running")
+
+    # FINAL RUNS
+    begin = corrected(target, kicks, means)
     cycles = 2 * window
-    reason = ""
+    reason, refusals = "", []
     for attempt in range(restarts + 1):
         waves = simulate([Job(f"final{attempt}", begin, cycles, hold=begin[vout], release=hold_cycles)])[0]
         cpu += waves.cpu_seconds
@@ -596,6 +757,7 @@ def settle(simulate, nodes, period, cstore, guess, modes, levels, error=0.3, flo
                 raise
             worst = refusal.verdict.worst(refusal.verdict.noise)
             reason = f"undecided for noise, {worst.name} at {worst.value:.3e} against {worst.limit:g}"
+            refusals.append(f"noise {worst.name}")
             history.append(f"{label}: {reason} ({waves.cpu_seconds:.2f} s of CPU)")
             growth = max(LENGTHENING, (worst.value / (NOISE_AIM * NOISE_SHARE)) ** (2 / 3))
             window = math.ceil(window * growth)
@@ -603,30 +765,26 @@ def settle(simulate, nodes, period, cstore, guess, modes, levels, error=0.3, flo
             continue
         if verdict.settled:
             history.append(f"{label}: accepted ({waves.cpu_seconds:.2f} s of CPU)")
-            return Settled(verdict, waves, begin[vout], cycles_run, cpu, history, begin, own)
+            return Settled(verdict, waves, begin[vout], cycles_run, cpu, history, begin, own,
+                           held=held, restarts=attempt, refusals=refusals)
         worst = verdict.worst(verdict.failures())
         kind = "drift" if worst in verdict.drifts else "harmonic change"
         reason = f"refused for {kind}, {worst.name} at {worst.value:.3e} against {worst.limit:g}"
+        refusals.append(f"{kind.split()[0]} {worst.name}")
         history.append(f"{label}: {reason} ({waves.cpu_seconds:.2f} s of CPU)")
         if attempt == restarts:
             break
 
-        # vout's own mode is refreshed from the storage current of the refused run
-        level, charging = storage_current(waves, period, cstore, vout)
-        if abs(level - target) > 1e-4 * target:
-            try:
-                conductance = output_conductance((target, 0.0), (level, charging))
-            except SteadyStateError:
-                pass
-            else:
-                own = cstore / conductance / period
-        begin = {**begin, **restart_starts(waves, period, window, begin, modes, own, vout)}
+        # Every restart holds vout through the ring-up again and starts the gates at their level
+        # less the kick, because a gate that takes the whole kick again is refused once more.
+        drifted = any(figure.name == f"{vout} mean" and not figure.passed for figure in verdict.drifts)
+        level, how = restart_vout(waves, period, window, own, drifted, vout)
+        if not (math.isfinite(level) and level > 0):
+            raise failed(f"the restart puts {vout} at {level} V")
         time, arrays = _run_arrays(waves.time, {key: waves.values[key] for key in running})
         first, count = whole_cycles(time, period)
-        begin.update({key: float(np.mean(cycle_components(time, arrays[key], period, first + count - window,
-                                                          window)[0])) for key in running})
-        history.append(f"restart on own modes (vout {own:.1f} cycles): "
-                       + ", ".join(f"{name} {value:.5f} V" for name, value in begin.items()))
-    failure = SteadyStateError(f"not settled after {restarts} restarts, {cycles_run} cycles in all: {reason}")
-    failure.history = tuple(history)
-    raise failure
+        means = {key: float(np.mean(cycle_components(time, arrays[key], period, first + count - window,
+                                                     window)[0])) for key in running}
+        begin = corrected(level, kicks, means)
+        history.append(f"restart from the {how}: " + ", ".join(f"{name} {value:.5f} V" for name, value in begin.items()))
+    raise failed(f"not settled after {restarts} restarts, {cycles_run} cycles in all: {reason}")

@@ -5,7 +5,8 @@ import tomllib
 
 import pytest
 
-from micawave.match import MatchError, MatchPoint, lookup, moved, read, write
+from micawave.match import (MatchError, MatchPoint, Reported, lookup, moved, read, reported_vouts, stale_vouts,
+                            write)
 from micawave.network import LSection
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -17,9 +18,10 @@ def case(name):
     return os.path.join(CASES, name)
 
 
-def point(power_dbm=0.0, rload=10e3, frequency=900e6, lseries=48.3e-9, cshunt=272.8e-15, **changes):
+def point(power_dbm=0.0, rload=10e3, frequency=900e6, lseries=48.3e-9, cshunt=272.8e-15, vout=2.52, **changes):
     values = dict(power_dbm=power_dbm, rload_ohm=rload, frequency_hz=frequency, zin_re_ohm=1626.0,
-                  zin_im_ohm=-2671.0, lseries_h=lseries, cshunt_f=cshunt, corner="tt", netlist=NETLIST)
+                  zin_im_ohm=-2671.0, lseries_h=lseries, cshunt_f=cshunt, vout_v=vout, corner="tt",
+                  netlist=NETLIST)
     values.update(changes)
     return MatchPoint(**values)
 
@@ -29,7 +31,8 @@ def point(power_dbm=0.0, rload=10e3, frequency=900e6, lseries=48.3e-9, cshunt=27
 def test_round_trip(tmp_path):
     points = [
         point(),
-        point(power_dbm=-10.0, lseries=1 / 3 * 1e-7, cshunt=2.850063370052397e-13, zin_re_ohm=2410.123456789012),
+        point(power_dbm=-10.0, lseries=1 / 3 * 1e-7, cshunt=2.850063370052397e-13, zin_re_ohm=2410.123456789012,
+              vout=0.5512345678901234),
         point(power_dbm=-20.0, rload=50e3, corner="ss_cold", netlist='C:\\runs\\cell "final".spice'),
     ]
     path = tmp_path / "match.toml"
@@ -52,6 +55,7 @@ def test_case_table_reads():
     assert [p.power_dbm for p in points] == [0.0, -10.0]
     assert points[0].section == LSection(48.3e-9, 272.8e-15)
     assert points[0].zin == complex(1626, -2671)
+    assert [p.vout_v for p in points] == [2.52, 0.55]
     assert points[1].netlist == "test load, no netlist"
 
 
@@ -69,6 +73,10 @@ def test_missing_file_fails(tmp_path):
     ("match_negative_shunt.toml", "point 2: cshunt_f must be a positive number"),
     ("match_zero_series.toml", "point 2: lseries_h must be a positive number"),
     ("match_not_toml.toml", "match_not_toml.toml: "),
+    ("match_missing_vout.toml", "point 2 has no vout_v"),
+    ("match_garbled_vout.toml", "point 2: vout_v must be a positive number of V, not '0.55 V'"),
+    ("match_zero_vout.toml", "point 2: vout_v must be a positive number of V, not 0.0"),
+    ("match_negative_vout.toml", "point 2: vout_v must be a positive number of V, not -0.55"),
 ])
 def test_bad_table_fails(name, message):
     with pytest.raises(MatchError, match=message):
@@ -108,7 +116,8 @@ def test_write_needs_match_points(tmp_path, points):
 
 @pytest.mark.parametrize("changes", [dict(lseries_h=math.nan), dict(cshunt_f=-1e-15), dict(rload_ohm=0.0),
                                      dict(frequency_hz=math.inf), dict(power_dbm=True), dict(corner=""),
-                                     dict(netlist=None)])
+                                     dict(netlist=None), dict(vout_v=0.0), dict(vout_v=-2.52),
+                                     dict(vout_v=math.nan), dict(vout_v="2.52")])
 def test_bad_point_fails(changes):
     with pytest.raises(MatchError):
         point(**changes)
@@ -214,3 +223,89 @@ def test_moved_from_a_bad_section_fails(section):
 def test_moved_needs_a_match():
     with pytest.raises(MatchError, match="not a MatchPoint or an LSection"):
         moved(point(), (48.3e-9, 272.8e-15))
+
+
+# SIGNOFF REPORT
+
+def report_rows():
+    with open(case("match_report_rows.toml"), "rb") as handle:
+        return tomllib.load(handle)["spec"]
+
+
+def reported(report="match_report.json", values="match_report_values.csv", corner="tt"):
+    return reported_vouts(case(report), case(values), report_rows(), corner)
+
+
+def signed_off(m10dbm=1.87544):
+    return [point(power_dbm=-10.0, rload=100e3, vout=m10dbm), point(power_dbm=3.0, rload=10e3, vout=3.42),
+            point(power_dbm=3.0, rload=100e3, vout=8.15)]
+
+
+def test_report_gives_each_point_of_the_vout_rows_at_tt():
+    values = {(item.row, item.power_dbm, item.rload_ohm): item.vout_v for item in reported()}
+    assert values == {("rect_vout_m10dbm", -10.0, 100e3): 1.87544, ("rect_vout_3dbm", 3.0, 10e3): 3.42,
+                      ("rect_vout_3dbm", 3.0, 100e3): 8.15}
+    assert {item.corner for item in reported()} == {"tt"}
+
+
+def test_report_at_another_corner():
+    values = {(item.row, item.power_dbm, item.rload_ohm): item.vout_v for item in reported(corner="ss_cold")}
+    assert values[("rect_vout_0dbm_cold", 0.0, 10e3)] == 2.61
+    assert values[("rect_vout_m10dbm", -10.0, 100e3)] == 1.98483
+
+
+@pytest.mark.parametrize("share", [1.0, 1.0499, 0.9501])
+def test_stored_vout_within_5_percent_passes(share):
+    assert stale_vouts(signed_off(1.87544 * share), reported()) == []
+
+
+@pytest.mark.parametrize("share, shown", [(1.0501, "+5.01 %"), (0.9499, "-5.01 %")])
+def test_stored_vout_just_past_5_percent_fails(share, shown):
+    lines = stale_vouts(signed_off(1.87544 * share), reported())
+    assert len(lines) == 1
+    assert lines[0].startswith("-10 dBm, 100000 Ohm, 900 MHz: the stored vout_v")
+    assert shown in lines[0] and "row rect_vout_m10dbm at tt" in lines[0]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_every_value_at_a_point_is_compared(order):
+    values = [Reported("first", "tt", -10.0, 100e3, 900e6, 1.87544),
+              Reported("second", "tt", -10.0, 100e3, 900e6, 1.87544 * 1.06)][::order]
+    lines = stale_vouts([point(power_dbm=-10.0, rload=100e3, vout=1.87544)], values)
+    assert len(lines) == 1 and "row second" in lines[0]
+
+
+def test_point_without_a_reported_vout_fails():
+    lines = stale_vouts(signed_off() + [point()], reported())
+    assert lines == ["0 dBm, 10000 Ohm, 900 MHz: no vout_v is reported at tt"]
+
+
+def test_value_at_another_corner_does_not_stand_in():
+    lines = stale_vouts([point(vout=2.61, corner="tt")], reported(corner="ss_cold"))
+    assert lines == ["0 dBm, 10000 Ohm, 900 MHz: no vout_v is reported at tt"]
+
+
+@pytest.mark.parametrize("report, values, message", [
+    ("absent.json", "match_report_values.csv", "no signoff report"),
+    ("match_report_garbled.json", "match_report_values.csv", "match_report_garbled.json: "),
+    ("match_report_no_spec.json", "match_report_values.csv", "holds no spec check"),
+    ("match_report_no_figure.json", "match_report_values.csv", "holds no figure spec.rect_vout_3dbm"),
+    ("match_report.json", "absent.csv", "no table of reported values"),
+    ("match_report.json", "match_report_values_missing.csv",
+     "holds no value of row rect_vout_3dbm at tt, 3 dBm, 100000 Ohm, 900 MHz"),
+    ("match_report.json", "match_report_values_garbled.csv", "line 9: vout_v '3.42 V' is not a positive number"),
+])
+def test_missing_or_garbled_report_fails(report, values, message):
+    with pytest.raises(MatchError, match=message):
+        reported(report, values)
+
+
+@pytest.mark.parametrize("values, message", [
+    ("match_report_values_no_netlist.csv", "no column netlist"),
+    ("match_report_values_no_rload.csv", "line 2: rload is not given as a number"),
+    ("match_report_values_short_line.csv", "line 2: 5 fields are needed"),
+    ("match_report_values_bad_place.csv", "line 2: the place 'tt freq 900000000.0' is not a corner and conditions"),
+])
+def test_garbled_line_of_values_fails(values, message):
+    with pytest.raises(MatchError, match=message):
+        reported("match_report.json", values)

@@ -1,14 +1,16 @@
 import math
 import os
+import tomllib
 
 import numpy as np
 import pytest
 
-from micawave.steady import (DRIFT_LIMIT, LENGTHENING, NOISE_AIM, NOISE_SHARE, SHORTEST_WINDOW, Figure, Held,
-                             Job, Node, SteadyStateError, Verdict, Waves, WindowError, first_accepted, held_window,
-                             interpolate,
-                             judge, line_fit, newton, noise_window, output_conductance, read_slow_nodes,
-                             restart_starts, secant, settle, slow_mode, start_windows, storage_current)
+from micawave.bench import RfResult
+from micawave.steady import (AGREEMENT, DRIFT_LIMIT, LENGTHENING, MOVE_LIMIT, NOISE_AIM, NOISE_SHARE, OUTWARD_STEPS,
+                             SHORTEST_WINDOW, Figure, Held, Job, Node, SteadyStateError, Verdict, Waves, WindowError,
+                             exponential_fit, first_accepted, held_window, interpolate, judge, line_fit, noise_window,
+                             opposite, outward_level, output_conductance, read_slow_nodes, restart_vout, secant,
+                             settle, slow_mode, start_error, start_windows)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NOTE = os.path.join(ROOT, "doc", "rfdc_rect.md")
@@ -286,32 +288,33 @@ def test_secant_finds_the_zero_of_a_line_in_either_order():
         secant((1.0, 1e-6), (2.0, 2e-6))
 
 
-def test_storage_current_against_a_hand_calculation():
-    # vout rising 1 mV a cycle into 5 pF is 5 pF x 1 mV x 900 MHz = 4.5 uA, read over cycles 13 to 24
-    time, waves = run(25, lambda n: 2.0 + 1e-3 * n)
-    level, current = storage_current(Waves(time, waves), PERIOD, CSTORE)
-    assert current == pytest.approx(4.5e-6, rel=1e-3)
-    assert level == pytest.approx(2.0 + 1e-3 * 19, rel=1e-4)
-
-
 def operating_point(level):
     return {"gn": BIAS, "gp": level - BIAS}
 
 
 class SyntheticCell:
-    """A linear cell: vout relaxes on its own mode towards end, and the gates take a kick at the
+    """A cell whose vout relaxes on its own mode towards end, and whose gates take a kick at the
     start of every run and relax on their own mode towards their level.
 
     Final runs end shift above the end that the held windows see, so the secant misses by as much.
+    The current of a held window bends by bend per volt of its distance from the end. A run that
+    does not hold vout from its start gives the gates free_kick instead of kick. The first refused
+    final runs grow their fundamental by growth a cycle.
     """
 
-    def __init__(self, end=END, own=100, share=0.0, shift=0.0, noise=0.0, growth=0.0, seed=1):
-        self.end, self.own, self.share, self.shift = end, own, share, shift
-        self.noise, self.growth, self.seed = noise, growth, seed
+    def __init__(self, end=END, own=100, share=0.0, shift=0.0, noise=0.0, growth=0.0, seed=1, bend=0.0, kick=KICK,
+                 free_kick=None, refused=None, gate_gain=0.0):
+        self.end, self.own, self.share, self.shift, self.gate_gain = end, own, share, shift, gate_gain
+        self.noise, self.growth, self.seed, self.bend = noise, growth, seed, bend
+        self.kick, self.free_kick, self.refused = kick, kick if free_kick is None else free_kick, refused
         self.calls = []
 
     def __call__(self, jobs):
         return [self.simulate(job) for job in jobs]
+
+    def current(self, level):
+        distance = self.end - level
+        return CSTORE * (distance + self.bend * distance ** 2) / (self.own * PERIOD)
 
     def simulate(self, job):
         self.calls.append(job)
@@ -323,7 +326,9 @@ class SyntheticCell:
         def vout(n):
             return end + (start - end) * np.exp(-np.maximum(n - release, 0) / self.own)
 
-        amplitude = (lambda n: 1.2 * (1 + self.growth * n)) if final else None
+        finals = sum(call.tag.startswith("final") for call in self.calls)
+        grows = final and (self.refused is None or finals <= self.refused)
+        amplitude = (lambda n: 1.2 * (1 + self.growth * n)) if grows else None
         time, values = run(job.cycles, vout, amplitude=amplitude)
         n = time / PERIOD
         held = n < release
@@ -333,11 +338,14 @@ class SyntheticCell:
         cycle = np.minimum(np.floor(n).astype(int), job.cycles - 1)
         offsets = np.random.default_rng(self.seed + len(self.calls)).standard_normal(job.cycles)
         values["vout"] += self.noise * offsets[cycle] * ~held
-        values["i(vhold)"] = np.where(held, CSTORE * (self.end - level) / (self.own * PERIOD), 0.0)
+        values["i(vhold)"] = np.where(held, self.current(level), 0.0)
 
-        # gate kicks
+        # gate kicks, and the current that gn's deviation from its level adds to a held window
+        kick = self.kick if job.hold is not None else self.free_kick
         for name, target in operating_point(start).items():
-            values[name] += (job.starts[name] - target + KICK) * np.exp(-n / GATE_MODE)
+            values[name] += (job.starts[name] - target + kick) * np.exp(-n / GATE_MODE)
+        deviation = (job.starts["gn"] - BIAS + kick) * np.exp(-n / GATE_MODE)
+        values["i(vhold)"] += np.where(held, self.gate_gain * deviation, 0.0)
         values["gn"] += self.share * (level - start)
         return Waves(time, values, cpu_seconds=0.01 * job.cycles)
 
@@ -362,6 +370,20 @@ def test_held_window_against_a_hand_calculation():
     assert read.kicks["gn"] == pytest.approx(KICK, abs=1e-5)
     assert read.kicks["gp"] == pytest.approx(KICK, abs=1e-5)
     assert read.noise["gp"] < 1e-9
+
+
+def test_held_current_is_read_at_the_end_of_the_ring_up():
+    # 0.2 uA settling under a ring-up of 5 uA on a 5-cycle mode, read over cycles 13 to 24 (D1)
+    job = held_job(2.0)
+    waves = SyntheticCell(end=2.0)([job])[0]
+    n = waves.time / PERIOD
+    waves.values["i(vhold)"] = 0.2e-6 + 5e-6 * np.exp(-n / 5)
+    read = held_window(waves, PERIOD, 2.0, operating_point, MODES, job.starts)
+    tail = np.mean([0.2e-6 + 5e-6 * 5 * (1 - math.exp(-1 / 5)) * math.exp(-k / 5) for k in range(13, 25)])
+    print(f"ring_end_ua = {read.current * 1e6:.4f}, tail_mean_ua = {tail * 1e6:.4f}, mode {read.ring:.2f} cycles")
+    assert read.current == pytest.approx(0.2e-6, rel=0.01)
+    assert read.ring == pytest.approx(5, rel=0.01)
+    assert tail > 1.2 * 0.2e-6
 
 
 def test_held_window_without_the_hold_current_fails():
@@ -404,9 +426,16 @@ def test_lower_start_window_just_over_the_floor_is_kept():
     assert high == pytest.approx(1.1001 / 0.7 * 1.3)
 
 
-def test_both_start_windows_under_the_floor_fail():
-    with pytest.raises(SteadyStateError, match="lie under the floor of 1.1 V"):
-        start_windows(1.0, 0.05, 1.1)
+def test_guess_under_the_floor_starts_at_the_floor_and_steps_down():
+    assert start_windows(1.0, 0.05, 1.1) == pytest.approx((1.1, 1.25))
+    assert start_windows(1.1 / 1.05 - 1e-9, 0.05, 1.1) == pytest.approx((1.1, 2.2 - 1.1 / 1.05 * 0.95))
+    assert start_windows(1.1 / 1.05 + 1e-9, 0.05, 1.1) == pytest.approx((1.1, 1.1 + 1e-9 * 1.05))
+    cell = SyntheticCell(end=0.6, own=100)
+    settled = accelerated(cell, guess=0.5, error=0.1, floor=1.1)
+    print("\n".join(settled.history))
+    assert [job.hold for job in cell.calls[:3]] == [pytest.approx(1.1), pytest.approx(1.75), pytest.approx(0.55)]
+    assert "the guess lies under it" in settled.history[0]
+    assert settled.verdict.vout == pytest.approx(0.6, abs=1e-3)
 
 
 def test_accelerated_start_needs_a_positive_guess():
@@ -416,25 +445,61 @@ def test_accelerated_start_needs_a_positive_guess():
 
 # CHECK WINDOW AND NEWTON STEP
 
-def test_newton_steps_on_the_parabola_through_three_windows():
-    # 60 uA/V through 2.5 V, bending by 40 uA/V^2
-    def current(v):
-        return -60e-6 * (v - 2.5) - 40e-6 * (v - 2.5) ** 2
-
-    estimate, conductance = newton([(v, current(v)) for v in (2.0, 2.6)], (2.49, current(2.49)))
-    assert estimate == pytest.approx(2.5, abs=1e-4)
-    assert conductance == pytest.approx(59.2e-6, rel=1e-6)
+def held(level, current):
+    return Held(level, current, {}, {})
 
 
-def test_newton_falls_back_to_the_chord_where_the_parabola_rises():
-    estimate, conductance = newton([(2.0, 30e-6), (2.6, -6e-6)], (2.5, -10e-6))
-    assert conductance == pytest.approx(60e-6)
-    assert estimate == pytest.approx(2.5 - 10 / 60)
+def test_outward_step_beyond_the_outermost_window_in_either_order():
+    assert outward_level([(2.16, -3e-6), (2.64, -9e-6)], 0.48) == pytest.approx(1.68)
+    assert outward_level([(2.64, -9e-6), (2.16, -3e-6)], 0.48) == pytest.approx(1.68)
+    assert outward_level([(1.1, 8e-6), (1.32, 2e-6)], 0.22) == pytest.approx(1.54)
+    assert outward_level([(1.32, 2e-6), (1.1, 8e-6)], 0.22) == pytest.approx(1.54)
 
 
-def test_newton_under_zero_fails():
-    with pytest.raises(SteadyStateError, match="check window puts vout at"):
-        newton([(2.0, 30e-6), (2.6, -6e-6)], (1.0, -200e-6))
+def test_outward_step_goes_no_lower_than_half_the_lowest_window():
+    assert outward_level([(0.3, -1e-6), (0.5, -2e-6)], 0.3) == pytest.approx(0.15)
+    assert outward_level([(0.6001, -1e-6), (0.8, -2e-6)], 0.3) == pytest.approx(0.3001)
+    assert outward_level([(0.5999, -1e-6), (0.8, -2e-6)], 0.3) == pytest.approx(0.29995)
+
+
+def test_outward_step_of_windows_that_already_bracket_fails():
+    with pytest.raises(SteadyStateError, match="already bracket"):
+        outward_level([(1.2, 2e-6), (1.5, -1e-6)], 0.3)
+    with pytest.raises(SteadyStateError, match="already bracket"):
+        outward_level([(1.2, 0.0), (1.5, -1e-6)], 0.3)
+    with pytest.raises(SteadyStateError, match="spacing"):
+        outward_level([(1.2, 2e-6), (1.5, 1e-6)], 0.0)
+
+
+def test_opposite_window_is_the_nearest_of_the_other_sign_in_either_order():
+    check = held(1.38, -2e-6)
+    far, near, same = held(1.10, 9e-6), held(1.20, 4e-6), held(1.47, -5e-6)
+    for reads in ([far, near, same, check], [check, same, near, far]):
+        assert opposite(reads, check) is near
+    assert opposite([held(1.5, -3e-6), held(1.25, -1e-6), held(1.3, 2e-6)], held(1.28, 1e-6)).vout == 1.25
+
+
+def test_opposite_without_a_window_of_the_other_sign_fails():
+    with pytest.raises(SteadyStateError, match="other sign"):
+        opposite([held(1.2, -1e-6), held(1.5, -4e-6)], held(1.3, -2e-6))
+
+
+@pytest.mark.parametrize("own, hold", [(175, 20), (150, 20), (280, 0)])
+def test_accepted_start_error_against_a_hand_calculation(own, hold):
+    # the least-squares slope of exp(-x / own) over a window of half-width h about its middle c is
+    # -(1 / own) exp(-(c - hold) / own) 3 (a cosh a - sinh a) / a^3, with a = h / own
+    window, longest, level = 100, 450, 1.32
+    a = window / 2 / own
+    slope = math.exp(-(1.5 * window - hold) / own) / own * 3 * (a * math.cosh(a) - math.sinh(a)) / a ** 3
+    hand = DRIFT_LIMIT * level / (longest * slope)
+    print(f"start_error_mv = {start_error(window, own, longest, hold, level) * 1e3:.4f} (own {own}, hold {hold})")
+    assert start_error(window, own, longest, hold, level) == pytest.approx(hand, rel=1e-3)
+
+
+def test_accepted_start_error_needs_positive_figures():
+    for arguments in ((0, 175, 450, 20, 1.3), (100, float("nan"), 450, 20, 1.3), (100, 175, 450, 20, -1.0)):
+        with pytest.raises(SteadyStateError, match="must be positive"):
+            start_error(*arguments)
 
 
 def test_interpolate_in_either_order():
@@ -459,11 +524,16 @@ def test_noise_window_just_inside_and_just_past_its_limit(share, window):
     assert noise_window(share * limit, tau, bound) == window
 
 
-def refused_run():
+def refused_run(cycles=200):
     """final0 of a cell on a 280-cycle mode whose free end lies 0.5 % above the held windows."""
     cell = SyntheticCell(own=280, shift=0.005)
-    job = Job("final0", {"vout": END, **operating_point(END)}, 200, hold=END, release=20)
+    job = Job("final0", {"vout": END, **operating_point(END)}, cycles, hold=END, release=20)
     return cell([job])[0], job.starts
+
+
+def tail_means(cycles):
+    """Exact cycle means of the free tail of refused_run from cycle 20."""
+    return END * 1.005 - END * 0.005 * 280 * (1 - math.exp(-1 / 280)) * np.exp(-(cycles - 20) / 280)
 
 
 def test_first_restart_on_the_own_mode_of_vout_is_accepted():
@@ -472,37 +542,86 @@ def test_first_restart_on_the_own_mode_of_vout_is_accepted():
     settled = accelerated(cell, tau=450)
     print("\n".join(settled.history))
     assert "final run of 200 cycles, window 100: refused for drift" in settled.history[-3]
+    assert "toward the fitted end" in settled.history[-2]
     assert settled.history[-1].startswith("final run of 200 cycles, window 100: accepted")
     assert settled.own_cycles == pytest.approx(280, rel=0.01)
     assert settled.cycles_run == 280 + 200
-
-
-@pytest.mark.parametrize("own", [280, 450])
-def test_restart_of_vout_against_a_hand_calculation(own):
-    # exact cycle means of the free tail from cycle 20, fitted over the window with polyfit, and
-    # the step held to three times the rise of the run
-    waves, starts = refused_run()
-    cycles = np.arange(100, 200)
-    means = END * 1.005 - END * 0.005 * 280 * (1 - math.exp(-1 / 280)) * np.exp(-(cycles - 20) / 280)
-    slope, _ = np.polyfit(cycles, means, 1)
-    hand = min(means.mean() + own * slope, END + 3 * (means[-1] - END))
-    following = restart_starts(waves, PERIOD, 100, starts, MODES, own)
-    assert following["vout"] == pytest.approx(hand, abs=1e-6)
-
-
-def test_restart_on_the_storage_mode_lands_further_from_the_end():
-    waves, starts = refused_run()
-    own, storage = (restart_starts(waves, PERIOD, 100, starts, MODES, tau)["vout"] - END * 1.005
-                    for tau in (280, 450))
-    print(f"restart_own_mv = {own * 1e3:.3f}, restart_storage_mv = {storage * 1e3:.3f}")
-    assert abs(storage) > 2 * abs(own)
+    assert (settled.restarts, settled.refusals) == (1, ["drift vout mean"])
 
 
 def test_restart_puts_vout_of_an_exponential_tail_at_its_end():
-    # the run leaves 6.3 mV to go, and the window mean plus own times slope is 0.02 mV from the end
-    waves, starts = refused_run()
-    following = restart_starts(waves, PERIOD, 100, starts, MODES, 280)
-    assert following["vout"] == pytest.approx(END * 1.005, abs=0.3e-3)
+    # the run leaves 6.3 mV to go, and the fitted end of the 280-cycle mode lies within 0.3 mV of it
+    waves, _ = refused_run()
+    level, how = restart_vout(waves, PERIOD, 100, 280, drifted=True)
+    print(f"restart_v = {level:.6f}  ({how})")
+    assert level == pytest.approx(END * 1.005, abs=0.3e-3)
+
+
+def test_restart_not_refused_by_vout_starts_at_its_last_cycle_mean():
+    waves, _ = refused_run()
+    level, how = restart_vout(waves, PERIOD, 100, 280, drifted=False)
+    assert level == pytest.approx(tail_means(np.array([199]))[0], abs=2e-6)
+    assert how == "last cycle mean"
+
+
+@pytest.mark.parametrize("ratio, taken", [(1.19, True), (1.21, False), (0.81, True), (0.79, False)])
+def test_fitted_mode_just_inside_and_just_outside_the_agreement(ratio, taken):
+    # the tail relaxes on 280 cycles, and own is set so that 280 lies ratio times own
+    waves, _ = refused_run()
+    last = tail_means(np.array([199]))[0]
+    level, how = restart_vout(waves, PERIOD, 100, 280 / ratio, drifted=True)
+    print(f"ratio {ratio}: restart_v = {level:.6f}  ({how})")
+    if taken:
+        assert level > last + 1e-3
+    else:
+        assert level == pytest.approx(last, abs=2e-6)
+        assert "disagrees" in how
+
+
+def test_fitted_mode_far_from_the_own_mode_is_not_taken():
+    # the storage mode of 450 cycles against a tail of 280 (G5)
+    waves, _ = refused_run()
+    level, how = restart_vout(waves, PERIOD, 100, 450, drifted=True)
+    assert level == pytest.approx(tail_means(np.array([199]))[0], abs=2e-6)
+    assert "fitted mode of 280" in how and "own mode of 450.0" in how
+
+
+def test_move_toward_the_fitted_end_is_held_to_twice_the_error_left():
+    # 0.4 mV of noise on the cycle means of a 175-cycle tail; with seed 172 the fitted mode lies
+    # within 20 % of 175 cycles, while the slope over the last half of the window is shallow, so
+    # the fitted end lies 3.2 times the error left from the last cycle mean (G5)
+    noise = 4e-4 * np.random.default_rng(172).standard_normal(100)
+
+    def tail(n):
+        cycle = np.clip(np.floor(n).astype(int) - 100, 0, 99)
+        return 1.32 + 3e-3 * np.exp(-(n - 20) / 175) + np.where(n >= 100, noise[cycle], 0.0)
+
+    time, values = run(200, tail)
+    level, how = restart_vout(Waves(time, values), PERIOD, 100, 175, drifted=True)
+    means = 1.32 + 3e-3 * 175 * (1 - math.exp(-1 / 175)) * np.exp(-(np.arange(100, 200) - 20) / 175) + noise
+    slope, _ = np.polyfit(np.arange(50), means[-50:], 1)
+    left = 175 * abs(slope)
+    fit = exponential_fit(means)
+    print(f"fitted mode {fit[1]:.1f} cycles, end {fit[0]:.6f} V, error left {left * 1e3:.3f} mV; {how}")
+    assert abs(fit[1] - 175) <= AGREEMENT * 175
+    assert abs(fit[0] - means[-1]) > MOVE_LIMIT * left
+    assert abs(level - means[-1]) == pytest.approx(MOVE_LIMIT * left, rel=1e-3)
+    assert "(held)" in how
+
+
+def test_restart_of_a_window_longer_than_the_run_fails():
+    waves, _ = refused_run(cycles=60)
+    with pytest.raises(WindowError, match="fewer than the window"):
+        restart_vout(waves, PERIOD, 100, 280, drifted=True)
+
+
+def test_exponential_fit_against_its_own_tail_and_a_line():
+    index = np.arange(100)
+    end, tau = exponential_fit(1.32 - 3e-3 * np.exp(-index / 175))
+    assert (end, tau) == (pytest.approx(1.32, abs=1e-9), pytest.approx(175, rel=1e-4))
+    assert exponential_fit(1.32 + 1e-5 * index) is None
+    with pytest.raises(WindowError, match="too few"):
+        exponential_fit(np.ones(SHORTEST_WINDOW - 1))
 
 
 def test_undecided_window_is_lengthened_and_accepted():
@@ -531,23 +650,6 @@ def test_accelerated_start_fails_after_its_restarts_with_cycles_and_history():
     assert all("200 cycles, window 100: refused for harmonic change" in line for line in finals)
 
 
-def test_restart_without_a_start_for_a_slow_node_fails():
-    waves, starts = refused_run()
-    del starts["gn"]
-    with pytest.raises(SteadyStateError, match="no start value for gn"):
-        restart_starts(waves, PERIOD, 100, starts, MODES, 280)
-
-
-def test_restart_step_is_held_to_three_excursions_of_the_run():
-    # vout creeps from 2.0 V towards 3.0 V on a 2000-cycle mode, while 10000 cycles are
-    # named, so tau times the slope would put the restart near 6.6 V
-    job = Job("final0", {"vout": 2.0, **operating_point(2.0)}, 200)
-    waves = SyntheticCell(end=3.0, own=2000)([job])[0]
-    moved = 1.0 * (1 - math.exp(-200 / 2000))
-    following = restart_starts(waves, PERIOD, 100, {"vout": 2.0}, {}, 10000)
-    assert following["vout"] == pytest.approx(2.0 + 3 * moved, rel=1e-3)
-
-
 # PLAIN TRANSIENT
 
 def test_first_accepted_window_of_a_plain_run():
@@ -574,3 +676,103 @@ def test_plain_run_shorter_than_a_window_fails():
     time, waves = run(50, flat(2.0))
     with pytest.raises(WindowError, match="fewer than one window"):
         first_accepted(time, waves, PERIOD, nodes(100), 100)
+
+
+# DESIGNS AWAY FROM THE FIRST CUT
+
+def gate_drift(waves, tau):
+    verdict = judge(waves.time, waves.values, PERIOD, nodes(tau), 100)
+    return max(figure.value for figure in verdict.drifts if figure.name != "vout mean"), verdict.settled
+
+
+def test_restart_holds_vout_through_the_ring_up_and_cancels_the_kick():
+    # a kick of 30 mV on a 100-cycle gate mode, and twice that when vout is not held (G1)
+    cell = SyntheticCell(own=280, shift=0.005, kick=-0.03, free_kick=-0.06)
+    settled = accelerated(cell, tau=450)
+    print("\n".join(settled.history))
+    restart = cell.calls[-1]
+    assert restart.tag == "final1" and restart.hold == restart.starts["vout"] and restart.release == 20
+    assert restart.starts["gn"] == pytest.approx(BIAS + 0.03, abs=1e-4)
+    assert restart.starts["gp"] == pytest.approx(restart.starts["vout"] - BIAS + 0.03, abs=1e-4)
+    assert settled.cycles_run == 480 and settled.verdict.settled
+
+    # the same restart without the hold, and held with the gates at their bare level
+    free = Job("final1", restart.starts, 200)
+    bare = Job("final1", {**restart.starts, **operating_point(restart.starts["vout"])}, 200,
+               hold=restart.hold, release=20)
+    for job in (free, bare):
+        drift, accepted = gate_drift(SyntheticCell(own=280, shift=0.005, kick=-0.03, free_kick=-0.06)([job])[0], 450)
+        print(f"{'free' if job.hold is None else 'bare'} restart: gate drift {drift:.2e} of vout")
+        assert not accepted and drift > DRIFT_LIMIT
+
+
+def test_step_through_the_window_of_the_other_sign_on_a_bending_current():
+    # windows 30 % apart about an answer of 1.32 V, the current bending by 1.5 per volt (G2)
+    cell = SyntheticCell(end=1.32, own=175, bend=1.5)
+    settled = accelerated(cell, tau=450, guess=1.35, error=0.15)
+    print("\n".join(settled.history))
+    accepted = start_error(100, settled.own_cycles, 450, 20, 1.32)
+    start = settled.starts["vout"]
+    print(f"final_start_v = {start:.6f}, error {abs(start - 1.32) * 1e3:.3f} mV, accepted {accepted * 1e3:.3f} mV")
+    assert abs(start - 1.32) < accepted
+    assert settled.cycles_run <= 480 and settled.restarts == 0
+
+    # a secant through the check window and the start window on its own side lands far off
+    check, same = cell.calls[2].hold, start_windows(1.35, 0.15, 0.0)[1]
+    through = check - cell.current(check) * (same - check) / (cell.current(same) - cell.current(check))
+    print(f"same_side_secant_v = {through:.6f}, error {abs(through - 1.32) * 1e3:.3f} mV")
+    assert abs(through - 1.32) > 3 * accepted
+
+
+def test_windows_on_one_side_step_outward_until_they_bracket():
+    # the stored vout of the healthy design against an answer 45 % lower (G3)
+    cell = SyntheticCell(end=1.32, own=100)
+    settled = accelerated(cell, guess=2.4, error=0.1, floor=1.1)
+    print("\n".join(settled.history))
+    assert [job.tag for job in cell.calls] == ["start1", "start2", "outward1", "outward2", "check", "final0"]
+    assert [job.hold for job in cell.calls[2:4]] == [pytest.approx(1.68), pytest.approx(1.20)]
+    assert settled.verdict.settled and settled.held == 5
+    assert settled.cycles_run == 4 * 25 + 30 + 200
+    assert settled.starts["vout"] == pytest.approx(1.32, abs=1e-4)
+
+
+def test_start_window_whose_kick_flips_its_sign_is_held_again():
+    # the kick of -10 mV on gn takes about 5 uA from the uncorrected window at 2.42 V, below an
+    # end of 2.5 V, so the start windows seem to bracket the answer while they do not
+    cell = SyntheticCell(end=2.5, own=100, gate_gain=6e-4)
+    settled = accelerated(cell, guess=2.2, error=0.1)
+    print("\n".join(settled.history))
+    assert any("keeps the sign of the check window" in line for line in settled.history)
+    assert settled.starts["vout"] == pytest.approx(2.5, abs=1e-3)
+    assert settled.verdict.settled and settled.restarts == 0
+
+
+def test_outward_window_goes_under_the_floor_where_the_answer_lies():
+    cell = SyntheticCell(end=0.9, own=100)
+    settled = accelerated(cell, guess=1.2, error=0.1, floor=1.1)
+    assert cell.calls[2].hold == pytest.approx(0.88)
+    assert any(line.startswith("outward window at 0.88000 V, under the floor") for line in settled.history)
+    assert settled.verdict.vout == pytest.approx(0.9, abs=1e-3)
+
+
+def test_windows_that_never_bracket_fail_after_the_outward_steps():
+    cell = SyntheticCell(end=10.0, own=100)
+    with pytest.raises(SteadyStateError, match=f"one sign after {OUTWARD_STEPS} steps outward") as failure:
+        accelerated(cell, guess=1.2, error=0.1, floor=1.1)
+    assert len([job for job in cell.calls if job.tag.startswith("outward")]) == OUTWARD_STEPS
+    assert failure.value.history[-1].startswith("outward window held at 2.20000 V")
+
+
+def test_run_over_the_budget_fails_the_cycles_row():
+    # two refused final runs put the run at 680 cycles, which the cycles rows of the rf bench refuse (G4)
+    with open(os.path.join(ROOT, "signoff", "rfdc.toml"), "rb") as handle:
+        rows = [row for row in tomllib.load(handle)["spec"] if row["figure"] == "rf_rect.cycles"]
+    assert rows, "no row holds the cycles of the rf bench"
+    settled = accelerated(SyntheticCell(growth=3e-4, refused=2))
+    print("\n".join(settled.history))
+    result = RfResult(settled, {name: 1.0 for name in ("pce_pct", "vout_v", "ripple_pct", "vterm_max_v",
+                                                      "zin_re_ohm", "zin_im_ohm")})
+    assert "cycles = 680" in result.lines()
+    assert (settled.restarts, settled.refusals) == (2, ["harmonic gp h1", "harmonic gp h1"])
+    for row in rows:
+        assert row["max"] == 480 and settled.cycles_run > row["max"]

@@ -8,6 +8,7 @@ zin_re_ohm = 1626.0
 zin_im_ohm = -2671.0
 lseries_h = 4.83e-08
 cshunt_f = 2.728e-13
+vout_v = 2.52
 corner = "tt"
 netlist = "build/netlist/rfdc_rect.spice"
 
@@ -18,5 +19,6 @@ frequency_hz = 900000000.0
 zin_re_ohm = 2410.0
 zin_im_ohm = -2950.0
 lseries_h = 4.831e-08
+vout_v = 0.55
 corner = "tt"
 netlist = "test load, no netlist"

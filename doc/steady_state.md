@@ -29,17 +29,23 @@ In periodic steady state no capacitor carries a mean current and the gates draw 
 | Run | Cycles | `vout` | Slow nodes start at | Read from its later half |
 |---|---|---|---|---|
 | `start1`, `start2` | 25 each, side by side | held by a source at the guess less and plus its stated error, the lower never under the start voltage of the reference plus 10 % | their level | current of the source, kick of each slow node, running mean of `xp` and `xn` |
-| `check` | 30 | held at the secant of the two start windows | their level less the kick interpolated to the secant | the current left, the kick again, the residual noise |
-| `final0` | 200 | held at the Newton step from the check window for 20 cycles, then free | their level less the kick of the check window | judged over its last 100 cycles |
+| `outward1` ... | 25 each, while both currents have one sign | held one spacing beyond the outermost window, on the side the currents point to | their level | as the start windows |
+| `check` | 30 | held at the secant of the two windows that bracket the answer | their level less the kick interpolated to the secant | the current left, the kick again, the residual noise |
+| `falsi1` ... | 30 each, while the step is not yet small | held at the regula falsi step | their level less the kick of the newest window | as the check window |
+| `final0` | 200 | held at the last step for 20 cycles, then free | their level less the kick of the newest window | judged over its last 100 cycles |
 
-1. The source current of a held window is the output current of the cell less the load current at that `vout`. A secant through the two start windows gives the `vout` at which it is zero.
-2. The kick of a slow node is its deviation from its level, fitted over the later half of the window as K exp(-t / tau) on its own mode (NMOS or PMOS gates with the bench replica, from the slow-node table) and taken back to t = 0, less the deviation it started with. At tt and 0 dBm on the extracted cell it is -5 to -7 mV on the NMOS gates and +10 to +12 mV on the PMOS gates.
-3. In the start windows the gates still carry their kick, which moves the current by 0.5 to 1.1 uA, 0.2 to 0.4 % of `vout`. The check window starts every slow node at its level less the kick, so its current is that of the settled gates. One Newton step from it, with the slope of the parabola through the three windows, gives the start of the final run, and that slope gives the output conductance. `vout` relaxes on its own mode, the storage capacitor over the load in parallel with the output conductance: 17 to 30 cycles at 0 and +3 dBm, 62 to 74 cycles at -10 dBm into 100 kOhm.
-4. The final run holds `vout` at its start through a switch for the 20 cycles in which the match rings up and then releases it. A free start lets `vout` dip by 120 mV at 0 dBm while the match rings up, and the PMOS gates then take a kick of +4.5 mV instead of the +11.4 mV read in the held windows. `xp` and `xn` start at their running mean, read in the held windows, and not at half of `vout`.
-5. The first final window is 100 cycles, or longer when the residual noise of the check window needs it to resolve the bound at the longest mode with half the allowed slope noise. The noise comes from the third differences of the cycle means, which take out what is left of the ring-up.
-6. A run refused for drift restarts with the same number of cycles. `vout` starts at the mean of the window plus its own mode times its slope, the own mode refreshed from the storage current of the refused run. Each gate starts at x0 + tau s exp(t_mid / tau) on its own mode, where s is the slope over the window and t_mid its middle, which cancels what is left of the kick. Each step is held to three times the largest excursion of that mean in the run. An undecided run is lengthened instead, by at least half, so that the slope noise falls to half its limit, because a better start does not lower the noise on a window of fixed length. After three restarts the start fails with its cycle count and the reason, and every final run writes whether drift, a harmonic or noise refused it.
+1. The source current of a held window is the output current of the cell less the load current at that `vout`. Behind the high-Q match at -10 dBm the current still carries the ring-up of the match in the later half of a window, on a mode of 4 to 6 cycles, and its mean there lies up to 0.8 uA off the end it settles to, several millivolts of `vout`. The current is therefore the end of an exponential fitted to its cycle means over the later half, taken when the fitted mode is shorter than half of those cycles, and their mean otherwise.
+2. When both start windows give currents of one sign, further windows step outward by the spacing of the start windows until the sign changes, at most four, and never under half the lowest window. A step may go under the floor, because the answer lies there. A guess whose upper window lies under the floor puts the pair at the floor and as far above it as the guess's lower window lies below. A secant through the newest window and the nearest window of the other sign gives the check window.
+3. The kick of a slow node is its deviation from its level, fitted over the later half of the window as K exp(-t / tau) on its own mode (NMOS or PMOS gates with the bench replica, from the slow-node table) and taken back to t = 0, less the deviation it started with. At tt and 0 dBm on the extracted cell it is -5 to -7 mV on the NMOS gates and +10 to +12 mV on the PMOS gates.
+4. The check window starts every slow node at its level less the kick, so its current is that of the settled gates. The output current bends between windows that lie 10 to 30 % apart, so no slope read at one window carries to the answer. A regula falsi step between the newest held window and the nearest window whose current has the other sign gives the next `vout`, and held windows repeat it until the step is under a quarter of the start error that the first final window accepts. Where the same window of the other sign is kept twice, its current is halved (the Illinois rule), so a bending current cannot hold the steps on one side. At most four such windows are run.
+5. The accepted start error is the `vout` error at the end of the hold that, relaxing on `vout`'s own mode, leaves a fitted slope over the first final window of the drift bound over the longest mode. The own mode is the storage capacitor over the load in parallel with the output conductance, from the chord of the last two windows: 17 to 30 cycles at 0 and +3 dBm, 30 to 70 cycles at -10 dBm into 100 kOhm. The gates that follow `vout` drag it on their slower modes, so the own mode alone overstates what a run accepts, by about a factor of 5 on the `rfdc_rect` schematic with 55 fF of Cy at -10 dBm, and the step is held to a quarter of it.
+6. The final run holds `vout` at its start through a switch for the 20 cycles in which the match rings up and then releases it. A free start lets `vout` dip by 120 mV at 0 dBm while the match rings up, and the PMOS gates then take a kick of +4.5 mV instead of the +11.4 mV read in the held windows. `xp` and `xn` start at their running mean, read in the held windows.
+7. The first final window is 100 cycles, or longer when the residual noise of the check window needs it to resolve the bound at the longest mode with half the allowed slope noise. The noise comes from the third differences of the cycle means, which take out what is left of the ring-up.
+8. A restart starts the way the first final run starts, with `vout` held through the ring-up and each gate at its level less the kick of the newest held window. `vout` starts at the last cycle mean of the refused run. Where the drift of `vout` refused the run, that value moves toward the end of an exponential fitted to the refused window, but only when the fitted mode lies within 20 % of `vout`'s own mode, and never by more than twice the error left on that mode (its time constant times the slope over the last half of the window). A run refused by a gate or a harmonic restarts `vout` at its last cycle mean. A run refused for drift restarts with the same number of cycles. An undecided run is lengthened instead, by at least half, so that the slope noise falls to half its limit, because a better start does not lower the noise on a window of fixed length. After three restarts the start fails with its cycle count and the reason, and every final run writes whether drift, a harmonic or noise refused it.
 
-The budget is 280 cycles for a run that the first final window settles and 480 with one restart. The acceptance bound of the check still uses the longest mode, never the own modes. Every probe and `.ic` target is checked against the netlist before ngspice starts, because ngspice only warns about an `.ic` on a missing node and runs on. Until the first cut or the predictor supplies a guess, the guess is the `vout` that the load would see at the 45 % PCE of the pce_0dbm row, sqrt(0.45 P R), which is 2.12 V at 0 dBm into 10 kOhm, with a stated error of 30 %. At +3 dBm into 100 kOhm that guess is 9.5 V against a settled 5.3 to 5.5 V, so both start windows lie above the end and the secant misses by 5 %. The check window then takes the Newton step, and the run needs one restart (Design review, H5).
+Every held window counts in the budget, which is 280 cycles for a run that the first final window settles with no window beyond the check, and 480 with one restart. The acceptance bound of the check still uses the longest mode, never the own modes. Every rf run prints its `cycles`, and the rows `rect_cycles_0dbm`, `rect_cycles_m10dbm` and `rect_cycles_3dbm` of our own hold them to 480 at every point and corner that signoff runs. Every probe and `.ic` target is checked against the netlist before ngspice starts, because ngspice only warns about an `.ic` on a missing node and runs on.
+
+Under signoff the guess is the settled `vout` at tt that `micawave match` wrote beside each match in `benches/match.toml`, with a stated error of 15 %. A point missing from the table, a point without `vout_v` and a garbled value are errors. `make signoff-report` (`tests/signoff_report/test_stored_guess.py`) reads the signoff run's `report.json` and `spec/values.csv` and fails when the stored `vout` differs by more than 5 % from the `vout_v` reported at tt on the extracted cell, so a layout change cannot leave a stale guess. The rows `rect_vout_0dbm` and `rect_vout_3dbm` report `vout` at the points that no other `vout_v` row holds. The unbiased run (`--bias off`) and the studies without a stored point still start from the `vout` that the load would see at the 45 % PCE of the pce_0dbm row, sqrt(0.45 P R), with a stated error of 30 %. While designing and in the search the guess is a prediction with a stated error of 10 %.
 
 ## Runs
 
@@ -61,18 +67,61 @@ The rf bench of the rfdc_rect note (Benches) drives the cell from the balun sour
 
 | Figure | Value |
 |---|---|
-| Start windows | held at 1.485 V and 2.758 V, 240.1 uA and -76.4 uA |
-| Check window | held at the secant of 2.4504 V, 3.30 uA |
-| Final start | 2.4633 V, own mode of `vout` 17.6 cycles |
+| Start windows | held at 1.485 V and 2.758 V, 240.1 uA and -76.7 uA |
+| Check window | held at the secant of 2.4497 V, 3.28 uA |
+| Final start | 2.4623 V by one regula falsi step of 12.6 mV, under a quarter of the 197 mV accepted, own mode of `vout` 17.3 cycles |
 | Cycles in all | 280, the first final run accepted |
-| `vout` | 2.46726 V |
-| PCE | 60.87 % |
-| Input impedance | 1577.2 - j2612.5 Ohm |
-| Worst drift | 8.1e-4 of `vout` (`gp2` mean) |
+| `vout` | 2.46648 V |
+| PCE | 60.84 % |
+| Input impedance | 1577.3 - j2612.7 Ohm |
+| Worst drift | 8.5e-4 of `vout` (`gp2` mean) |
 | Worst harmonic change | 1.3e-6 a cycle (`gp2` fundamental) |
 | Slope noise | 1.1e-2 of the drift bound |
 
 The same run cut after 20 cycles and judged over those 20 is refused, with a drift of 0.10 of `vout` and a change of 1.2e-2 a cycle in the fundamental at `rfp`. On the extracted cell every rf run of the signoff run is accepted within 480 cycles (note "CI time table").
+
+## Designs away from the first cut
+
+The search sends the start cells with a small Cy and a high gate bias, whose output current bends far more than that of the first cut, and a detuned match moves `vout` far from any stored guess. Three kinds of run show how the start copes. Each was run once for this note on the eight-core machine, and the histories are those the runs printed.
+
+### The measured cases
+
+The `rfdc_rect` schematic with every Cy drawn as one 6 x 6 um cap_cmim (55 fF) and the bench bias at 0.8 V for both gate types, at -10 dBm into 100 kOhm behind an L-section of 75.31 nH and 170.1 fF (`make settle-cases`, `benches/study/settle_cases.py`, with the slow-node table scaled to this Cy as the grid scales it). The settled `vout` is 1.3189 V at tt. Before this change none of the three settled after three restarts and 880 cycles.
+
+| Corner | Guess | Windows held | Final start | Outcome |
+|---|---|---|---|---|
+| tt | prediction 1.332 V, 10 % | 1.1988, 1.4652, check 1.3797, then 1.3321, 1.3122, 1.3175, 1.3192 V | 1.31845 V | accepted on the first final run, 400 cycles, `vout` 1.31885 V |
+| tt | row fallback 2.12 V, 30 % | 1.4849, 2.7577, outward 0.7425, check 1.3753, then 1.3185, 1.3148, 1.3172 V | 1.31792 V | accepted on the first final run, 395 cycles, `vout` 1.31868 V |
+| ss_cold | row fallback 2.12 V, 30 % | 1.4849, 2.7577, check 1.5412, then 1.5177, 1.5046, 1.4987 V | 1.49814 V | refused once for the drift of the `gp2` mean (2.4e-3), accepted on the restart, 570 cycles, `vout` 1.49926 V |
+
+The regula falsi needs three or four held windows here, because the step ends at a quarter of the accepted start error. The ss_cold run is over the budget of 480 and is listed in `signoff/pending`. Its own mode from the held windows is 12 cycles, while the refused run relaxed on 70, so the stop of the regula falsi was too loose (review D2).
+
+### The first cut behind a detuned match
+
+`signoff sim signoff/rfdc.toml rf_rect --schematic` runs the schematic behind the match sized on the extracted cell, from the `vout` stored beside that match (15 %).
+
+| Point | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0 dBm, 10 kOhm | 280 cycles | 280 | 280 |
+| -10 dBm, 100 kOhm | 390 cycles, 0.974 V | 590 cycles, 0.865 V | 335 cycles, 1.090 V |
+| +3 dBm, 10 kOhm | 280 cycles | 280 | 280 |
+| +3 dBm, 100 kOhm | not settled, 905 cycles | not settled, 905 | not settled, 905 |
+
+At -10 dBm the answer lies 45 % under the stored 1.876 V, and the windows step outward under the floor to bracket it. At +3 dBm into 100 kOhm the held `vout` carries no ripple, and the zero of the held current lies 40 mV under the end of a free run (4.575 V against 4.616 V at tt, measured with held runs of 150 cycles and a free run of 800). Every final run then starts 0.8 % off, and the restarts at the last cycle mean swing about the end because each restart resets the gates that had begun to follow. A hold through 1 kOhm put the zero within 8 mV, but the final run then dipped through the hold while the match rang up, and the -10 dBm runs no longer settled, so the source still holds `vout` directly (review D4). These runs are listed in `signoff/pending`. On the extracted cell behind its own match every rf run of signoff settles within 480 cycles.
+
+### The grid
+
+`make settle-grid` (`benches/settle_grid.py`) runs 30 designs on the schematic: Cy of 15, 30, 55, 150 and 500 fF as one square unit per gate, bench bias of 0, 0.4 and 0.8 V, and the first-cut widths and twice them. Each design and point gets its match from `micawave predict` at tt and runs at tt, ss_cold and ff_hot from the prediction at its corner (10 %), and at ss_cold and ff_hot also from the settled tt `vout` (15 %). The first-cut slow-node table is scaled to each design by its Cy and gate capacitance (review D5). Each run's line is kept in `tests/cases/settle_grid.toml`, which the command writes.
+
+| Point | Runs | Settled | Within 480 cycles | Median cycles of the settled runs |
+|---|---|---|---|---|
+| 0 dBm, 10 kOhm | 150 | 147 | 146 | 280 |
+| -10 dBm, 100 kOhm | 150 | 81 | 56 | 400 |
+| Both | 300 | 228 | 202 | 280 |
+
+With a run that does not settle counted over the budget, the median of the grid is 350 cycles. Every late run but four is at -10 dBm into 100 kOhm. There the PMOS gates follow `vout` on modes of 45 to 130 cycles, so the quasi-static output conductance of the held windows gives an own mode of 12 to 36 cycles. The accepted start error is then too loose, and the restarts at the last cycle mean reset the gates that had begun to follow. 18 of the runs that did not settle are stored-way runs whose tt run did not settle, and two lacked a prediction. The unbiased designs at -10 dBm fail most. `test_every_grid_run_settles_within_the_budget` and `test_median_of_the_grid_within_300_cycles` are strict expected failures and listed in `signoff/pending`.
+
+The prediction beside each settled run shows where the predictor can guide the search. At 0 dBm it lies within 6.3 points of PCE, 4.2 % of `vout` and 3.9 % of terminal voltage. At -10 dBm with the bias on it lies within 4.4 points, 5.9 % and 5.7 %. On the unbiased designs at -10 dBm it reads up to 40.7 points of PCE and 67.8 % of `vout` over the settled run, so the unbiased constraint of the search cannot rest on it yet (`test_grid_predictions_within_the_stated_error`, listed).
 
 ## Benchmark
 
@@ -110,17 +159,23 @@ The ratio against the plain transient is 9.5 at 0 dBm and 15.2 at -10 dBm, over 
 | Fundamental growing 3e-4 a cycle under a flat mean | refused |
 | `vout` restarted 0.5 % off on a 100-cycle mode | accepted after 140 cycles with its own tau, 460 with a 1000-cycle tau |
 | A gate that follows 0.3 of the transient of `vout` in free runs (B1) | started within 0.1 mV of its level less its kick, the first final run accepted at 280 cycles, while a free window misreads the kick by 45 mV |
-| `vout` on a 280-cycle own mode beside a 450-cycle storage mode, its free end 0.5 % above the held one (B2) | refused once, accepted on the first restart at 480 cycles; the restart by the storage mode lands 4.6 mV from the end, by the own mode 0.02 mV |
+| `vout` on a 280-cycle own mode beside a 450-cycle storage mode, its free end 0.5 % above the held one (B2) | refused once, restarted toward the fitted end within 0.3 mV and accepted at 480 cycles |
 | 1 mV of noise on the cycle means of `vout` (B3) | the 100-cycle window undecided, lengthened to 270 cycles and accepted; the same run repeated at 100 cycles still undecided |
-| A guess of 1.2 V with 30 % error and a floor of 1.1 V (B4) | lower window raised to 1.1 V; 1.1001 V kept; both windows under the floor an error |
+| A guess of 1.2 V with 30 % error and a floor of 1.1 V (B4) | lower window raised to 1.1 V; 1.1001 V kept; a guess whose windows both lie under the floor starts at the floor and steps down to an answer of 0.6 V |
 | Held window of a linear cell | current 18 uA and the kick of -10 mV against a hand calculation |
-| Newton step on a parabola through three windows | root within 0.1 mV; the chord where the parabola rises; a step under 0 V an error |
+| Restart after a gate kick of 30 mV, 60 mV without the hold (G1) | held and started at the level less the kick, accepted at 480 cycles; the same restart free, or with the gates at their bare level, refused for gate drift |
+| Current bending by 1.5 per volt about 1.32 V, windows 30 % apart (G2) | regula falsi start within 0.01 mV against 2.1 mV accepted; a secant through the window on the same side lands 42 mV off |
+| Answer 45 % under a guess of 2.4 V (G3) | two windows outward, at 1.68 and 1.20 V, then settled at 330 cycles; an answer under the floor reached the same way; windows of one sign after four steps an error |
+| A run with two refused final runs (G4) | prints `cycles = 680`, over the 480 of every `rect_cycles` row |
+| Fitted mode within and outside 20 % of the own mode, and a move larger than twice the error left (G5) | taken at 1.19 and 0.81 times the own mode, not at 1.21 and 0.79; the move held to twice the error left |
+| A start window whose kick flips the sign of its current (D3) | held again with the kick cancelled, stepped outward and settled at the end |
+| A held current settling under a 5-cycle ring-up (D1) | read within 1 % of its end, where the tail mean is 70 % over it |
+| Accepted start error for own modes of 150 to 280 cycles | within 0.1 % of the least-squares slope of an exponential by hand |
 | Noise window at its limit and just past it | 150 and 151 cycles |
 | Plain run 10 % below its end on a 200-cycle mode | first accepted 100-cycle window ends at cycle 900, as a hand calculation gives |
 | A run that never settles, or whose every window is undecided | no window accepted |
 | A run that fails every final run | error after three restarts with its cycles and one history line a run |
-| A restart whose tau times slope would reach 6.6 V | held to three excursions of the refused run |
-| A restart without a start value for a slow node, a held window without the hold current, a current that rises with `vout`, a plain run shorter than a window | error |
+| A restart of a window longer than the run, a held window without the hold current, a current that rises with `vout`, a plain run shorter than a window, windows that already bracket asked to step outward | error |
 | NaN, an empty run, time going backwards or standing still, a window longer than the run or too noisy, a missing node | error |
 | A missing note, section or table, a garbled table | error |
 
