@@ -19,7 +19,7 @@ if __name__ == "__main__":
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from micawave import bench, ngspice, predict, steady, tables  # noqa: E402
+from micawave import bench, match, ngspice, predict, steady, tables  # noqa: E402
 
 SCHEMATIC = ROOT / "build" / "netlist" / "rfdc_rect.spice"
 FOLDER = ROOT / "build" / "settle_grid"
@@ -454,10 +454,7 @@ def toml_value(value):
     if isinstance(value, float):
         return repr(value)
     if isinstance(value, str):
-        escaped = "".join("\\" + character if character in '"\\'
-                          else f"\\u{ord(character):04X}" if ord(character) < 0x20 or ord(character) == 0x7F
-                          else character for character in value)
-        return f'"{escaped}"'
+        return match.toml_string(value)
     if isinstance(value, list):
         return "[" + ", ".join(toml_value(item) for item in value) + "]"
     raise GridError(f"no TOML form for {value!r}")

@@ -588,8 +588,8 @@ Review of the start on designs away from the first cut
        error away.
      - high
      - A regula falsi step between the newest held window and the nearest window of the other
-       sign, repeated with held windows (at most four) until the step is under a quarter of the
-       accepted start error, with the Illinois rule against a one-sided approach. Every window
+       sign, repeated with held windows (at most four) until the step is under the accepted
+       start error, with the Illinois rule against a one-sided approach. Every window
        counts in the budget.
      - ``test_step_through_the_window_of_the_other_sign_on_a_bending_current`` (start within
        0.01 mV against 2.1 mV accepted, where the same-side secant lands 42 mV off), the three
@@ -662,10 +662,15 @@ with small Cy and at detuned points.
    * - D2
      - The accepted start error comes from ``vout``'s own mode alone, while gates that follow
        ``vout`` drag it on their slower modes. On the schematic with 55 fF of Cy at -10 dBm a
-       start 0.9 mV off left a drift of 1.6e-3 against the 5.3 mV accepted.
+       start 0.9 mV off left a drift of 1.6e-3 against the 5.3 mV accepted, and at ss_cold the own
+       mode from the held windows is 12 cycles against 70 in the refused run.
      - medium
-     - The regula falsi stops at a quarter of the accepted start error.
-     - The three measured cases of the note.
+     - None. Ending the regula falsi at a quarter of the accepted start error was tried. The
+       measured cases then took 400, 395 and 570 cycles against 370, 365 and 510, and the grid
+       209 runs within 480 against 205, so the step ends at the accepted start error as the plan
+       has it, and a run that starts too far off takes one restart (D6, D7).
+     - ``make settle-cases`` and ``make settle-grid`` (note "Steady state on ngspice
+       transients").
    * - D3
      - A start window still carries the kick of the gates, so its current can have the wrong sign
        near the answer. On unbiased designs with small Cy at -10 dBm the regula falsi converged on
@@ -692,6 +697,31 @@ with small Cy and at detuned points.
      - The grid scales the table to each design by its Cy and gate capacitance. The bench of a
        searched design needs its own slow-node table, which comes with the resized cell.
      - ``make settle-grid``.
+   * - D6
+     - At large swing the gates carry a DC current and settle off their level, 0.49 mV on
+       ``gn1`` and -1.68 mV on ``gp1`` on the schematic with 30 fF of Cy and twice the widths at
+       -10 dBm and tt. The held windows, which start every gate at its level, then place ``vout``
+       26 mV under the free end, every final run relaxes on a coupled mode of 170 to 180 cycles
+       against an own mode of 38 from the held windows, and restarts at the level less the kick
+       started every gate afresh. Three restarts did not settle it.
+     - high
+     - A restart starts each gate at its level plus the offset the refused run showed, less the
+       kick, and ``vout`` moves toward the fitted end also where the fitted mode is more than 20 %
+       longer than the own mode, held to twice the error left on the fitted mode. This changes the
+       restart rule of the plan (G5), which took no fitted mode outside 20 %. A shorter fitted mode
+       is still not taken.
+     - ``test_restart_keeps_the_offset_of_gates_that_settle_off_their_level``,
+       ``test_gate_offset_from_a_fit_or_the_last_deviation``,
+       ``test_fitted_mode_against_the_own_mode_just_inside_and_outside_the_agreement`` and
+       ``make settle-grid``.
+   * - D7
+     - ``vout`` steps by -3.3 mV in the first free cycle after the hold opens in the case of D6,
+       because the ripple forms on the storage capacitor only then, and it relaxes back on the
+       coupled mode. A restart at the fitted end was refused again at 2.1e-3 to 2.3e-3 of ``vout``.
+     - medium
+     - A restart holds ``vout`` off by the step that the refused run showed at its release.
+     - ``test_restart_is_held_off_by_the_step_of_vout_at_the_release`` and
+       ``test_release_step_against_the_held_level_and_outside_the_run``.
 
 Harmonic-balance predictor
 --------------------------

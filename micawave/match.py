@@ -122,7 +122,7 @@ def _points(points):
 
 # TOML TEXT
 
-def _toml_string(text):
+def toml_string(text):
     pieces = []
     for character in text:
         if character in '"\\':
@@ -145,7 +145,7 @@ def write(points, path, generator):
         lines.append("[[point]]")
         for name in KEYS:
             value = getattr(point, name)
-            lines.append(f"{name} = {repr(value) if name in NUMBERS else _toml_string(value)}")
+            lines.append(f"{name} = {repr(value) if name in NUMBERS else toml_string(value)}")
         lines.append("")
     Path(path).write_text("\n".join(lines), encoding="utf-8")
 

@@ -23,7 +23,6 @@ AGREEMENT = 0.2  # of vout's own mode, within which a fitted mode moves a restar
 MOVE_LIMIT = 2.0  # of the error left on vout's own mode, the largest move of a restart
 LAST_PART = 0.5  # of a refused window, where the slope of the error left is read
 RING_SHARE = 0.5  # of the cycles read, the longest ring-up mode whose end is taken
-FALSI_MARGIN = 0.25  # of the start error accepted, the step that ends the regula falsi
 HOLD_CYCLES = 20  # of a final run, with vout held through the ring-up of the match
 REFERENCE_MARGIN = 0.1  # above the start voltage of the reference, the lowest start window
 NOISE_AIM = 0.5  # of NOISE_SHARE, where the first final window puts the slope noise
@@ -552,9 +551,11 @@ def restart_vout(waves, period, window, own, drifted, vout="vout"):
     """vout of the next final run and the reason, from a refused run.
 
     vout starts at the last cycle mean. Where its own drift refused the run, it moves toward the
-    end of an exponential fitted to the window, but only when the fitted time constant lies within
-    AGREEMENT of own, and never by more than MOVE_LIMIT times the error left on own (own times the
-    slope over the last LAST_PART of the window).
+    end of an exponential fitted to the window. With a fitted mode within AGREEMENT of own the move
+    is held to MOVE_LIMIT times the error left on own (own times the slope over the last LAST_PART
+    of the window). A longer fitted mode is that of gates that follow vout and drag it, and the
+    move is then held to MOVE_LIMIT times the error left on the fitted mode. A shorter one is not
+    taken.
     """
     time, arrays = _run_arrays(waves.time, {vout: waves.values[vout]})
     first, count = whole_cycles(time, period)
@@ -568,16 +569,54 @@ def restart_vout(waves, period, window, own, drifted, vout="vout"):
     if fit is None:
         return last, "last cycle mean, no exponential fits the window"
     end, tau = fit
-    if abs(tau - own) > AGREEMENT * own:
-        return last, (f"last cycle mean, the fitted mode of {tau:.1f} cycles disagrees with the own mode "
+    if tau < (1 - AGREEMENT) * own:
+        return last, (f"last cycle mean, the fitted mode of {tau:.1f} cycles is shorter than the own mode "
                       f"of {own:.1f}")
+    mode, name = (own, "own") if tau <= (1 + AGREEMENT) * own else (tau, "fitted")
     part = max(int(window * LAST_PART), SHORTEST_WINDOW)
     slope, _ = line_fit(means[-part:])
-    left = own * abs(float(slope))
+    left = mode * abs(float(slope))
     move = min(max(end - last, -MOVE_LIMIT * left), MOVE_LIMIT * left)
     held = " (held)" if move != end - last else ""
     return last + move, (f"last cycle mean moved {move * 1e3:+.3f} mV{held} toward the fitted end of "
-                         f"{end:.5f} V, mode {tau:.1f} cycles, {left * 1e3:.3f} mV left on the own mode")
+                         f"{end:.5f} V, mode {tau:.1f} cycles, {left * 1e3:.3f} mV left on the {name} mode")
+
+
+def release_step(waves, period, release, hold, vout="vout"):
+    """The step of vout's cycle mean from the level it was held at to its first free cycle."""
+    time, arrays = _run_arrays(waves.time, {vout: waves.values[vout]})
+    first, count = whole_cycles(time, period)
+    if first > release or first + count <= release:
+        raise WindowError(f"the run holds no whole cycle at the release after {release} cycles")
+    return float(cycle_components(time, arrays[vout], period, release, 1)[0][0]) - hold
+
+
+def gate_offsets(waves, period, window, levels, modes, vout="vout"):
+    """Where each slow node settles against its level, from a refused run.
+
+    A gate can carry a DC current at large swing, so its mean settles off the level behind its
+    Rg. The offset is the end of an exponential fitted to its deviation from its level over the
+    window, where the fitted mode is shorter than twice the window, and its last deviation
+    otherwise.
+    """
+    names = [vout] + list(modes)
+    missing = [name for name in names if name not in waves.values]
+    if missing:
+        raise SteadyStateError(f"the run holds no {', '.join(missing)}")
+    time, arrays = _run_arrays(waves.time, {name: waves.values[name] for name in names})
+    first, count = whole_cycles(time, period)
+    if count < window:
+        raise WindowError(f"the run holds {count} whole cycles, fewer than the window of {window}")
+    start = first + count - window
+    volts = cycle_components(time, arrays[vout], period, start, window)[0]
+    targets = [levels(float(level)) for level in volts]
+    offsets = {}
+    for name in modes:
+        means = cycle_components(time, arrays[name], period, start, window)[0]
+        deviation = means - np.array([target[name] for target in targets])
+        fit = exponential_fit(deviation)
+        offsets[name] = fit[0] if fit is not None and fit[1] < 2 * window else float(deviation[-1])
+    return offsets
 
 
 def settle(simulate, nodes, period, cstore, guess, modes, levels, error=0.3, floor=0.0, running=(),
@@ -669,15 +708,14 @@ def settle(simulate, nodes, period, cstore, guess, modes, levels, error=0.3, flo
     window = max(final_cycles // 2, noise_window(largest, longest, bound))
     accepted = start_error(window, own, longest, hold_cycles, check.vout)
     history.append(f"first final window {window} cycles for a residual noise of {largest:.2e} V in the check "
-                   f"window, own mode of vout {own:.1f} cycles, start error accepted {accepted * 1e3:.3f} mV")
+                   f"window, own mode of vout {own:.1f} cycles, a start within {accepted * 1e3:.3f} mV of the end "
+                   f"accepted")
 
     # REGULA FALSI
     # Each step lies between the newest window and the nearest of the other sign, and held
-    # windows repeat it until it is smaller than FALSI_MARGIN of the start error the first final
-    # window accepts. The margin is there because gates that follow vout drag it on their own
-    # slower modes, so the own mode alone overstates the start error that a run accepts. Where the
-    # same window of the other sign is kept, its current is halved (the Illinois rule), so a
-    # bending current cannot hold the steps on one side.
+    # windows repeat it until it is smaller than the start error the first final window accepts.
+    # Where the same window of the other sign is kept, its current is halved (the Illinois rule),
+    # so a bending current cannot hold the steps on one side.
     target, weight = check.vout, 1.0
     for step in range(FALSI_STEPS + 1):
         if other is None:
@@ -690,11 +728,10 @@ def settle(simulate, nodes, period, cstore, guess, modes, levels, error=0.3, flo
         # A window of the other sign that still carries its kick can be of the wrong sign. When the
         # step lands nearer to it than to the newest window, it is held again with the kick cancelled.
         doubtful = not other.corrected and abs(target - other.vout) < abs(move)
-        if abs(move) < FALSI_MARGIN * accepted and not doubtful:
+        if abs(move) < accepted and not doubtful:
             break
         if step == FALSI_STEPS:
-            history.append(f"the step is still over {FALSI_MARGIN * accepted * 1e3:.3f} mV after {FALSI_STEPS} held "
-                           f"windows")
+            history.append(f"the step is still over {accepted * 1e3:.3f} mV after {FALSI_STEPS} held windows")
             break
 
         level = other.vout if doubtful else target
@@ -775,16 +812,27 @@ def settle(simulate, nodes, period, cstore, guess, modes, levels, error=0.3, flo
         if attempt == restarts:
             break
 
-        # Every restart holds vout through the ring-up again and starts the gates at their level
-        # less the kick, because a gate that takes the whole kick again is refused once more.
+        # Every restart holds vout through the ring-up again and starts the gates at their level,
+        # with the offset the refused run showed, less the kick, because a gate that takes the
+        # whole kick again is refused once more.
         drifted = any(figure.name == f"{vout} mean" and not figure.passed for figure in verdict.drifts)
         level, how = restart_vout(waves, period, window, own, drifted, vout)
-        if not (math.isfinite(level) and level > 0):
-            raise failed(f"the restart puts {vout} at {level} V")
+
+        offsets = gate_offsets(waves, period, window, levels, modes, vout)
         time, arrays = _run_arrays(waves.time, {key: waves.values[key] for key in running})
         first, count = whole_cycles(time, period)
         means = {key: float(np.mean(cycle_components(time, arrays[key], period, first + count - window,
                                                      window)[0])) for key in running}
-        begin = corrected(level, kicks, means)
-        history.append(f"restart from the {how}: " + ", ".join(f"{name} {value:.5f} V" for name, value in begin.items()))
+        step = release_step(waves, period, hold_cycles, begin[vout], vout)
+        begin = corrected(level, {name: kick - offsets[name] for name, kick in kicks.items()}, means)
+
+        # vout steps as the hold opens, because the ripple forms on the storage capacitor only
+        # then, so the hold is set that step away from where vout and the gate levels are meant
+        # to run
+        begin[vout] = level - step
+        how += f", held {-step * 1e3:+.3f} mV off for the step at the release"
+        if not (math.isfinite(begin[vout]) and begin[vout] > 0):
+            raise failed(f"the restart puts {vout} at {begin[vout]} V")
+        history.append(f"restart from the {how}: "
+                       + ", ".join(f"{name} {value:.5f} V" for name, value in begin.items()))
     raise failed(f"not settled after {restarts} restarts, {cycles_run} cycles in all: {reason}")

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import tomllib
 
 import numpy as np
@@ -8,9 +9,9 @@ import pytest
 from micawave.bench import RfResult
 from micawave.steady import (AGREEMENT, DRIFT_LIMIT, LENGTHENING, MOVE_LIMIT, NOISE_AIM, NOISE_SHARE, OUTWARD_STEPS,
                              SHORTEST_WINDOW, Figure, Held, Job, Node, SteadyStateError, Verdict, Waves, WindowError,
-                             exponential_fit, first_accepted, held_window, interpolate, judge, line_fit, noise_window,
-                             opposite, outward_level, output_conductance, read_slow_nodes, restart_vout, secant,
-                             settle, slow_mode, start_error, start_windows)
+                             exponential_fit, first_accepted, gate_offsets, held_window, interpolate, judge, line_fit,
+                             noise_window, opposite, outward_level, output_conductance, read_slow_nodes, release_step,
+                             restart_vout, ring_end, secant, settle, slow_mode, start_error, start_windows)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NOTE = os.path.join(ROOT, "doc", "rfdc_rect.md")
@@ -303,8 +304,9 @@ class SyntheticCell:
     """
 
     def __init__(self, end=END, own=100, share=0.0, shift=0.0, noise=0.0, growth=0.0, seed=1, bend=0.0, kick=KICK,
-                 free_kick=None, refused=None, gate_gain=0.0):
+                 free_kick=None, refused=None, gate_gain=0.0, offset=0.0, step=0.0):
         self.end, self.own, self.share, self.shift, self.gate_gain = end, own, share, shift, gate_gain
+        self.offset, self.step = offset, step
         self.noise, self.growth, self.seed, self.bend = noise, growth, seed, bend
         self.kick, self.free_kick, self.refused = kick, kick if free_kick is None else free_kick, refused
         self.calls = []
@@ -323,8 +325,11 @@ class SyntheticCell:
         start = job.starts["vout"] if job.hold is None else job.hold
         release = 0 if job.hold is None else job.cycles if job.release is None else job.release
 
+        step = self.step if final else 0.0
+
         def vout(n):
-            return end + (start - end) * np.exp(-np.maximum(n - release, 0) / self.own)
+            free = n >= release
+            return end + (start + step * free - end) * np.exp(-np.maximum(n - release, 0) / self.own)
 
         finals = sum(call.tag.startswith("final") for call in self.calls)
         grows = final and (self.refused is None or finals <= self.refused)
@@ -343,7 +348,7 @@ class SyntheticCell:
         # gate kicks, and the current that gn's deviation from its level adds to a held window
         kick = self.kick if job.hold is not None else self.free_kick
         for name, target in operating_point(start).items():
-            values[name] += (job.starts[name] - target + kick) * np.exp(-n / GATE_MODE)
+            values[name] += self.offset + (job.starts[name] - target - self.offset + kick) * np.exp(-n / GATE_MODE)
         deviation = (job.starts["gn"] - BIAS + kick) * np.exp(-n / GATE_MODE)
         values["i(vhold)"] += np.where(held, self.gate_gain * deviation, 0.0)
         values["gn"] += self.share * (level - start)
@@ -384,6 +389,17 @@ def test_held_current_is_read_at_the_end_of_the_ring_up():
     assert read.current == pytest.approx(0.2e-6, rel=0.01)
     assert read.ring == pytest.approx(5, rel=0.01)
     assert tail > 1.2 * 0.2e-6
+
+
+@pytest.mark.parametrize("tau, fitted", [(5.9, True), (6.1, False)])
+def test_ring_up_end_taken_only_for_a_mode_under_half_the_cycles_read(tau, fitted):
+    # twelve cycle means, so the longest mode whose end is taken is six cycles
+    means = 0.2e-6 + 5e-6 * np.exp(-np.arange(12) / tau)
+    level, mode = ring_end(means)
+    if fitted:
+        assert (level, mode) == (pytest.approx(0.2e-6, rel=1e-4), pytest.approx(tau, rel=1e-4))
+    else:
+        assert (level, mode) == (pytest.approx(float(np.mean(means))), None)
 
 
 def test_held_window_without_the_hold_current_fails():
@@ -564,21 +580,24 @@ def test_restart_not_refused_by_vout_starts_at_its_last_cycle_mean():
     assert how == "last cycle mean"
 
 
-@pytest.mark.parametrize("ratio, taken", [(1.19, True), (1.21, False), (0.81, True), (0.79, False)])
-def test_fitted_mode_just_inside_and_just_outside_the_agreement(ratio, taken):
-    # the tail relaxes on 280 cycles, and own is set so that 280 lies ratio times own
+@pytest.mark.parametrize("ratio, limit", [(1.19, "own"), (1.21, "fitted"), (3.0, "fitted"), (0.81, "own"),
+                                          (0.79, None)])
+def test_fitted_mode_against_the_own_mode_just_inside_and_outside_the_agreement(ratio, limit):
+    # the tail relaxes on 280 cycles, and own is set so that 280 lies ratio times own. A longer
+    # fitted mode is that of gates dragging vout, and its move is held on the fitted mode (D6).
     waves, _ = refused_run()
     last = tail_means(np.array([199]))[0]
     level, how = restart_vout(waves, PERIOD, 100, 280 / ratio, drifted=True)
     print(f"ratio {ratio}: restart_v = {level:.6f}  ({how})")
-    if taken:
-        assert level > last + 1e-3
+    if limit:
+        assert level == pytest.approx(END * 1.005, abs=0.3e-3)
+        assert f"left on the {limit} mode" in how
     else:
         assert level == pytest.approx(last, abs=2e-6)
-        assert "disagrees" in how
+        assert "shorter than the own mode" in how
 
 
-def test_fitted_mode_far_from_the_own_mode_is_not_taken():
+def test_fitted_mode_far_under_the_own_mode_is_not_taken():
     # the storage mode of 450 cycles against a tail of 280 (G5)
     waves, _ = refused_run()
     level, how = restart_vout(waves, PERIOD, 100, 450, drifted=True)
@@ -706,6 +725,65 @@ def test_restart_holds_vout_through_the_ring_up_and_cancels_the_kick():
         assert not accepted and drift > DRIFT_LIMIT
 
 
+def test_restart_keeps_the_offset_of_gates_that_settle_off_their_level():
+    # both gates settle 10 mV off their level on the 100-cycle gate mode, as a gate with a DC
+    # current does, and the first final run is refused for their drift (D6)
+    cell = SyntheticCell(offset=0.01)
+    settled = accelerated(cell, tau=450)
+    print("\n".join(settled.history))
+    assert settled.refusals == ["drift gn mean"] and settled.cycles_run == 480
+    first, restart = cell.calls[-2:]
+    assert restart.starts["gn"] - first.starts["gn"] == pytest.approx(0.01, abs=0.2e-3)
+
+    # the same restart at the level less the kick is refused again
+    again = Job("final1", {**restart.starts, "gn": first.starts["gn"],
+                           "gp": first.starts["gp"] + restart.starts["vout"] - first.starts["vout"]}, 200,
+                hold=restart.hold, release=20)
+    drift, accepted = gate_drift(SyntheticCell(offset=0.01)([again])[0], 450)
+    print(f"restart at the level: gate drift {drift:.2e} of vout")
+    assert not accepted
+
+
+@pytest.mark.parametrize("mode, read", [(60, "end"), (300, "last")])
+def test_gate_offset_from_a_fit_or_the_last_deviation(mode, read):
+    # gn settles 5 mV over its level on mode cycles, from its level at the start of the window
+    time, values = run(200, flat(2.4))
+    n = time / PERIOD
+    values["gn"] = values["gn"] + np.where(n > 100, 5e-3 * (1 - np.exp(-(n - 100) / mode)), 0.0)
+    offsets = gate_offsets(Waves(time, values), PERIOD, 100, operating_point, {"gn": mode, "gp": 100})
+    last = 5e-3 * (1 - mode * (1 - math.exp(-1 / mode)) * math.exp(-99 / mode))
+    assert offsets["gn"] == pytest.approx(5e-3 if read == "end" else last, rel=0.02)
+    assert abs(offsets["gp"]) < 1e-6
+
+
+def test_restart_is_held_off_by_the_step_of_vout_at_the_release():
+    # vout steps 3 mV down as the hold opens and then relaxes on its 280-cycle mode
+    cell = SyntheticCell(own=280, shift=0.005, step=-3e-3)
+    settled = accelerated(cell, tau=450)
+    print("\n".join(settled.history))
+    restart = cell.calls[-1]
+    assert restart.hold == pytest.approx(END * 1.005 + 3e-3, abs=0.3e-3)
+    assert settled.cycles_run == 480 and settled.verdict.settled
+    assert re.search(r"held \+2\.9\d\d mV off for the step at the release", settled.history[-2])
+
+
+def test_release_step_against_the_held_level_and_outside_the_run():
+    cell = SyntheticCell(step=-3e-3)
+    job = Job("final0", {"vout": END, **operating_point(END)}, 60, hold=END, release=20)
+    waves = cell([job])[0]
+    # the first free cycle starts 3 mV down and relaxes on 100 cycles through it
+    assert release_step(waves, PERIOD, 20, END) == pytest.approx(-3e-3 * 100 * (1 - math.exp(-1 / 100)), rel=1e-3)
+    with pytest.raises(WindowError, match="no whole cycle at the release"):
+        release_step(waves, PERIOD, 60, END)
+
+
+def test_gate_offset_of_a_run_without_the_gate_fails():
+    time, values = run(200, flat(2.4))
+    del values["gp"]
+    with pytest.raises(SteadyStateError, match="holds no gp"):
+        gate_offsets(Waves(time, values), PERIOD, 100, operating_point, MODES)
+
+
 def test_step_through_the_window_of_the_other_sign_on_a_bending_current():
     # windows 30 % apart about an answer of 1.32 V, the current bending by 1.5 per volt (G2)
     cell = SyntheticCell(end=1.32, own=175, bend=1.5)
@@ -773,6 +851,8 @@ def test_run_over_the_budget_fails_the_cycles_row():
     result = RfResult(settled, {name: 1.0 for name in ("pce_pct", "vout_v", "ripple_pct", "vterm_max_v",
                                                       "zin_re_ohm", "zin_im_ohm")})
     assert "cycles = 680" in result.lines()
-    assert (settled.restarts, settled.refusals) == (2, ["harmonic gp h1", "harmonic gp h1"])
+    # both gates grow alike, so either may be named
+    assert settled.restarts == 2 and len(settled.refusals) == 2
+    assert set(settled.refusals) <= {"harmonic gn h1", "harmonic gp h1"}
     for row in rows:
         assert row["max"] == 480 and settled.cycles_run > row["max"]

@@ -37,11 +37,13 @@ In periodic steady state no capacitor carries a mean current and the gates draw 
 1. The source current of a held window is the output current of the cell less the load current at that `vout`. Behind the high-Q match at -10 dBm the current still carries the ring-up of the match in the later half of a window, on a mode of 4 to 6 cycles, and its mean there lies up to 0.8 uA off the end it settles to, several millivolts of `vout`. The current is therefore the end of an exponential fitted to its cycle means over the later half, taken when the fitted mode is shorter than half of those cycles, and their mean otherwise.
 2. When both start windows give currents of one sign, further windows step outward by the spacing of the start windows until the sign changes, at most four, and never under half the lowest window. A step may go under the floor, because the answer lies there. A guess whose upper window lies under the floor puts the pair at the floor and as far above it as the guess's lower window lies below. A secant through the newest window and the nearest window of the other sign gives the check window.
 3. The kick of a slow node is its deviation from its level, fitted over the later half of the window as K exp(-t / tau) on its own mode (NMOS or PMOS gates with the bench replica, from the slow-node table) and taken back to t = 0, less the deviation it started with. At tt and 0 dBm on the extracted cell it is -5 to -7 mV on the NMOS gates and +10 to +12 mV on the PMOS gates.
-4. The check window starts every slow node at its level less the kick, so its current is that of the settled gates. The output current bends between windows that lie 10 to 30 % apart, so no slope read at one window carries to the answer. A regula falsi step between the newest held window and the nearest window whose current has the other sign gives the next `vout`, and held windows repeat it until the step is under a quarter of the start error that the first final window accepts. Where the same window of the other sign is kept twice, its current is halved (the Illinois rule), so a bending current cannot hold the steps on one side. At most four such windows are run.
-5. The accepted start error is the `vout` error at the end of the hold that, relaxing on `vout`'s own mode, leaves a fitted slope over the first final window of the drift bound over the longest mode. The own mode is the storage capacitor over the load in parallel with the output conductance, from the chord of the last two windows: 17 to 30 cycles at 0 and +3 dBm, 30 to 70 cycles at -10 dBm into 100 kOhm. The gates that follow `vout` drag it on their slower modes, so the own mode alone overstates what a run accepts, by about a factor of 5 on the `rfdc_rect` schematic with 55 fF of Cy at -10 dBm, and the step is held to a quarter of it.
+4. The check window starts every slow node at its level less the kick, so its current is that of the settled gates. The output current bends between windows that lie 10 to 30 % apart, so no slope read at one window carries to the answer. A regula falsi step between the newest held window and the nearest window whose current has the other sign gives the next `vout`, and held windows repeat it until the step is under the start error that the first final window accepts. Where the same window of the other sign is kept twice, its current is halved (the Illinois rule), so a bending current cannot hold the steps on one side. At most four such windows are run.
+5. The accepted start error is the `vout` error at the end of the hold that, relaxing on `vout`'s own mode, leaves a fitted slope over the first final window of the drift bound over the longest mode. The own mode is the storage capacitor over the load in parallel with the output conductance, from the chord of the last two windows: 17 to 30 cycles at 0 and +3 dBm, 30 to 70 cycles at -10 dBm into 100 kOhm. The gates that follow `vout` drag it on their slower modes, so the own mode alone overstates what a run accepts, by about a factor of 5 on the `rfdc_rect` schematic with 55 fF of Cy at -10 dBm (review D2). A run that starts too far off is refused once and restarts as in step 8.
 6. The final run holds `vout` at its start through a switch for the 20 cycles in which the match rings up and then releases it. A free start lets `vout` dip by 120 mV at 0 dBm while the match rings up, and the PMOS gates then take a kick of +4.5 mV instead of the +11.4 mV read in the held windows. `xp` and `xn` start at their running mean, read in the held windows.
 7. The first final window is 100 cycles, or longer when the residual noise of the check window needs it to resolve the bound at the longest mode with half the allowed slope noise. The noise comes from the third differences of the cycle means, which take out what is left of the ring-up.
-8. A restart starts the way the first final run starts, with `vout` held through the ring-up and each gate at its level less the kick of the newest held window. `vout` starts at the last cycle mean of the refused run. Where the drift of `vout` refused the run, that value moves toward the end of an exponential fitted to the refused window, but only when the fitted mode lies within 20 % of `vout`'s own mode, and never by more than twice the error left on that mode (its time constant times the slope over the last half of the window). A run refused by a gate or a harmonic restarts `vout` at its last cycle mean. A run refused for drift restarts with the same number of cycles. An undecided run is lengthened instead, by at least half, so that the slope noise falls to half its limit, because a better start does not lower the noise on a window of fixed length. After three restarts the start fails with its cycle count and the reason, and every final run writes whether drift, a harmonic or noise refused it.
+8. A restart starts the way the first final run starts, with `vout` held through the ring-up and each gate at its level less the kick of the newest held window. `vout` starts at the last cycle mean of the refused run. Where the drift of `vout` refused the run, that value moves toward the end of an exponential fitted to the refused window. With a fitted mode within 20 % of `vout`'s own mode, the move is held to twice the error left on that mode (its time constant times the slope over the last half of the window). A fitted mode more than 20 % longer is that of gates which follow `vout` and drag it, and the move is then held to twice the error left on the fitted mode. A shorter one is not taken. A run refused by a gate or a harmonic restarts `vout` at its last cycle mean. A run refused for drift restarts with the same number of cycles. An undecided run is lengthened instead, by at least half, so that the slope noise falls to half its limit, because a better start does not lower the noise on a window of fixed length. After three restarts the start fails with its cycle count and the reason, and every final run writes whether drift, a harmonic or noise refused it.
+9. At large swing a gate carries a DC current, and its mean settles off the level behind its Rg. On the schematic with 30 fF of Cy and twice the widths at -10 dBm into 100 kOhm and tt, a free run of 1500 cycles leaves `gn1` 0.49 mV over its level and `gp1` 1.68 mV under it, and because the output current moves about 15 times more with the PMOS gate than with `vout` along its levels, the held windows place `vout` 26 mV (1 %) under the free end of 2.5097 V. A restart therefore starts each gate at its level plus the offset that the refused run showed (the end of an exponential fitted to its deviation from its level over the window, or its last deviation where the fitted mode exceeds twice the window), less the kick.
+10. `vout` steps as the hold opens, because the ripple forms on the storage capacitor only then (-3.3 mV in the first free cycle in the case above). A restart holds `vout` that step away from where it is meant to run.
 
 Every held window counts in the budget, which is 280 cycles for a run that the first final window settles with no window beyond the check, and 480 with one restart. The acceptance bound of the check still uses the longest mode, never the own modes. Every rf run prints its `cycles`, and the rows `rect_cycles_0dbm`, `rect_cycles_m10dbm` and `rect_cycles_3dbm` of our own hold them to 480 at every point and corner that signoff runs. Every probe and `.ic` target is checked against the netlist before ngspice starts, because ngspice only warns about an `.ic` on a missing node and runs on.
 
@@ -69,7 +71,7 @@ The rf bench of the rfdc_rect note (Benches) drives the cell from the balun sour
 |---|---|
 | Start windows | held at 1.485 V and 2.758 V, 240.1 uA and -76.7 uA |
 | Check window | held at the secant of 2.4497 V, 3.28 uA |
-| Final start | 2.4623 V by one regula falsi step of 12.6 mV, under a quarter of the 197 mV accepted, own mode of `vout` 17.3 cycles |
+| Final start | 2.4623 V by one regula falsi step of 12.6 mV, under the 197 mV accepted, own mode of `vout` 17.3 cycles |
 | Cycles in all | 280, the first final run accepted |
 | `vout` | 2.46648 V |
 | PCE | 60.84 % |
@@ -90,11 +92,11 @@ The `rfdc_rect` schematic with every Cy drawn as one 6 x 6 um cap_cmim (55 fF) a
 
 | Corner | Guess | Windows held | Final start | Outcome |
 |---|---|---|---|---|
-| tt | prediction 1.332 V, 10 % | 1.1988, 1.4652, check 1.3797, then 1.3321, 1.3122, 1.3175, 1.3192 V | 1.31845 V | accepted on the first final run, 400 cycles, `vout` 1.31885 V |
-| tt | row fallback 2.12 V, 30 % | 1.4849, 2.7577, outward 0.7425, check 1.3753, then 1.3185, 1.3148, 1.3172 V | 1.31792 V | accepted on the first final run, 395 cycles, `vout` 1.31868 V |
-| ss_cold | row fallback 2.12 V, 30 % | 1.4849, 2.7577, check 1.5412, then 1.5177, 1.5046, 1.4987 V | 1.49814 V | refused once for the drift of the `gp2` mean (2.4e-3), accepted on the restart, 570 cycles, `vout` 1.49926 V |
+| tt | prediction 1.332 V, 10 % | 1.1988, 1.4652, check 1.3797, then 1.3321, 1.3122, 1.3175 V | 1.31922 V | accepted on the first final run, 370 cycles, `vout` 1.31914 V |
+| tt | row fallback 2.12 V, 30 % | 1.4849, 2.7577, outward 0.7425, check 1.3753, then 1.3185, 1.3148 V | 1.31718 V | accepted on the first final run, 365 cycles, `vout` 1.31843 V |
+| ss_cold | row fallback 2.12 V, 30 % | 1.4849, 2.7577, check 1.5412, then 1.5177 V | 1.50458 V | refused once for the drift of the `gp1` mean (3.6e-3), restarted toward the fitted end with the gate offsets and held over it for the step at the release, accepted, 510 cycles, `vout` 1.49968 V |
 
-The regula falsi needs three or four held windows here, because the step ends at a quarter of the accepted start error. The ss_cold run is over the budget of 480 and is listed in `signoff/pending`. Its own mode from the held windows is 12 cycles, while the refused run relaxed on 70, so the stop of the regula falsi was too loose (review D2).
+The ss_cold run is over the budget of 480 and is listed in `signoff/pending`. Its own mode from the held windows is 12 cycles, while the refused run relaxed on 70 (review D2). Ending the regula falsi at a quarter of the accepted start error was tried and gave 400, 395 and 570 cycles, so the step ends at the accepted start error as the plan has it.
 
 ### The first cut behind a detuned match
 
@@ -103,11 +105,11 @@ The regula falsi needs three or four held windows here, because the step ends at
 | Point | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | 0 dBm, 10 kOhm | 280 cycles | 280 | 280 |
-| -10 dBm, 100 kOhm | 390 cycles, 0.974 V | 590 cycles, 0.865 V | 335 cycles, 1.090 V |
+| -10 dBm, 100 kOhm | 560 cycles, 0.974 V | 560 cycles, 0.865 V | 335 cycles, 1.090 V |
 | +3 dBm, 10 kOhm | 280 cycles | 280 | 280 |
-| +3 dBm, 100 kOhm | not settled, 905 cycles | not settled, 905 | not settled, 905 |
+| +3 dBm, 100 kOhm | not settled, 905 cycles | not settled, 905 | 905 cycles, three restarts, 4.655 V |
 
-At -10 dBm the answer lies 45 % under the stored 1.876 V, and the windows step outward under the floor to bracket it. At +3 dBm into 100 kOhm the held `vout` carries no ripple, and the zero of the held current lies 40 mV under the end of a free run (4.575 V against 4.616 V at tt, measured with held runs of 150 cycles and a free run of 800). Every final run then starts 0.8 % off, and the restarts at the last cycle mean swing about the end because each restart resets the gates that had begun to follow. A hold through 1 kOhm put the zero within 8 mV, but the final run then dipped through the hold while the match rang up, and the -10 dBm runs no longer settled, so the source still holds `vout` directly (review D4). These runs are listed in `signoff/pending`. On the extracted cell behind its own match every rf run of signoff settles within 480 cycles.
+At -10 dBm the answer lies 45 % under the stored 1.876 V, and the windows step outward under the floor to bracket it. At +3 dBm into 100 kOhm the held `vout` carries no ripple, and the zero of the held current lies 40 mV under the end of a free run (4.575 V against 4.616 V at tt, measured with held runs of 150 cycles and a free run of 800). Every final run then starts 0.8 % off. The restarts move toward the fitted end, keep the gate offsets and hold `vout` 10 to 20 mV over it for the step at the release, and still leave drifts of 5.8e-3 and 6.1e-3 of `vout` at tt and ss_cold after three of them. A hold through 1 kOhm put the zero within 8 mV, but the final run then dipped through the hold while the match rang up, and the -10 dBm runs no longer settled, so the source still holds `vout` directly (review D4). These runs are listed in `signoff/pending`. On the extracted cell behind its own match every rf run of signoff settles within 480 cycles.
 
 ### The grid
 
@@ -115,13 +117,13 @@ At -10 dBm the answer lies 45 % under the stored 1.876 V, and the windows step o
 
 | Point | Runs | Settled | Within 480 cycles | Median cycles of the settled runs |
 |---|---|---|---|---|
-| 0 dBm, 10 kOhm | 150 | 147 | 146 | 280 |
-| -10 dBm, 100 kOhm | 150 | 81 | 56 | 400 |
-| Both | 300 | 228 | 202 | 280 |
+| 0 dBm, 10 kOhm | 150 | 150 | 146 | 280 |
+| -10 dBm, 100 kOhm | 150 | 131 | 63 | 510 |
+| Both | 300 | 281 | 209 | 280 |
 
-With a run that does not settle counted over the budget, the median of the grid is 350 cycles. Every late run but four is at -10 dBm into 100 kOhm. There the PMOS gates follow `vout` on modes of 45 to 130 cycles, so the quasi-static output conductance of the held windows gives an own mode of 12 to 36 cycles. The accepted start error is then too loose, and the restarts at the last cycle mean reset the gates that had begun to follow. 18 of the runs that did not settle are stored-way runs whose tt run did not settle, and two lacked a prediction. The unbiased designs at -10 dBm fail most. `test_every_grid_run_settles_within_the_budget` and `test_median_of_the_grid_within_300_cycles` are strict expected failures and listed in `signoff/pending`.
+With a run that does not settle counted over the budget, the median of the grid is 310 cycles. Every late run but four is at -10 dBm into 100 kOhm, 40 of them unbiased, 21 at 0.4 V and 26 at 0.8 V. Most of them are accepted on their first restart after four to seven held windows, so they spend 505 to 1025 cycles, 600 at the median. There the gates settle off their levels and the held windows place `vout` up to 1 % from the free end (review D6), so the regula falsi refines a biased zero and the first final run is refused all the same. Of the 19 runs that did not settle, 12 were refused three times more, 5 had no bracket after four steps outward on designs whose predicted `vout` lies under 0.1 V at ff_hot, and 2 had no prediction. `test_every_grid_run_settles_within_the_budget` and `test_median_of_the_grid_within_300_cycles` are strict expected failures and listed in `signoff/pending`.
 
-The prediction beside each settled run shows where the predictor can guide the search. At 0 dBm it lies within 6.3 points of PCE, 4.2 % of `vout` and 3.9 % of terminal voltage. At -10 dBm with the bias on it lies within 4.4 points, 5.9 % and 5.7 %. On the unbiased designs at -10 dBm it reads up to 40.7 points of PCE and 67.8 % of `vout` over the settled run, so the unbiased constraint of the search cannot rest on it yet (`test_grid_predictions_within_the_stated_error`, listed).
+The prediction beside each settled run shows where the predictor can guide the search. At 0 dBm it lies within 6.3 points of PCE, 4.2 % of `vout` and 3.9 % of terminal voltage. At -10 dBm with the bias on it lies within 6.3 points, 7.1 % and 9.0 %. On the unbiased designs at -10 dBm it reads up to 40.7 points of PCE and 67.9 % of `vout` over the settled run, so the unbiased constraint of the search cannot rest on it yet (`test_grid_predictions_within_the_stated_error`, listed).
 
 ## Benchmark
 
@@ -167,9 +169,12 @@ The ratio against the plain transient is 9.5 at 0 dBm and 15.2 at -10 dBm, over 
 | Current bending by 1.5 per volt about 1.32 V, windows 30 % apart (G2) | regula falsi start within 0.01 mV against 2.1 mV accepted; a secant through the window on the same side lands 42 mV off |
 | Answer 45 % under a guess of 2.4 V (G3) | two windows outward, at 1.68 and 1.20 V, then settled at 330 cycles; an answer under the floor reached the same way; windows of one sign after four steps an error |
 | A run with two refused final runs (G4) | prints `cycles = 680`, over the 480 of every `rect_cycles` row |
-| Fitted mode within and outside 20 % of the own mode, and a move larger than twice the error left (G5) | taken at 1.19 and 0.81 times the own mode, not at 1.21 and 0.79; the move held to twice the error left |
+| A fitted end further than twice the error left (G5) | the move held to twice the error left |
 | A start window whose kick flips the sign of its current (D3) | held again with the kick cancelled, stepped outward and settled at the end |
 | A held current settling under a 5-cycle ring-up (D1) | read within 1 % of its end, where the tail mean is 70 % over it |
+| Gates settling 10 mV off their level on their own mode (D6) | the restart keeps the offset and is accepted at 480 cycles; the same restart at the level less the kick is refused |
+| `vout` stepping 3 mV down as the hold opens (D7) | the restart is held 2.97 mV over the fitted end and accepted at 480 cycles |
+| Fitted mode 1.19, 1.21 and 3 times the own mode, and 0.81 and 0.79 times it | moved on the own mode, on the fitted mode, on the fitted mode, on the own mode, and not moved |
 | Accepted start error for own modes of 150 to 280 cycles | within 0.1 % of the least-squares slope of an exponential by hand |
 | Noise window at its limit and just past it | 150 and 151 cycles |
 | Plain run 10 % below its end on a 200-cycle mode | first accepted 100-cycle window ends at cycle 900, as a hand calculation gives |
