@@ -127,24 +127,25 @@ The prediction beside each settled run shows where the predictor can guide the s
 
 ## Benchmark
 
-`make steady-benchmark` (`benches/steady_benchmark.py`) runs the rf bench on the extracted cell at tt in three ways at both binding points, each run on one thread side by side with the others, three times each, and compares the median CPU time of the ngspice runs.
+`make steady-benchmark` (`benches/steady_benchmark.py`) runs the rf bench on the extracted cell at tt in three ways at both binding points, each run on one thread side by side with the others, three times each, and compares the median CPU time of the ngspice runs. The accelerated start takes the row fallback as its guess here, not the stored `vout`.
 
 - The accelerated start, as above.
-- A plain transient from the operating point with `vout` at 0.05 V, judged by the same check over every 100-cycle window and stopped at the first window it accepts. One search run of 8000 cycles finds that window, and the three timed runs end on it. A plain run with no accepted window within 8000 cycles has failed.
+- A plain transient from the operating point with `vout` at 0.05 V, judged by the same check over every 100-cycle window and stopped at the first window it accepts. One search run of 8000 cycles finds that window, and the three timed runs end on it.
 - A fixed transient of 2000 cycles from `vout` at 0 V.
 
-Each way's figures come from its last 100 cycles. The figures below are from one run of `make steady-benchmark` on the eight-core machine of this project, at T/200.
+Figures that agree within the acceptance bound cannot show where the start lands, because every accepted run does. The reference is therefore a plain run from the same start carried on (up to 16000 cycles) until the first window that the check accepts at a tenth of the drift bound, whose length is chosen from the slope noise so that the noise limit, a tenth as well, can be met. The accelerated start must lie within 0.2 % of the reference in PCE, `vout` and both parts of the input impedance, and the plain and fixed ways are reported beside it. Each way's figures come from its last 100 cycles. The figures below are from one run of `make steady-benchmark` on the code of this change, on the eight-core machine of this project at T/200, which took 16 minutes.
 
-| Figure | 0 dBm, 10 kOhm: accelerated | plain | fixed | -10 dBm, 100 kOhm: accelerated | plain | fixed |
-|---|---|---|---|---|---|---|
-| Cycles | 280 | 2900 | 2000 | 280 | 4100 | 2000 |
-| CPU time (median of three) | 24.5 s | 233.2 s | 146.1 s | 21.3 s | 322.6 s | 147.4 s |
-| CPU ratio against the accelerated start | | 9.53 | 5.97 | | 15.15 | 6.92 |
-| PCE | 65.467 % | 65.421 % | 65.041 % | 35.173 % | 35.109 % | 33.163 % |
-| `vout` | 2.55865 V | 2.55774 V | 2.55032 V | 1.87544 V | 1.87375 V | 1.82106 V |
-| Input impedance (Ohm) | 965.2 - j2161.7 | 964.4 - j2160.3 | 958.4 - j2149.4 | 331.3 - j2866.7 | 331.5 - j2865.3 | 338.9 - j2832.2 |
+| Figure | 0 dBm, 10 kOhm: reference | accelerated | plain | fixed | -10 dBm, 100 kOhm: reference | accelerated | plain | fixed |
+|---|---|---|---|---|---|---|---|---|
+| Cycles | 3900 | 280 | 2900 | 2000 | 5700 | 370 | 4100 | 2000 |
+| CPU time (median of three) | | 17.8 s | 169.3 s | 121.6 s | | 23.6 s | 240.4 s | 119.3 s |
+| CPU ratio against the accelerated start | | | 9.52 | 6.84 | | | 10.20 | 5.06 |
+| PCE | 65.4702 % | 65.4667 % | 65.4205 % | 65.0439 % | 35.1938 % | 35.2015 % | 35.1092 % | 33.1589 % |
+| Error in PCE against the reference | | -0.005 % | -0.076 % | -0.651 % | | +0.022 % | -0.241 % | -5.782 % |
+| `vout` | 2.55871 V | 2.55865 V | 2.55774 V | 2.55037 V | 1.87600 V | 1.87621 V | 1.87374 V | 1.82096 V |
+| Input impedance (Ohm) | 965.26 - j2161.74 | 965.22 - j2161.66 | 964.44 - j2160.28 | 958.43 - j2149.47 | 331.15 - j2866.73 | 331.15 - j2867.10 | 331.49 - j2865.31 | 338.95 - j2832.24 |
 
-The ratio against the plain transient is 9.5 at 0 dBm and 15.2 at -10 dBm, over the 5 required at both points. The aim of 10 is met at -10 dBm and missed at 0 dBm. The accelerated and plain ways agree within 0.18 % in PCE, `vout` and the input impedance at both points. The fixed read does not agree, because 2000 cycles do not settle the cell. It lies 0.65 % low in PCE at 0 dBm and 5.7 % low at -10 dBm, where C R_L is 450 cycles and the gate modes reach 366 cycles. That miss is listed in `signoff/pending` as `miss:steady_benchmark_fixed_read`. The run took 18 minutes on eight cores.
+The accelerated start lies within 0.022 % of the reference in every compared figure at both points, a tenth of the bound. The plain run stopped at its first accepted window lies 0.24 % low in PCE at -10 dBm, because PCE goes with the square of `vout`, whose error there is 0.12 %. The ratio against the plain transient is 9.5 at 0 dBm and 10.2 at -10 dBm, over the 5 required at both points. The fixed read does not agree, because 2000 cycles do not settle the cell. It lies 0.65 % low in PCE at 0 dBm and 5.8 % low at -10 dBm, where C R_L is 450 cycles. That miss is listed in `signoff/pending` as `miss:steady_benchmark_fixed_read`.
 
 ## Synthetic cases
 
