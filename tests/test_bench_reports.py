@@ -1,21 +1,9 @@
-import importlib.util
-from pathlib import Path
-
 import pytest
 
 from micawave.steady import Figure, Verdict
+from bench_scripts import load
 
-ROOT = Path(__file__).resolve().parents[1]
-
-
-def script(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-time_step = script("time_step")
+time_step = load("time_step")
 
 REFERENCE = {"pce_pct": 65.0, "vout_v": 2.5, "ripple_pct": 1.0, "vterm_max_v": 4.0,
              "zin_re_ohm": 960.0, "zin_im_ohm": -2160.0}

@@ -1,9 +1,7 @@
-import importlib.util
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from bench_scripts import load
+
 TT = "tt_freq_900000000.0_pav_dbm_0_rload_10000.0"
 SS = "ss_cold_freq_900000000.0_pav_dbm_0_rload_10000.0"
 DRIFT = ("steady-state check: final run of 200 cycles, window 100: refused for drift, "
@@ -15,14 +13,7 @@ NOISE = ("steady-state check: final run of 200 cycles, window 100: undecided for
 ACCEPTED = "steady-state check: final run of {} cycles, window {}: accepted (14.08 s of CPU)\n"
 
 
-def script():
-    spec = importlib.util.spec_from_file_location("ci_times", ROOT / "benches" / "ci_times.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-ci_times = script()
+ci_times = load("ci_times")
 
 
 def write_run(base, bench, name, text):

@@ -1,5 +1,4 @@
 import dataclasses
-import importlib.util
 import math
 import statistics
 import tomllib
@@ -8,19 +7,13 @@ from pathlib import Path
 import pytest
 
 from micawave import predict
+from bench_scripts import load
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 
-def script():
-    spec = importlib.util.spec_from_file_location("settle_grid", ROOT / "benches" / "settle_grid.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-grid = script()
+grid = load("settle_grid")
 
 
 def design(name):

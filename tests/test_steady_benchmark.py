@@ -1,24 +1,13 @@
-import importlib.util
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from micawave import steady
 from micawave.steady import Figure, Verdict, Waves
+from bench_scripts import load
 
-ROOT = Path(__file__).resolve().parents[1]
-
-
-def script(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-benchmark = script("steady_benchmark")
+benchmark = load("steady_benchmark")
 
 REFERENCE = {"pce_pct": 65.0, "vout_v": 2.5, "ripple_pct": 1.0, "vterm_max_v": 4.0,
              "zin_re_ohm": 960.0, "zin_im_ohm": -2160.0}

@@ -1,19 +1,16 @@
 #!/usr/bin/env python3
-import importlib.util
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT))
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
+import settle_grid as grid  # noqa: E402
 from micawave import bench, steady  # noqa: E402
 
 # the slow-node table scaled to this design, as the grid scales it
-_spec = importlib.util.spec_from_file_location("settle_grid", ROOT / "benches" / "settle_grid.py")
-grid = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(grid)
 DESIGN = next(design for design in grid.designs() if design.name == "cy55f_w1_b0.8")
 
 FOLDER = ROOT / "build" / "study" / "settle_cases"
