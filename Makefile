@@ -11,12 +11,24 @@ CELLS := rfdc_rect
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all run test netlist layout picture tables tables-check extract replica match time-step rf psrr unbiased slow-nodes study bias-study steady-benchmark settle-grid settle-cases firstcut-study predict-study predict-benchmark ci-times symmetry pytest signoff-report table-vi steady signoff venv clean
+.PHONY: all run search test netlist layout picture tables tables-check extract replica match time-step rf psrr unbiased slow-nodes study bias-study steady-benchmark settle-grid settle-cases firstcut-study predict-study predict-benchmark ci-times symmetry pytest signoff-report table-vi steady signoff venv clean
 
 all: netlist layout
 
-run: tables
-	$(VENV)/bin/micawave firstcut
+# The main job: the search at the default point, with a trial count that ends in minutes
+RUN_TRIALS := 60
+SEARCH_TRIALS := 300
+
+run: venv netlist tables
+	@mkdir -p build/search
+	set -o pipefail; $(VENV)/bin/micawave size --trials $(RUN_TRIALS) --study build/search/run.db \
+		--output build/search/run.toml | tee build/search/run.txt
+
+# The search whose accepted design is kept in benches/search.toml
+search: venv netlist tables
+	@mkdir -p build/search
+	set -o pipefail; $(VENV)/bin/micawave size --trials $(SEARCH_TRIALS) --study build/search/rfdc_rect.db \
+		--output benches/search.toml | tee build/search/search.txt
 
 test: netlist layout symmetry pytest signoff signoff-report
 

@@ -20,6 +20,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from micawave import bench, match, ngspice, predict, steady, tables  # noqa: E402
+from micawave.search import (CMIM_AREA, CMIM_PERIMETER, FIRST_CUT_CY, GATE_ON, MODE_TYPES,  # noqa: E402,F401
+                             cmim_capacitance)
+from micawave.search import substitute as substitute_parameters  # noqa: E402
 
 SCHEMATIC = ROOT / "build" / "netlist" / "rfdc_rect.spice"
 FOLDER = ROOT / "build" / "settle_grid"
@@ -35,11 +38,8 @@ STORED_ERROR = 0.15
 BUDGET_CYCLES = 480
 
 # CY UNITS
-# One square cap_cmim a gate. The sides come from the densities of cmim_core in the kit model at
-# cap_typ (CJ = 1.5 fF/um2 of area, CJSW = 0.04 fF/um of perimeter) and are rounded to 10 nm. An
+# One square cap_cmim a gate, its side from the kit's densities (micawave.search) rounded to 10 nm. An
 # ngspice ac run of the five squares at tt gives the same capacitances within 0.01 %.
-CMIM_AREA = 1.5e-3  # F/m2
-CMIM_PERIMETER = 40e-12  # F/m
 CY_SIDES = {"cy15f": (15e-15, 3.11e-6), "cy30f": (30e-15, 4.42e-6), "cy55f": (55e-15, 6.00e-6),
             "cy150f": (150e-15, 9.95e-6), "cy500f": (0.5e-12, 18.2e-6)}
 
@@ -54,10 +54,6 @@ CY = ("XCyp1", "XCyn1", "XCyp2", "XCyn2")
 
 class GridError(RuntimeError):
     """A netlist, an option or a case file that the grid cannot use."""
-
-
-def cmim_capacitance(side):
-    return CMIM_AREA * side ** 2 + 4 * CMIM_PERIMETER * side
 
 
 # DESIGNS
@@ -95,21 +91,8 @@ def point_name(power_dbm, rload_ohm):
 # NETLIST VARIANTS
 
 def substitute(text, changes):
-    """The netlist text with the named parameters of each instance replaced. An instance that is not
-    there exactly once, or that lacks a parameter, fails."""
-    lines = text.splitlines()
-    for instance, values in changes.items():
-        found = [index for index, line in enumerate(lines) if line.split()[:1] == [instance]]
-        if len(found) != 1:
-            raise GridError(f"the netlist holds the instance {instance} {len(found)} times, it must hold it once")
-        tokens = lines[found[0]].split()
-        for key, value in values.items():
-            places = [index for index, token in enumerate(tokens) if token.lower().startswith(f"{key}=")]
-            if len(places) != 1:
-                raise GridError(f"{instance} gives {key} {len(places)} times, it must give it once")
-            tokens[places[0]] = f"{key}={value}"
-        lines[found[0]] = " ".join(tokens)
-    return "\n".join(lines) + "\n"
+    """The netlist text with the named parameters of each instance replaced."""
+    return substitute_parameters(text, changes, error=GridError)
 
 
 def variant_changes(design):
@@ -124,12 +107,6 @@ def variant_changes(design):
 # 20 um devices). A design's gate modes scale with its Cy and gate capacitance, so each variant
 # gets a table of its own, scaled at every corner by the tt ratio (gate capacitances at 1 V of
 # drive from the note).
-FIRST_CUT_CY = 499.772e-15
-GATE_ON = {"nmos": (22.2594e-15, 10e-6), "pmos": (41.9072e-15, 20e-6)}  # F at the width
-MODE_TYPES = {"Rg with Cy": None, "NMOS gates with the bench replica": "nmos",
-              "PMOS gates with the bench replica": "pmos"}
-
-
 def mode_ratio(design, kind):
     if kind is None:
         return design.cy_f / FIRST_CUT_CY

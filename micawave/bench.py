@@ -74,6 +74,9 @@ class RfBench:
     note: Path = NOTE
     deck: Path = DECK
     replica_table: Path = replica.TABLE
+    # Ohm; the replica table's resistance at its current when not given
+    replica_n: float | None = None
+    replica_p: float | None = None
     start_floor: float = REFERENCE_START * (1 + steady.REFERENCE_MARGIN)
 
     @property
@@ -104,10 +107,16 @@ class RfBench:
         return {"xdut.gn1": self.bias_n, "xdut.gn2": self.bias_n,
                 "xdut.gp1": vout - self.bias_p, "xdut.gp2": vout - self.bias_p}
 
+    def replica_resistances(self):
+        """Resistance behind vbn and behind vbp."""
+        return (self.replica_n if self.replica_n is not None else
+                replica.resistance(self.corner, "nmos", self.replica_table),
+                self.replica_p if self.replica_p is not None else
+                replica.resistance(self.corner, "pmos", self.replica_table))
+
     def bias_lines(self):
         levels = (self.bias_n, self.bias_p)
-        resistances = (replica.resistance(self.corner, "nmos", self.replica_table),
-                       replica.resistance(self.corner, "pmos", self.replica_table))
+        resistances = self.replica_resistances()
         return [f".param vbn_level={levels[0]:.9g} vbp_level={levels[1]:.9g}",
                 f".param rbn={resistances[0]:.9g} rbp={resistances[1]:.9g}"]
 

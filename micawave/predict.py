@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from micawave import bench, bessel, classe, firstcut, match, network, ngspice, replica, tables
+from micawave import bench, bessel, classe, firstcut, match, network, ngspice, tables
 from micawave.harmonics import dbm_to_watt, source_amplitude, waveform_distance
 from micawave.settings import ROOT
 
@@ -53,6 +53,10 @@ VOUT_ERROR = 0.05  # of the bench vout
 
 class PredictError(RuntimeError):
     """A netlist, an operating point or a network that the predictor cannot use."""
+
+
+class NotRectifying(PredictError):
+    """A device whose mean drain voltage and current do not have the senses of a rectifier."""
 
 
 class NoConvergence(PredictError):
@@ -326,8 +330,7 @@ def bench_network(cell, rf, elements, harmonics):
     drive[1, nodes.index("rfn")] = 1j * amplitude * side[1]
 
     # Bench bias: vbn behind its replica resistance to gnd, vbp behind its own to vout
-    rbn = replica.resistance(rf.corner, "nmos", rf.replica_table)
-    rbp = replica.resistance(rf.corner, "pmos", rf.replica_table)
+    rbn, rbp = rf.replica_resistances()
     _stamp(total, nodes, resistor("vbn", "0", rbn, harmonics))
     _stamp(total, nodes, resistor("vbp", "vout", rbp, harmonics))
     bias = np.zeros(size)
@@ -763,7 +766,11 @@ def figures(solver, x, rf, iterations=0, path=()):
         index = next((i for i, d in enumerate(solver.devices) if d.kind == kind), None)
         if index is not None:
             device = solver.devices[index]
-            drain_waves[device.name] = _waveform(device, solver.models[index], waves, fine, rf)
+            # A device that does not rectify at a low vout has no class-E distance, and the figures stand
+            try:
+                drain_waves[device.name] = _waveform(device, solver.models[index], waves, fine, rf)
+            except NotRectifying:
+                pass
     outside = max(model.outside(*_voltages(device, waves)) for device, model in zip(solver.devices, solver.models))
     if outside > 0:
         raise tables.TableError(f"the solution leaves the device tables by {outside:.3g} V")
@@ -802,7 +809,7 @@ def _waveform(device, model, waves, fine, rf):
     aligned_current = np.fft.irfft(spectrum_current * rotate, samples)
     mean_voltage, mean_current = float(np.mean(voltage)), float(np.mean(current))
     if not (mean_voltage > 0 and mean_current < 0):
-        raise PredictError(f"{device.name} does not rectify (mean drain voltage {mean_voltage:.3g} V and current "
+        raise NotRectifying(f"{device.name} does not rectify (mean drain voltage {mean_voltage:.3g} V and current "
                            f"{mean_current:.3g} A in its rectifier sense)")
     target = classe.ideal_class_e(samples, 1 / rf.frequency)
     time = target.time

@@ -44,11 +44,12 @@ def bias_levels():
     return settings.BIAS_N, settings.BIAS_P
 
 
-def bench_lines(corner, replica_table=replica.TABLE):
-    lseries, cshunt = bench_match()
-    level_n, level_p = bias_levels()
-    resistance_n = replica.resistance(corner, "nmos", replica_table)
-    resistance_p = replica.resistance(corner, "pmos", replica_table)
+def bench_lines(corner, replica_table=replica.TABLE, section=None, levels=None, resistances=None):
+    """The match, the bias levels and the replica resistances, the bench's own where not given."""
+    lseries, cshunt = section or bench_match()
+    level_n, level_p = levels or bias_levels()
+    resistance_n, resistance_p = resistances or (replica.resistance(corner, "nmos", replica_table),
+                                                 replica.resistance(corner, "pmos", replica_table))
     return (f".param lseries={lseries:.9g} cshunt={cshunt:.9g}\n"
             f".param vbn_level={level_n:.9g} vbp_level={level_p:.9g}\n"
             f".param rbn={resistance_n:.9g} rbp={resistance_p:.9g}\n")
@@ -78,15 +79,16 @@ def signoff_header(path, vdc):
 
 # RUN
 
-def simulate(netlist, folder, header, corner, replica_table=replica.TABLE, deck=DECK):
-    """Frequency, the ripple phasor of each probed net with vout driven at 1 V, and the CPU time."""
+def simulate(netlist, folder, header, corner, replica_table=replica.TABLE, deck=DECK, lines=None):
+    """Frequency, the ripple phasor of each probed net with vout driven at 1 V, and the CPU time.
+    lines replaces the bench's match and bias (bench_lines)."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise PsrrError(f"no netlist {netlist}")
     if not Path(deck).is_file():
         raise PsrrError(f"no bench deck {deck}")
     files = {"header.spi": header, "cell.spice": netlist.read_text(),
-             "bench.spi": bench_lines(corner, replica_table)}
+             "bench.spi": lines if lines is not None else bench_lines(corner, replica_table)}
     result = ngspice.run(Path(deck).read_text(), folder, raw=True, files=files, targets=PROBES)
     plot = result.plot("AC Analysis")
     return np.real(plot["frequency"]), {net: plot[f"v({net})"] for net in PROBES}, result.cpu_seconds
@@ -125,9 +127,9 @@ def decibels(supply, gate_ripple, gate):
     return 20 * math.log10(abs(supply) / abs(gate_ripple))
 
 
-def measure(netlist, folder, header, corner, replica_table=replica.TABLE):
+def measure(netlist, folder, header, corner, replica_table=replica.TABLE, lines=None):
     """The figures of the run and its CPU time as cpu_s."""
-    frequency, ripple, cpu = simulate(netlist, folder, header, corner, replica_table)
+    frequency, ripple, cpu = simulate(netlist, folder, header, corner, replica_table, lines=lines)
     return figures(frequency, ripple) | {"cpu_s": cpu}
 
 
