@@ -783,3 +783,68 @@ These cases were found while the predictor was built and compared with the rf be
        is shorted by the bulk tie. The reader refuses a device that is not whole table units,
        or whose bulk is not on its source.
      - ``test_a_device_the_tables_do_not_hold_fails``.
+
+Search
+------
+
+These cases were found while the search was built and its best trials were run in ngspice on
+their schematics. The note "Search of the rfdc_rect sizes" gives the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - O1
+     - The searched designs hold a PMOS gate mode of several hundred cycles (644 cycles fitted
+       in trial 58 of ``make run``), which every restart disturbs again at the release of
+       ``vout``. With final runs of 200 cycles the drift of ``gp2`` ended at 2.4e-3 against
+       2e-3 after eight restarts.
+     - high
+     - The confirmation runs final windows of 400 cycles, which accepted that run in its first
+       final run. The runs still take 480 to 970 cycles, over the budget of the rows of our own
+       under signoff, so the next step must bring them within it. Listed.
+     - ``test_the_accepted_design_settles_within_the_budget`` (xfail).
+   * - O2
+     - The slow-node table scaled from the first cut by (Rg + 2 R_replica) times Cy and the gate
+       capacitance gives 366 cycles for the PMOS gates of trial 58 of ``make run``, where the
+       refused runs fit 644 cycles.
+     - medium
+     - None yet. The slow-node bench is run again on the searched netlist when its sizes are
+       applied to the cell.
+     - Not covered.
+   * - O3
+     - The predictor reads 76.66 % PCE at tt for the accepted design of ``make search`` and
+       ngspice 64.33 %, where it was 1 to 1.3 points optimistic on the first cut. Resizing the
+       match on the ngspice input impedance moves the PCE by 0.03 points, so the loss lies in
+       the cell. The search favours the 250 um PMOS whose loss the tables miss (P2).
+     - high
+     - The accepted design is chosen on the ngspice figures of the five best trials, never on
+       the prediction. The predictor's loss is not traced yet. Listed.
+     - ``test_the_accepted_design_is_predicted_within_the_stated_error`` (xfail).
+   * - O4
+     - The NMOS replica of the accepted design is a thousandth of a 0.45 um table unit. A
+       device that narrow in ngspice reads 0.43 V at ss_cold where the width-scaled table gives
+       0.52 V, and a long device of the same W/L has a threshold the tables do not hold.
+     - medium
+     - The level of the search stays the target, and the real replica in ``rfdc_gate`` is sized
+       to give it in ngspice. The check against ngspice runs one whole unit.
+     - ``test_the_replica_level_against_a_diode_in_ngspice``; the replica of ``rfdc_gate`` is
+       not drawn yet.
+   * - O5
+     - In 21 of the 300 trials of ``make search`` the predictor does not converge at -10 dBm
+       into 100 kOhm and ss_cold, so those designs are lost to the search.
+     - low
+     - None. The trial is kept as failed with its reason, and the sampler draws elsewhere.
+     - ``test_a_failed_trial_is_left_out_of_the_ranking``.
+   * - O6
+     - A device that does not rectify at a corner (``vout`` near zero unbiased at ss_cold) made
+       the predictor refuse the whole point, although its figures stand without the class-E
+       distance of that device.
+     - medium
+     - The distance of such a device is left out and the figures are kept.
+     - ``test_a_device_that_does_not_rectify_leaves_the_figures_standing``.

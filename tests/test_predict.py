@@ -221,3 +221,13 @@ def test_a_garbled_spice_number_fails(text):
 def test_too_few_samples_for_the_harmonics_fail():
     with pytest.raises(predict.PredictError, match="samples"):
         predict.Basis(8, 16, FREQUENCY)
+
+
+def test_a_device_that_does_not_rectify_leaves_the_figures_standing(tmp_path):
+    # Unbiased at -20 dBm into 100 kOhm at ss_cold behind a detuned match, vout stays near zero and
+    # the NMOS drains carry no rectified current, so only the PMOS has a class-E distance.
+    rf = bench.RfBench(netlist=ROOT / "build" / "netlist" / "rfdc_rect.spice", folder=tmp_path, corner="ss_cold",
+                       power_dbm=-20.0, rload=100e3, bias_n=0.0, bias_p=0.0, lseries=122e-9, cshunt=50e-15)
+    result = predict.predict(rf, folder=tmp_path)
+    assert 0 <= result.vout_v < 1e-6
+    assert "mn1" not in result.waveforms and "mp1" in result.waveforms

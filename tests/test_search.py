@@ -313,15 +313,19 @@ def test_a_design_netlist_needs_its_source(tmp_path):
         search.write_netlist(design(), source, tmp_path / "out.spice")
 
 
-def test_a_placed_cy_reads_its_capacitance_from_the_kit(tmp_path):
+def test_a_placed_cy_and_rg_read_their_values_from_the_kit(tmp_path):
     # Second reading of the placement: ngspice on the kit model against the densities the side came from
-    chosen = design(cy_n_side_m=search.cmim_side(55e-15), cy_p_side_m=search.cmim_side(20e-15))
+    chosen = design(cy_n_side_m=search.cmim_side(55e-15), cy_p_side_m=search.cmim_side(20e-15),
+                    rg_n_length_m=search.rhigh_length(300e3))
     cell = predict.read_cell(search.write_netlist(chosen, SCHEMATIC_NETLIST, tmp_path / "rfdc_rect.spice"))
     elements = predict.read_passives(cell, "tt", 900e6, 1, tmp_path)
-    read = {}
+    read, resistance = {}, {}
     for passive, element in zip(cell.passives, elements):
         read[passive.name] = element.admittance[1, 0, 0].imag / (2 * math.pi * 900e6)
+        if passive.model == "rhigh":
+            resistance[passive.name] = 1 / element.admittance[0, 0, 0].real
     assert read["xcyn1"] == pytest.approx(55e-15, rel=0.01)
+    assert resistance["xrgn1"] == pytest.approx(300e3, rel=0.01)
     assert read["xcyp2"] == pytest.approx(20e-15, rel=0.01)
 
 
@@ -440,3 +444,44 @@ def test_apply_refuses_a_schematic_without_an_instance_or_with_a_key_twice(tmp_p
         search.apply(design(), schematic)
     with pytest.raises(search.SearchError, match="no schematic"):
         search.apply(design(), tmp_path / "missing.sch")
+
+
+# THE ACCEPTED DESIGN OF MAKE SEARCH
+
+def accepted():
+    import tomllib
+
+    with open(ROOT / "benches" / "search.toml", "rb") as handle:
+        return tomllib.load(handle)
+
+
+def test_the_accepted_design_reads_back_and_passes_its_checks():
+    search.read_sizes(ROOT / "benches" / "search.toml").check()
+
+
+def test_the_accepted_design_met_the_aim_of_the_search_on_its_schematic():
+    confirmed = accepted()["confirmed"]
+    for corner in search.CORNERS:
+        assert confirmed[f"vterm_max_v_{corner}"] <= 3.3
+        assert confirmed[f"pce_pct_{corner}"] >= 55.0
+        assert confirmed[f"vout_v_{corner}"] >= 1.1
+    assert all(confirmed[f"unbiased_vout_v_{corner}"] >= 1.1 for corner in search.UNBIASED_CORNERS)
+    assert confirmed["psrr_10k_db"] >= 40.0 and confirmed["draw_ua"] <= 1.0
+
+
+@pytest.mark.xfail(strict=True, reason="the predictor is 11.5 to 13.4 points optimistic in PCE on the accepted "
+                                       "design, whose 250 um PMOS takes a loss that the tables miss (review O3)")
+def test_the_accepted_design_is_predicted_within_the_stated_error():
+    sizes = accepted()
+    for corner in search.CORNERS:
+        error = sizes["predicted"][f"pce_pct_{corner}"] - sizes["confirmed"][f"pce_pct_{corner}"]
+        assert abs(error) <= predict.PCE_ERROR, corner
+
+
+@pytest.mark.xfail(strict=True, reason="the PMOS gate mode of several hundred cycles is disturbed again at every "
+                                       "release of vout, so the confirmation runs take 480 to 970 cycles (review O1)")
+def test_the_accepted_design_settles_within_the_budget():
+    confirmed = accepted()["confirmed"]
+    cycles = {key: value for key, value in confirmed.items() if key.startswith("cycles_")}
+    assert len(cycles) == 2 * len(search.CORNERS) + len(search.UNBIASED_CORNERS)
+    assert max(cycles.values()) <= 480

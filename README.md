@@ -3,13 +3,13 @@
 A 900 MHz RF-DC rectifier on IHP SG13G2 3.3 V devices with a self-powered nanoamp gate bias, and `micawave`, the Python tool that sizes it. The rectifier is a one-stage cross-coupled differential-drive (CCDD) cell whose gates are AC coupled to the opposite input and DC biased by a reference powered from the rectified output. The block needs no supply of its own and is signed off as one analog block, `rfdc_top`.
 
 ```
-make run     # first cut of the default design
+make run     # the Optuna search of the rfdc_rect sizes at the default point
 make test    # netlists, layouts, Python tests and signoff
 ```
 
 `make test` builds every netlist with xschem and every layout with its KLayout generator, checks the mirror symmetry of `rfdc_rect`, runs the Python tests and then `signoff run signoff/rfdc.toml`, prints `signoff/pending`, and then runs the tests that read that signoff run (`make signoff-report`, the stored `vout` of each match point against the reported one). It fails when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR, or when a stored `vout` is stale. Each command creates the virtual environment it needs under `build/`.
 
-`make run` builds the device tables it needs and runs `micawave firstcut` at the default operating point (900 MHz, 0 dBm available, 10 kOhm, tt). It prints the first-cut widths, Cx and Cy, each with the reason for its value, the gate bias the cut assumes, the `vout` and PCE of the subthreshold cell model, and whether the gates stay below threshold, where that model holds. At the default point they do not, so the line `model_range = outside` says that `vout` is no prediction there. On a fresh clone with an empty HOME the first run took 56 s on two cores, most of it for the virtual environment and the six device tables, and a later run takes under a second. `micawave size` with the Optuna search will replace the first cut here.
+`make run` builds the virtual environment, the schematic netlist and the device tables it needs and runs `micawave size` at the default operating point (900 MHz, 0 dBm available, 10 kOhm) with 60 trials. It prints one line a trial with the predicted PCE, the largest terminal voltage at 0 dBm, the least `vout` at -10 dBm into 100 kOhm biased and unbiased, the PSRR at 10 kHz, the reference draw and the terminal voltages at +3 dBm, with Optuna's progress bar on stderr. It then runs the five best trials in settled ngspice runs on their schematic netlists, prints their confirmed figures, and ends with one table: the sizes of the first cut beside those of the accepted trial, and the predicted and ngspice figures of each binding point at every corner, with the gate levels, the PSRR, the draw and the cycles of each run. The accepted sizes go to `build/search/run.toml`, and `micawave apply --sizes build/search/run.toml` writes them into `xschem/rfdc_rect.sch`. It exits 1 when no trial meets every binding row, after printing the least violation. On a fresh clone with an empty HOME it took 4 min 49 s on eight cores. `make search` runs 300 trials and keeps its accepted design in `benches/search.toml` (note "Search of the rfdc_rect sizes").
 
 ## What the project needs
 
@@ -52,12 +52,12 @@ make test    # netlists, layouts, Python tests and signoff
 | `micawave.replica` | The slope factor of the gate-bias replicas per corner and their resistance n Vt / I, read from `benches/replica.toml` |
 | `micawave.network` | The lossless L-section of the bench match and ABCD helpers |
 | `micawave.match` | The match table `benches/match.toml`, read and written |
-| `micawave.cli` | The `micawave` command, with `micawave match`, `micawave firstcut` and `micawave predict` |
+| `micawave.cli` | The `micawave` command, with `micawave match`, `micawave firstcut`, `micawave predict`, `micawave size` and `micawave apply` |
 | `micawave.tables` | Large-signal tables of sg13_hv_nmos and sg13_hv_pmos (drain current and the gate and drain capacitances over Vgs and Vds from -5 V to 5 V) at tt, ss_cold and ff_hot, built by `make tables`, with the threshold, I_s0 and slope factor read from them |
 | `micawave.bessel` | The subthreshold model of the CCDD thesis (eq. 3.7 as printed, the two-PMOS form that the quadrature of eq. 3.6 confirms, and the form with the fitted slope factor) |
 | `micawave.firstcut` | The cell model of `rfdc_rect` built on the same integrals, and the first-cut sizes (`micawave firstcut`), see the note "First cut from the device tables and the Bessel model" |
 | `micawave.predict` | The harmonic-balance predictor of the rf bench on the device tables (`micawave predict`), see the note "Harmonic-balance predictor" |
-| `search` | Not written yet |
+| `micawave.search` | The Optuna search of the `rfdc_rect` sizes on the predictor, its ranking, the replica levels from the device tables, the confirmation in ngspice and `micawave apply` (`micawave size`), see the note "Search of the rfdc_rect sizes" |
 
 `make table-vi` compares the extractor on the ideal class-E waveforms with Table VI of the waveform-guided paper and prints every entry's error. It is also the command of the planted fault `harmonic_phase_flipped`. `make steady` runs the steady-state tests on synthetic runs and is the command of the planted fault `first_cycle_read`. `make steady-benchmark` compares the accelerated start with a plain transient from the operating point and with a fixed 2000-cycle transient on the extracted cell at both binding points, and judges it against a plain run carried on until its drift is a tenth of the bound (16 minutes on eight cores). `make settle-grid` runs the start on 30 designs of the schematic (Cy from 15 fF to 0.5 pF, bench bias 0 to 0.8 V, the first-cut widths and twice them) at both binding points and three corners and writes `tests/cases/settle_grid.toml` (4 minutes on eight cores), and `make settle-cases` runs the three measured cases of the steady-state note. `make slow-nodes` prints the time constants of the slow nodes of `rfdc_rect` at every corner. `make tables-check` compares the device tables with ngspice at 400 points off their grid, `make firstcut-study` sets the cell model beside settled rf runs on the schematic from -25 to 0 dBm, `make predict-study` sets the predictor beside settled rf runs on the schematic from -20 to +3 dBm into 10 kOhm and 100 kOhm at tt, and `make predict-benchmark` times one predicted point against one settled ngspice run.
 
