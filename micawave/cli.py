@@ -307,7 +307,8 @@ def _figure_table(name, figures):
     lines = ["", f"[{name}]"]
     for key, value in figures.items():
         if isinstance(value, dict) and key == "match":
-            lines += [f"{point}_lseries_h = {pair[0]!r}\n{point}_cshunt_f = {pair[1]!r}" for point, pair in value.items()]
+            for point, (lseries, cshunt) in value.items():
+                lines += [f"{point}_lseries_h = {lseries!r}", f"{point}_cshunt_f = {cshunt!r}"]
         elif isinstance(value, dict):
             for corner, item in value.items():
                 if isinstance(item, (int, float)) and not isinstance(item, bool) and math.isfinite(item):

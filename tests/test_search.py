@@ -388,8 +388,7 @@ def test_the_first_cut_reproduces_the_slow_node_table_of_its_note(tmp_path):
     from micawave import steady
 
     first = search.design_of(SCHEMATIC_NETLIST)
-    resistances = {corner: (replica.resistance(corner, "nmos"), replica.resistance(corner, "pmos"))
-                   for corner in search.UNBIASED_CORNERS}
+    resistances = search.bench_resistances()
     written = steady.read_slow_nodes(search.slow_note(first, resistances, tmp_path / "note.md"))
     table = steady.read_slow_nodes(search.bench.NOTE)
     for mode in search.MODE_TYPES:
@@ -402,8 +401,7 @@ def test_a_smaller_cy_and_rg_shorten_the_gate_modes(tmp_path):
 
     first = search.design_of(SCHEMATIC_NETLIST)
     small = dataclasses.replace(first, cy_n_side_m=6e-6, rg_n_length_m=20e-6)
-    resistances = {corner: (replica.resistance(corner, "nmos"), replica.resistance(corner, "pmos"))
-                   for corner in search.UNBIASED_CORNERS}
+    resistances = search.bench_resistances()
     written = steady.read_slow_nodes(search.slow_note(small, resistances, tmp_path / "note.md"))
     table = steady.read_slow_nodes(search.bench.NOTE)
     ratio = written["NMOS gates with the bench replica"]["tt"] / table["NMOS gates with the bench replica"]["tt"]
@@ -485,3 +483,23 @@ def test_the_accepted_design_settles_within_the_budget():
     cycles = {key: value for key, value in confirmed.items() if key.startswith("cycles_")}
     assert len(cycles) == 2 * len(search.CORNERS) + len(search.UNBIASED_CORNERS)
     assert max(cycles.values()) <= 480
+
+
+def test_the_biased_replica_takes_the_tables_where_they_hold_and_n_vt_over_i_elsewhere():
+    bias = search.bias_of(design(current_n_a=100e-9, current_p_a=75e-9))
+    resistances = bias.biased()
+    assert set(resistances) == set(search.UNBIASED_CORNERS)
+    assert resistances["ss_cold"] == bias.resistances["ss_cold"]
+    assert resistances["fs_cold"] == bias.unbiased["fs_cold"]
+    assert resistances["sf_hot"][1] == pytest.approx(replica.resistance("sf_hot", "pmos") * 150 / 75)
+
+
+def test_the_figures_of_a_sizes_file_read_back_as_toml():
+    import tomllib
+
+    values = figures() | {"match": {"objective": [60e-9, 175e-15]}, "vterm_3dbm_v": {"10k": 4.6, "100k": None}}
+    text = "\n".join(cli._figure_table("predicted", values))
+    table = tomllib.loads(text)["predicted"]
+    assert table["objective_lseries_h"] == 60e-9 and table["objective_cshunt_f"] == 175e-15
+    assert table["vout_v_ss_cold"] == 1.6 and table["vterm_3dbm_v_10k"] == 4.6
+    assert "vterm_3dbm_v_100k" not in table

@@ -32,8 +32,7 @@ def main(arguments=None):
     bias = search.bias_of(design)
     folder = ROOT / "build" / "study" / "confirm_run" / f"{options.trial}_{options.way}_{options.corner}"
     netlist = search.write_netlist(design, bench.SCHEMATIC, folder / "rfdc_rect.spice")
-    resistances = {corner: bias.resistances.get(corner, bias.unbiased[corner]) for corner in search.UNBIASED_CORNERS}
-    note = search.slow_note(design, resistances, folder / "biased.md")
+    note = search.slow_note(design, bias.biased(), folder / "biased.md")
     point = search.OBJECTIVE_POINT if options.way == "objective" else search.CONSTRAINT_POINT
     lseries, cshunt = predicted["match"][options.way]
     guess = (predicted["objective_vout_v"] if options.way == "objective" else predicted["vout_v"])[options.corner]
