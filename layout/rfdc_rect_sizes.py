@@ -124,13 +124,4 @@ def sizes_from(path):
         "rgp": resistor_size(pair(devices, "xrgp1", "xrgp2")),
     }
 
-    # floor plan limits: shared columns, two-by-three capacitor arrays of one square unit
-    if sizes["nmos"][0] != sizes["pmos"][0]:
-        raise LayoutError(f"NMOS has {sizes['nmos'][0]} finger pairs and PMOS {sizes['pmos'][0]}, "
-                          "but the rows share their columns")
-    units = {sizes[key][1:] for key in ("cx", "cyn", "cyp")}
-    if len(units) != 1 or len({side for unit in units for side in unit}) != 1:
-        raise LayoutError("Cx and Cy must be square cap_cmim units of one size")
-    if (sizes["cx"][0], sizes["cyn"][0], sizes["cyp"][0]) != (4, 1, 1):
-        raise LayoutError("Cx must have m = 4 and each Cy m = 1 to fill the capacitor arrays")
     return sizes
