@@ -171,7 +171,7 @@ class TwoFingerUnit:
         self.width = self.active.width()
         self.height = self.active.height()
         self.fingers = [(box.left - left, box.right - left) for box in fingers]
-        self.sources = [(strips[0].left - left, strips[0].right - left), (strips[2].left - left, strips[2].right - left)]
+        self.sources = [(strip.left - left, strip.right - left) for strip in (strips[0], strips[2])]
         self.drain = (strips[1].left - left, strips[1].right - left)
         if not same(self.height, width):
             raise DrawingError(f"{pcell.name} draws a finger of {self.height:.3f} um for the {width:.3f} um asked")
@@ -257,27 +257,29 @@ class StraightResistor:
         self.pad_reach = self.body.bottom - pads[0].center().y  # from the body's end to the pad centre
 
 
-def resistor_chain(canvas, resistor, count, pitch, x_outer, bottom, direction, gate_end):
-    """count segments in series at pitch, the outermost centred on x_outer and the rest toward -direction.
+def resistor_chain(canvas, segments, pitch, x_outer, bottom, direction, gate_end):
+    """Segments in series at pitch, innermost first, the outermost centred on x_outer and the rest toward -direction.
 
-    The gate terminal is the outermost segment's end on gate_end ('top' or 'bottom'), the bias terminal the
-    innermost segment's other end. Segments left of the axis are placed mirrored.
+    Every body starts at bottom. The gate terminal is the outermost segment's end on gate_end ('top' or
+    'bottom'), the bias terminal the innermost segment's other end. Segments left of the axis are placed mirrored.
     """
+    count = len(segments)
     xs = [x_outer - direction * (count - 1 - i) * pitch for i in range(count)]
-    for x in xs:
-        canvas.place(resistor.pcell, resistor.body, x - resistor.width / 2, bottom, mirror_x=x < 0)
-    bottom_pad = bottom - resistor.pad_reach
-    top_pad = bottom + resistor.length + resistor.pad_reach
-    end_of_gate = top_pad if gate_end == "top" else bottom_pad
-    end_of_bias = bottom_pad if gate_end == "top" else top_pad
+    ends = []
+    for x, segment in zip(xs, segments):
+        canvas.place(segment.pcell, segment.body, x - segment.width / 2, bottom, mirror_x=x < 0)
+        ends.append({"bottom": bottom - segment.pad_reach, "top": bottom + segment.length + segment.pad_reach})
+    bias_end = "bottom" if gate_end == "top" else "top"
 
     # jumpers from the innermost segment outward, alternating ends
-    joint = end_of_gate
-    for xa, xb in zip(xs, xs[1:]):
-        canvas.box(METAL1, min(xa, xb) - resistor.pad_half, joint - resistor.pad_height / 2,
-                   max(xa, xb) + resistor.pad_half, joint + resistor.pad_height / 2)
-        joint = end_of_bias if joint == end_of_gate else end_of_gate
-    return {"bias": (xs[0], end_of_bias), "gate": (xs[-1], end_of_gate)}
+    joint = gate_end
+    for i in range(count - 1):
+        low = min(ends[i][joint], ends[i + 1][joint]) - segments[i].pad_height / 2
+        high = max(ends[i][joint], ends[i + 1][joint]) + segments[i].pad_height / 2
+        reach = segments[i].pad_half
+        canvas.box(METAL1, min(xs[i], xs[i + 1]) - reach, low, max(xs[i], xs[i + 1]) + reach, high)
+        joint = bias_end if joint == gate_end else gate_end
+    return {"bias": (xs[0], ends[0][bias_end]), "gate": (xs[-1], ends[-1][gate_end])}
 
 
 # CAPACITOR ARRAYS
@@ -319,8 +321,11 @@ def cap_block(canvas, square, count, columns, x_inner, bottom, direction, gap, s
         canvas.place(square.pcell, square.mim, left + square.margin, low + square.margin, mirror_x=direction < 0)
         plates.append(((near + far) / 2, low + square.plate / 2, row, column))
 
+    # Every top plate gets a pad of the least TopMetal1 width, because the plate of a small square is narrower
+    # and its edges beside an exit or a strap would break TM1.a.
     band = min(strap, square.plate)
     for x, y, row, column in plates:
+        canvas.centred(TOPMETAL1, x, y, TOPMETAL_WIDTH, TOPMETAL_WIDTH)
         if any(p[2] == row and p[3] == column + 1 for p in plates):
             canvas.box(METAL5, x, y - band / 2, x + direction * pitch, y + band / 2)
             canvas.box(TOPMETAL1, x, y - TOPMETAL_WIDTH / 2, x + direction * pitch, y + TOPMETAL_WIDTH / 2)

@@ -4,11 +4,11 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import (BAR_GAP, BAR_HEIGHT, METAL1, METAL3, METAL4, METAL5, NWELL, PAD, THICKGATEOX,  # noqa: E402
+from drawing import (BAR_GAP, BAR_HEIGHT, GRID, METAL1, METAL3, METAL4, METAL5, NWELL, PAD, THICKGATEOX,  # noqa: E402
                      TOPMETAL1, TOPMETAL_WIDTH, VIA3, VIA_SIZE, Canvas, DrawingError, MimSquare, StraightResistor,
                      TwoFingerUnit, cap_block, kit_cell, mos_row, resistor_chain, row_centres, snap, without_texts)
 from netlist_reader import NetlistError  # noqa: E402
-from rfdc_rect_sizes import LayoutError, sizes_from, split_resistor  # noqa: E402
+from rfdc_rect_sizes import LayoutError, sizes_from  # noqa: E402
 
 CELL = "rfdc_rect"
 
@@ -19,7 +19,7 @@ FINGER_MAX = 20.0  # um
 FINGER_GRID = 0.01  # um
 CX_SQUARES_MAX = 8
 CY_SQUARES_MAX = 4  # each of Cyn and Cyp
-SQUARE_MIN = 1.14  # um, the kit's least cap_cmim
+SQUARE_MIN = 1.145  # um, because the kit's 1.14 um square falls short of the 1.30 um2 of MIM.f
 SQUARE_MAX = 60.0  # um
 RG_LENGTH_MIN = 2.0  # um
 RG_LENGTH_MAX = 500.0  # um
@@ -30,6 +30,8 @@ SOURCE_REACH = 1.75
 TAP_HEIGHT = 0.9
 TAP_GAP_N = 1.0  # NMOS active to the substrate tap
 TAP_GAP_P = 1.3  # PMOS active to the n-well tap
+TAP_GAP_BAR = 0.6  # gate bar to a tap on the channel side
+CHANNEL_TAP_FINGER = 15.0  # a wider finger gets a second tap row on the channel side, for LU.a and LU.b
 BUS_WIDTH = 0.6
 BUS_PITCH = 1.2
 BUS_CLEAR_N = 1.2  # NMOS gate bar to the first bus
@@ -37,7 +39,7 @@ BUS_CLEAR_P = 1.5  # last bus to the PMOS gate bar
 TRUNK_OFFSET = 3.0  # widest row to a trunk
 RES_SPACE = 0.6  # between the outlines of neighbouring rhigh segments
 RES_AXIS = 0.75  # innermost segment to the axis
-RES_SEGMENTS_MOST = 25
+RES_SEGMENT_MAX = 20.0  # longest straight rhigh segment
 RES_GAP_N = 2.0  # substrate tap to the top pads of Rgn
 RES_GAP_P = 2.5  # n-well tap to the bottom of Rgp
 ISLAND_OFFSET = 2.2  # trunk to island, island to capacitor array
@@ -87,7 +89,8 @@ def check(sizes):
             raise LayoutError(f"{name} square of {width:g} um exceeds the {SQUARE_MAX:g} um side "
                               "that the floor plan holds")
         if width < SQUARE_MIN - 1e-9:
-            raise LayoutError(f"{name} square of {width:g} um is under the kit's {SQUARE_MIN:g} um side")
+            raise LayoutError(f"{name} square of {width:g} um is under the {SQUARE_MIN:g} um side "
+                              "that the kit's MIM.f allows")
 
     for key, name in (("rgn", "Rgn"), ("rgp", "Rgp")):
         length, _ = sizes[key]
@@ -103,64 +106,93 @@ def check(sizes):
 
 
 def device_rows(canvas, units, n_finger, p_finger):
-    """NMOS row at y = 0 with its bars up, the channel buses, and the PMOS row with its bars down."""
+    """NMOS row at y = 0 with its bars up, the channel buses, and the PMOS row with its bars down.
+
+    Returns the placed units, the bus heights, the heights of the tap rows of each type (the outer one first)
+    and the outer edges of the two gate bars.
+    """
     n_unit, n_centres = units["nmos"]
     p_unit, p_centres = units["pmos"]
     rows = {"nmos": mos_row(canvas, n_unit, n_centres, 0.0, +1, SOURCE_REACH)}
-    bar_top = n_finger + BAR_GAP + BAR_HEIGHT
-    buses = {key: bar_top + BUS_CLEAR_N + i * BUS_PITCH for i, key in enumerate(BUSES)}
-    p_base = buses[BUSES[-1]] + BUS_CLEAR_P + BAR_GAP + BAR_HEIGHT
+    n_bar = n_finger + BAR_GAP + BAR_HEIGHT
+    taps = {"nmos": [-TAP_GAP_N - TAP_HEIGHT], "pmos": []}
+    level = n_bar
+    if n_finger > CHANNEL_TAP_FINGER:
+        taps["nmos"].append(level + TAP_GAP_BAR)
+        level += TAP_GAP_BAR + TAP_HEIGHT
+    buses = {key: level + BUS_CLEAR_N + i * BUS_PITCH for i, key in enumerate(BUSES)}
+
+    level = buses[BUSES[-1]] + BUS_CLEAR_P
+    if p_finger > CHANNEL_TAP_FINGER:
+        taps["pmos"].append(level)
+        level += TAP_HEIGHT + TAP_GAP_BAR
+    p_base = level + BAR_GAP + BAR_HEIGHT
+    taps["pmos"].insert(0, p_base + p_finger + TAP_GAP_P)
     rows["pmos"] = mos_row(canvas, p_unit, p_centres, p_base, -1, SOURCE_REACH)
     for kind, placed in rows.items():
         for i, unit in enumerate(placed):
             unit["side"] = "A" if i % 2 == 0 else "B"
-    return rows, buses, p_base, bar_top
+    return rows, buses, taps, (n_bar, level)
 
 
-def tap_rows(canvas, layout, halves, p_base, p_finger, n_bar_top):
-    """Substrate tap under the NMOS row, n-well tap over the PMOS row, the wells and the thick oxide."""
-    n_length = snap(2 * halves["nmos"] + 2.0)
-    p_length = snap(2 * halves["pmos"] + 2.0)
-    ptap = kit_cell(layout, "ptap1", {"w": f"{n_length:.3f}u", "l": f"{TAP_HEIGHT:.3f}u"})
-    ntap = kit_cell(layout, "ntap1", {"w": f"{p_length:.3f}u", "l": f"{TAP_HEIGHT:.3f}u"})
+def tap_rows(canvas, layout, halves, taps, bars, p_top):
+    """Substrate taps of the NMOS row, n-well taps of the PMOS row, the n-well and the thick oxide."""
+    lengths = {kind: snap(2 * half + 2.0) for kind, half in halves.items()}
+    ptap = kit_cell(layout, "ptap1", {"w": f"{lengths['nmos']:.3f}u", "l": f"{TAP_HEIGHT:.3f}u"})
+    ntap = kit_cell(layout, "ntap1", {"w": f"{lengths['pmos']:.3f}u", "l": f"{TAP_HEIGHT:.3f}u"})
 
     # The PCell names its well 'well' in a text, which Magic then takes as the name of vout.
     ntap = without_texts(layout, ntap)
 
-    ptap_y = -TAP_GAP_N - TAP_HEIGHT
-    ntap_y = p_base + p_finger + TAP_GAP_P
-    for cell, length, y in ((ptap, n_length, ptap_y), (ntap, p_length, ntap_y)):
-        canvas.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(-length / 2, y))))
-        canvas.box(METAL1, -length / 2 + 0.16, y + 0.15, length / 2 - 0.16, y + 0.75)
+    for kind, cell in (("nmos", ptap), ("pmos", ntap)):
+        length = lengths[kind]
+        for y in taps[kind]:
+            canvas.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(-length / 2, y))))
+            canvas.box(METAL1, -length / 2 + 0.16, y + 0.15, length / 2 - 0.16, y + 0.75)
 
     n_half, p_half = halves["nmos"], halves["pmos"]
-    bar_bottom = p_base - BAR_GAP - BAR_HEIGHT
-    canvas.box(THICKGATEOX, -n_half - 0.8, -0.7, n_half + 0.8, n_bar_top + 0.3)
-    canvas.box(THICKGATEOX, -p_half - 0.8, bar_bottom - 0.3, p_half + 0.8, p_base + p_finger + 0.7)
-    canvas.box(NWELL, -p_length / 2 - 0.5, bar_bottom - 0.5, p_length / 2 + 0.5, ntap_y + TAP_HEIGHT + 0.5)
-    return ptap_y, ntap_y
+    n_bar, p_bar = bars
+    well_bottom = min([p_bar] + taps["pmos"][1:]) - 0.5
+    canvas.box(THICKGATEOX, -n_half - 0.8, -0.7, n_half + 0.8, n_bar + 0.3)
+    canvas.box(THICKGATEOX, -p_half - 0.8, p_bar - 0.3, p_half + 0.8, p_top + 0.7)
+    canvas.box(NWELL, -lengths["pmos"] / 2 - 0.5, well_bottom, lengths["pmos"] / 2 + 0.5,
+               taps["pmos"][0] + TAP_HEIGHT + 0.5)
+    return taps["nmos"][0], taps["pmos"][0]
 
 
 # GATE RESISTORS
 
 
+def resistor_segments(length):
+    """Lengths of the fewest odd count of segments no longer than RES_SEGMENT_MAX, on the 5 nm grid.
+
+    The segments differ by one grid step at most, the longer ones innermost. LVS adds up the lengths of rhigh
+    in series, so the split needs no common divisor of the length.
+    """
+    steps = round(length / GRID)
+    count = 1
+    while -(-steps // count) * GRID > RES_SEGMENT_MAX + 1e-9:
+        count += 2
+    base, extra = divmod(steps, count)
+    return [round((base + 1) * GRID, 3)] * extra + [round(base * GRID, 3)] * (count - extra)
+
+
 def gate_resistors(canvas, resistors, trunk, ptap_y, ntap_y):
     """Rgn below the substrate tap and Rgp above the n-well tap, each pair mirrored about the axis."""
-    rgn, rgn_count, rgn_pitch = resistors["rgn"]
-    rgp, rgp_count, rgp_pitch = resistors["rgp"]
-    rgn_bottom = ptap_y - RES_GAP_N - rgn.pad_reach - rgn.length
+    rgn, rgn_pitch = resistors["rgn"]
+    rgp, rgp_pitch = resistors["rgp"]
+    rgn_bottom = ptap_y - RES_GAP_N - rgn[0].pad_reach - max(segment.length for segment in rgn)
     rgp_bottom = ntap_y + TAP_HEIGHT + RES_GAP_P
     pads = {"rgn": {}, "rgp": {}}
     for side in (-1, +1):
-        pads["rgn"][side] = resistor_chain(canvas, rgn, rgn_count, rgn_pitch, side * trunk, rgn_bottom, side, "top")
-        pads["rgp"][side] = resistor_chain(canvas, rgp, rgp_count, rgp_pitch, side * trunk, rgp_bottom, side,
-                                           "bottom")
+        pads["rgn"][side] = resistor_chain(canvas, rgn, rgn_pitch, side * trunk, rgn_bottom, side, "top")
+        pads["rgp"][side] = resistor_chain(canvas, rgp, rgp_pitch, side * trunk, rgp_bottom, side, "bottom")
 
     # bias rails across the axis, vbn below and vbp above
-    for key, resistor in (("rgn", rgn), ("rgp", rgp)):
-        inner = abs(pads[key][+1]["bias"][0]) + resistor.pad_half
+    for key, segments in (("rgn", rgn), ("rgp", rgp)):
+        inner = abs(pads[key][+1]["bias"][0]) + segments[0].pad_half
         y = pads[key][+1]["bias"][1]
-        canvas.box(METAL1, -inner, y - resistor.pad_height / 2, inner, y + resistor.pad_height / 2)
+        canvas.box(METAL1, -inner, y - segments[0].pad_height / 2, inner, y + segments[0].pad_height / 2)
     return pads
 
 
@@ -172,7 +204,7 @@ def capacitor_arrays(canvas, squares, sizes, trunk, centre_y):
 
     Returns per port the exits (net, plate centre x, y) that leave the inner column toward the island.
     """
-    cx, cyn, cyp = squares["cx"], squares["cyn"], squares["cyp"]
+    cx = squares["cx"]
     counts = {key: sizes[key][0] for key in ("cx", "cyn", "cyp")}
     columns = {key: min(count, CAP_COLUMNS) for key, count in counts.items()}
     rows = {key: -(-count // columns[key]) for key, count in counts.items()}
@@ -289,10 +321,12 @@ def draw(sizes, layout):
     resistors = {}
     for key in ("rgn", "rgp"):
         length, width = sizes[key]
-        count, segment = split_resistor(length, RES_SEGMENTS_MOST)
-        pcell = kit_cell(layout, "rhigh", {"w": f"{width:.3f}u", "l": f"{segment:.3f}u"})
-        resistor = StraightResistor(layout, pcell, segment, width)
-        resistors[key] = (resistor, count, snap(resistor.outline + RES_SPACE))
+        segments = []
+        for segment in resistor_segments(length):
+            pcell = kit_cell(layout, "rhigh", {"w": f"{width:.3f}u", "l": f"{segment:.3f}u"})
+            segments.append(StraightResistor(layout, pcell, segment, width))
+        outline = max(segment.outline for segment in segments)
+        resistors[key] = (segments, snap(outline + RES_SPACE))
 
     squares = {}
     for key in ("cx", "cyn", "cyp"):
@@ -300,12 +334,13 @@ def draw(sizes, layout):
         squares[key] = MimSquare(layout, kit_cell(layout, "cmim", {"w": f"{side:.3f}u", "l": f"{side:.3f}u"}), side)
 
     # The trunks stand outside the widest row and outside the resistor chains, which need not fit beside the rows.
-    chains = max(RES_AXIS + (count - 1) * pitch for _, count, pitch in resistors.values())
+    chains = max(RES_AXIS + (len(segments) - 1) * pitch for segments, pitch in resistors.values())
     trunk = snap(max(max(halves.values()) + TRUNK_OFFSET, chains))
 
     # PLACEMENT
-    rows, buses, p_base, n_bar_top = device_rows(canvas, units, sizes["nmos"][1], sizes["pmos"][1])
-    ptap_y, ntap_y = tap_rows(canvas, layout, halves, p_base, sizes["pmos"][1], n_bar_top)
+    rows, buses, taps, bars = device_rows(canvas, units, sizes["nmos"][1], sizes["pmos"][1])
+    p_top = taps["pmos"][0] - TAP_GAP_P
+    ptap_y, ntap_y = tap_rows(canvas, layout, halves, taps, bars, p_top)
     pads = gate_resistors(canvas, resistors, trunk, ptap_y, ntap_y)
     centre_y = (buses[("xn", "nmos")] + buses[("xn", "pmos")]) / 2
     arrays = capacitor_arrays(canvas, squares, sizes, trunk, centre_y)

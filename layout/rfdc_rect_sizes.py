@@ -5,7 +5,6 @@ from netlist_reader import read_subckt
 CELL = "rfdc_rect"
 PORTS = ["rfp", "rfn", "vout", "gnd", "vbn", "vbp"]
 GRID = 0.005
-RES_MAX_SEGMENT = 20.0  # um, longest straight rhigh segment
 
 
 class LayoutError(Exception):
@@ -51,23 +50,6 @@ def resistor_size(device):
     if int(round(device.params["b"])) != 0 or int(round(device.params["m"])) != 1:
         raise LayoutError(f"{device.name}: the generator draws straight rhigh with b = 0 and m = 1")
     return um(device.params["l"]), um(device.params["w"])
-
-
-def split_resistor(length, most):
-    """Odd count of equal segments on the 10 nm grid: the fewest no longer than RES_MAX_SEGMENT, else the most that fit."""
-    def on_grid(count):
-        return abs(round(length / count, 2) - length / count) < 1e-9
-
-    odd = [count for count in range(1, most + 1, 2)]
-    short = [count for count in odd if length / count <= RES_MAX_SEGMENT + 1e-9 and on_grid(count)]
-    fitting = [count for count in odd if on_grid(count)]
-    if short:
-        count = short[0]
-    elif fitting:
-        count = fitting[-1]
-    else:
-        raise LayoutError(f"rhigh of l = {length} um is off the 10 nm grid")
-    return count, round(length / count, 3)
 
 
 # INSTANCES THE FLOOR PLAN DRAWS

@@ -6,7 +6,7 @@ import subprocess
 import pytest
 
 from netlist_reader import NetlistError, parse_value, read_subckt
-from rfdc_rect_sizes import LayoutError, sizes_from, split_resistor
+from rfdc_rect_sizes import LayoutError, sizes_from
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -132,24 +132,6 @@ def test_extra_instance_refused(tmp_path):
 def test_resistor_ends_in_either_order(tmp_path):
     path = variant(tmp_path, r"^XRgn1 gn1 vbn gnd", "XRgn1 vbn gn1 gnd")
     assert sizes_from(path)["rgn"] == (68.0, 0.5)
-
-
-@pytest.mark.parametrize("length, most, split", [
-    (20.0, 5, (1, 20.0)),
-    (20.01, 5, (3, 6.67)),
-    (68.0, 5, (5, 13.6)),
-    (120.0, 5, (5, 24.0)),
-    (120.0, 7, (5, 24.0)),
-    (68.37, 5, (3, 22.79)),
-    (68.0, 4, (1, 68.0)),
-])
-def test_resistor_split(length, most, split):
-    assert split_resistor(length, most) == split
-
-
-def test_resistor_off_grid_refused():
-    with pytest.raises(LayoutError, match="off the 10 nm grid"):
-        split_resistor(68.335, 5)
 
 
 # GENERATOR ON BAD NETLISTS
