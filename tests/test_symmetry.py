@@ -83,5 +83,7 @@ def test_rfdc_rect_is_mirror_symmetric(tmp_path):
     assert drawn.returncode == 0, drawn.stderr
     result = check(gds, tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
-    # the twelve Via3 cuts of the channel each differ from their mirror: 24 cuts of 0.19 um
-    assert figures(result.stdout)["asymmetric_via3_um2"] == pytest.approx(24 * 0.19 ** 2)
+    # Counted on the first cut: the 4 NMOS and 4 PMOS units put one Via3 cut on a drain bus and one on a gate
+    # bus each, and the mirror of every cut falls on the other bus of the pair, so all 16 cuts differ, at
+    # their own place and at their mirror: 32 cuts of 0.19 um.
+    assert figures(result.stdout)["asymmetric_via3_um2"] == pytest.approx(32 * 0.19 ** 2)
