@@ -56,7 +56,7 @@ layout: $(LAYOUTS)
 
 # The kit's PCell library writes its preprocessed modules under TMPDIR by fixed names, so
 # two generators started together race on them. Each run gets a temporary folder of its own.
-build/gds/%.gds: layout/%.py layout/%_sizes.py layout/netlist_reader.py build/netlist/%.spice
+build/gds/%.gds: layout/%.py layout/%_sizes.py layout/netlist_reader.py layout/drawing.py build/netlist/%.spice
 	@mkdir -p $(dir $@)
 	rm -f $@
 	scratch=$$(mktemp -d); TMPDIR=$$scratch $(KIT_KLAYOUT) klayout -zz -rd netlist=build/netlist/$*.spice -rd gds=$@ \
