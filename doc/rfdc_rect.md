@@ -186,39 +186,51 @@ The storage capacitor with its load and the gate networks are the slow modes of 
 
 ![rfdc_rect layout](rfdc_rect.png)
 
-The generator `layout/rfdc_rect.py` draws the cell with the SG13_dev PCells nmosHV, pmosHV, rhigh, cmim, ptap1 and ntap1. It reads every size from `build/netlist/rfdc_rect.spice` through `layout/rfdc_rect_sizes.py`, which also refuses a netlist whose instances, wiring or sizes the floor plan does not draw, and stops with a clear error on a missing or garbled netlist.
+The generator `layout/rfdc_rect.py` draws the cell with the SG13_dev PCells nmosHV, pmosHV, rhigh, cmim, ptap1 and ntap1, through the drawing helpers of `layout/drawing.py`. It reads every size from `build/netlist/rfdc_rect.spice` through `layout/rfdc_rect_sizes.py`, which refuses a netlist whose instances or wiring the floor plan does not draw and stops with a clear error on a missing or garbled netlist. The generator itself refuses a size past a limit of the floor plan, with a message that names the size and the limit, and then writes no GDS.
 
-- The centre column holds, from the bottom, the `vbn` rail with the NMOS gate resistors, the substrate tap row (`gnd`), the NMOS row, a channel of six Metal4 buses, the PMOS row, the n-well tap row (`vout`) and the PMOS gate resistors with the `vbp` rail.
-- Each device is split into units of two fingers. The units of a pair alternate A B A B along the row, and each NMOS unit sits in the same column as the PMOS unit of the same side, so one Metal3 strip joins their drains.
-- The gate of each unit is strapped in poly toward the channel and rises on Metal3 from the end away from the axis to its bus. The drains and gates reach their buses through Via3, and the buses leave the channel on the side of the capacitors they feed.
-- The two capacitor arrays stand outside the centre column, the `rfp` array on the left and the `rfn` array on the right. Each holds the four Cx units of its side and the two Cy units driven from its input. All bottom plates on one side are the input, joined on Metal5 across the gaps. Each top plate leaves on TopMetal1 to a via stack down to its Metal4 bus or trunk.
-- Each Rg is drawn as an odd number of straight segments in series on Metal1 jumpers, five of 13.6 um at the present size. The generator takes the fewest segments of at most 20 um that fit between the gate trunk and the axis, and longer segments once the resistor outgrows that. LVS merges series rhigh by adding their lengths.
-- The unit pitch and the gate straps follow the active and the fingers of the PCell as drawn, so another channel length or finger width needs no change to the generator.
+- The centre column holds, from the bottom, the `vbn` rail with the NMOS gate resistors, the substrate tap row (`gnd`), the NMOS row, a channel of eight Metal4 buses, the PMOS row, the n-well tap row (`vout`) and the PMOS gate resistors with the `vbp` rail.
+- Each device is split into units of two fingers. Each row has its own unit count and its own pitch, the active of its unit plus 1.44 um, and is centred on the axis. The units of a pair alternate A B A B, A being the device on the `rfp` side.
+- The channel holds, from the NMOS row up, `gn1`, `gn2`, the `xp` and `xn` buses of the NMOS, the `xn` and `xp` buses of the PMOS, `gp2` and `gp1`. The drain of every unit reaches the drain bus of its own row on a Metal3 strip, so the two rows need not share columns. The gate of each unit is strapped in poly toward the channel and rises on Metal3 from the end of its bar away from the axis.
+- The buses leave the channel on the side of the capacitors they feed and end on Metal4 trunks, which stand 3 um outside the wider row or farther out where the gate resistors need the room. Both `xp` buses join on the `rfp` trunk and both `xn` buses on the `rfn` trunk.
+- Each input has its own capacitor array outside its trunk, the `rfp` array on the left. It stacks Cyn, Cx and Cyp upward, each as a block of its own square in rows of two columns, with the middle row of Cx on the centre of the channel. Bottom plates are the input and are joined on Metal5, top plates on TopMetal1, along the centre lines across every gap. Each capacitor leaves its inner column on TopMetal1 to an island stacked down to Metal4 and on to its trunk.
+- Each Rg is the fewest odd count of straight rhigh segments of at most 20 um in series on Metal1 jumpers, five of 13.6 um at the first cut. The lengths of the segments differ by one 5 nm step at most, so any length on the grid splits evenly, and LVS adds up the lengths of rhigh in series.
+- A row whose fingers are wider than 15 um gets a second tap row on its channel side, because LU.a and LU.b allow 20 um from any part of an active to its tie.
+- Every PCell left of the axis is placed mirrored, so the device layers are exact mirror images whatever a PCell draws inside.
 - `xp`, `xn`, the gates, `rfp` and `rfn` run on Metal3 and above outside the device rows. Inside a row the drains and gates come up through Metal1 and Metal2 via stacks.
 
-The cell is mirror-symmetric about the vertical axis between `rfp` and `rfn` but for the crossover of the channel buses. Because the A and B units alternate, `xp` and `xn` must cross the axis, so their buses lie at two heights, 1.2 um apart, as do the gate buses, and the risers and the drain straps to the capacitor arrays follow those heights. `make symmetry` (`layout/symmetry.py`) compares the layout with its mirror image. Every device layer, Metal1, Metal2, Via1 and Via2 match exactly, and the differences lie on the routing layers alone:
+The floor plan holds these sizes:
+
+| Size | Range |
+|---|---|
+| Units of each device | 1 to 32, for NMOS and PMOS alike |
+| Finger width | 0.3 to 20 um on the 10 nm grid |
+| Channel length | any length the PCell draws |
+| Cx | 1 to 8 squares |
+| Cyn, Cyp | 1 to 4 squares each |
+| Side of a square | 1.145 to 60 um, its own for Cx, Cyn and Cyp |
+| Rg | 2 to 500 um |
+
+The least side is 1.145 um, not the kit's 1.14 um, because a square of 1.14 um holds 1.2996 um2 of MIM and the kit's DRC fails it under MIM.f (1.30 um2). The search allows sides down to 1.14 um, so a design at that bound would be refused.
+
+The cell is mirror-symmetric about the vertical axis between `rfp` and `rfn` but for the channel. Because the A and B units alternate, every drain and gate meets its bus at a unit whose mirror image is wired to the other bus of the pair. `make symmetry` (`layout/symmetry.py`) compares the layout with its mirror image. Every device layer, Metal1, Metal2, Via1 and Via2 match exactly, and on the first cut the differences lie on three routing layers alone:
 
 | Layer | Area that differs from the mirror (um2) |
 |---|---|
-| Metal3 | 2.88 |
-| Via3 | 0.87 |
-| Metal4 | 36.51 |
-| Via4 | 0.14 |
-| Metal5 | 2.69 |
-| TopVia1 | 0.71 |
-| TopMetal1 | 18.72 |
+| Metal3 | 5.76 |
+| Via3 | 1.16 |
+| Metal4 | 49.34 |
 
-The Via3 figure is the 12 cuts of the channel, each seen at its own place and at its mirror, 24 x 0.19 x 0.19 um. The PCell text of the ntap1 well is removed from its static copy, because Magic would otherwise name the `vout` net `well`.
+The Via3 figure is the 16 cuts of the 8 units, each seen at its own place and at its mirror, 32 x 0.19 x 0.19 um. The PCell text of the ntap1 well is removed from its static copy, because Magic would otherwise name the `vout` net `well`.
 
 Every port is labelled on metal in the top cell: `rfp` and `rfn` on Metal5, `gnd`, `vout`, `vbn` and `vbp` on Metal1.
 
-| Figure | Value | Run |
+| Design | Cell size (`make layout`) | `rfdc_rect.area_um2` |
 |---|---|---|
-| Cell size | 110.56 x 64.20 um | `make layout` |
-| `rfdc_rect.area_um2` | 7098 | `signoff run signoff/rfdc.toml` |
-| `rfdc_rect.wiring_fF` | 169.5 | `signoff run signoff/rfdc.toml` |
+| First cut | 110.56 x 86.60 um | 9574.5 |
+| Accepted design of `benches/search.toml` | 234.04 x 55.34 um | 12953 |
+| Largest of the search space (32 units of each type, Cx 4 x 26 um, Cy 18.2 um, Rg 370 um) | 345.76 x 102.20 um | 35337 |
 
-The picture is drawn by `make picture` (`layout/render.py` under `klayout -zz`) from the generated GDS.
+The areas come from `signoff run signoff/rfdc.toml --only drc,lvs,pex`, which passes on all three. The picture is drawn by `make picture` (`layout/render.py` under `klayout -zz`) from the generated GDS of the first cut.
 
 ## Sign-off
 
