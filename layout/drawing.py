@@ -229,7 +229,7 @@ def mos_row(canvas, unit, centres, base, toward, source_reach):
                 canvas.box(METAL1, left + source_left, y_lo - source_reach, left + source_right, y_lo)
             else:
                 canvas.box(METAL1, left + source_left, y_hi, left + source_right, y_hi + source_reach)
-        placed.append({"x": drain_x, "gate": (pad_x, bar_mid), "drain": column, "bar": (bar_near, bar_far)})
+        placed.append({"x": drain_x, "gate": (pad_x, bar_mid), "drain": column})
     return placed
 
 
