@@ -11,7 +11,7 @@ CELLS := rfdc_rect
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all run search test netlist layout picture tables tables-check extract replica match time-step rf psrr unbiased slow-nodes study bias-study steady-benchmark settle-grid settle-cases firstcut-study predict-study predict-benchmark ci-times symmetry pytest signoff-report table-vi steady signoff venv clean
+.PHONY: all run search test netlist layout picture tables tables-check extract replica match time-step rf psrr unbiased slow-nodes study bias-study steady-benchmark settle-grid settle-cases firstcut-study predict-study predict-benchmark ci-times device-forms device-forms-first-cut symmetry pytest signoff-report table-vi steady signoff venv clean
 
 all: netlist layout
 
@@ -96,6 +96,22 @@ rf: venv extract
 psrr: venv extract
 	$(PYTHON) -m micawave.bench psrr --netlist build/extracted/rfdc_rect.spice
 
+# The extracted netlist of the design goes in FORMS_EXTRACTED; make extract writes the first cut's
+FORMS_SIZES := benches/search.toml
+FORMS_EXTRACTED := build/study/device_forms/accepted_extracted.spice
+device-forms: venv netlist tables
+	@mkdir -p build/study/device_forms
+	test -f build/study/device_forms/match.toml || $(PYTHON) benches/study/device_forms.py match \
+		--sizes $(FORMS_SIZES) --extracted $(FORMS_EXTRACTED)
+	set -o pipefail; $(PYTHON) benches/study/device_forms.py run --sizes $(FORMS_SIZES) --extracted $(FORMS_EXTRACTED) \
+		| tee build/study/device_forms/forms.txt
+
+device-forms-first-cut: venv netlist extract
+	@mkdir -p build/study/device_forms_first_cut
+	set -o pipefail; $(PYTHON) benches/study/device_forms.py run --sizes benches/first_cut.toml \
+		--extracted build/extracted/rfdc_rect.spice --match benches/match.toml --bias bench \
+		--folder build/study/device_forms_first_cut | tee build/study/device_forms_first_cut/forms.txt
+
 unbiased: venv extract
 	@mkdir -p build/study
 	set -o pipefail; $(PYTHON) benches/study/unbiased_rf.py | tee build/study/unbiased_rf.txt
@@ -104,8 +120,10 @@ bias-study: venv extract
 	@mkdir -p build/study
 	set -o pipefail; $(PYTHON) benches/study/bias_levels.py | tee build/study/bias_levels.txt
 
+# CYCLE_MS adds projections at the measured cost of a cycle of another cell, as NAME=MS
+CYCLE_MS :=
 ci-times: venv
-	$(PYTHON) benches/ci_times.py build/signoff/rfdc rf_rect psrr_rect
+	$(PYTHON) benches/ci_times.py build/signoff/rfdc rf_rect psrr_rect $(CYCLE_MS:%=--cycle-ms %)
 
 slow-nodes: venv
 	$(PYTHON) benches/slow_nodes.py

@@ -154,9 +154,32 @@ def report_psrr(runs):
     return median
 
 
+def measured_costs(texts):
+    """NAME=MS pairs, each the measured CPU time of a cycle of another cell, in ms."""
+    costs = {}
+    for text in texts:
+        name, _, value = text.partition("=")
+        try:
+            milliseconds = float(value)
+        except ValueError:
+            raise SystemExit(f"ci_times: --cycle-ms {text!r} is not NAME=MS") from None
+        if not name or not milliseconds > 0 or milliseconds == float("inf"):
+            raise SystemExit(f"ci_times: --cycle-ms {text!r} is not NAME=MS with a positive cost")
+        costs[name] = milliseconds
+    return costs
+
+
 def main(arguments):
+    costs = []
+    while "--cycle-ms" in arguments:
+        at = arguments.index("--cycle-ms")
+        if at + 1 >= len(arguments):
+            raise SystemExit("ci_times: --cycle-ms needs NAME=MS")
+        costs.append(arguments[at + 1])
+        arguments = arguments[:at] + arguments[at + 2:]
+    others = measured_costs(costs)
     if len(arguments) != 3:
-        print("usage: ci_times.py build/signoff/NAME RF_BENCH PSRR_BENCH", file=sys.stderr)
+        print("usage: ci_times.py build/signoff/NAME RF_BENCH PSRR_BENCH [--cycle-ms NAME=MS ...]", file=sys.stderr)
         return 2
     folder, rf_bench, psrr_bench = arguments
     rf_runs = read_rf_runs(folder, rf_bench)
@@ -180,6 +203,12 @@ def main(arguments):
             print(f"projected_rf_psrr_neighbour_minutes_on_{CORES}_cores{at}_top_factor_{factor:g} = {minutes:.1f}")
             print(f"left_for_startup_bias_extraction_faults_minutes{at}_top_factor_{factor:g} = "
                   f"{LIMIT_MINUTES - minutes:.1f}")
+
+    # The same counts at the measured cost of a cycle of another cell, one core a run
+    for name, milliseconds in others.items():
+        for factor in TOP_FACTORS:
+            minutes = projected_minutes(BUDGET_CYCLES, milliseconds / 1000, psrr_median, factor)
+            print(f"projected_rf_psrr_neighbour_minutes_on_{CORES}_cores_{name}_top_factor_{factor:g} = {minutes:.1f}")
     return 0
 
 

@@ -71,12 +71,14 @@ def _config_files(path):
 
 # MATCH
 
-def size_match(point, netlist, folder, corner="tt", rounds=MATCH_ROUNDS, start=None, floor=None):
+def size_match(point, netlist, folder, corner="tt", rounds=MATCH_ROUNDS, start=None, floor=None, bench_options=None,
+               measure_options=None):
     """Settle behind the match, synthesise it again from the input impedance, until it stops moving.
 
     The first round runs behind start (an LSection), or behind the test match. floor, when given,
-    replaces the bench's lowest start window. Returns the match point, the history of the rounds
-    and the settled result of the last round.
+    replaces the bench's lowest start window. bench_options set other fields of the bench (a
+    design's own bias), and measure_options go to the settled run. Returns the match point, the
+    history of the rounds and the settled result of the last round.
     """
     power, rload, frequency = point
     section = start or network.LSection(bench.TEST_MATCH["lseries"], bench.TEST_MATCH["cshunt"])
@@ -85,8 +87,8 @@ def size_match(point, netlist, folder, corner="tt", rounds=MATCH_ROUNDS, start=N
         rf = bench.RfBench(netlist=netlist, folder=Path(folder) / f"round{attempt}", corner=corner,
                            frequency=frequency, power_dbm=power, rload=rload,
                            lseries=section.lseries, cshunt=section.cshunt,
-                           **({} if floor is None else {"start_floor": floor}))
-        result = bench.measure(rf)
+                           **({} if floor is None else {"start_floor": floor}), **(bench_options or {}))
+        result = bench.measure(rf, **(measure_options or {}))
         zin = complex(result.figures["zin_re_ohm"], result.figures["zin_im_ohm"])
         following = network.l_section(zin, frequency)
         change = match.moved(section, following)
@@ -319,8 +321,10 @@ def _figure_table(name, figures):
 
 
 def _design_table(first_cut, design, bias, predicted, confirmed, limits):
-    sizes = [("NMOS units (5 um, 2 fingers)", first_cut.nmos_units, design.nmos_units, "d"),
-             ("PMOS units (10 um, 2 fingers)", first_cut.pmos_units, design.pmos_units, "d"),
+    sizes = [("NMOS two-finger units", first_cut.nmos_units, design.nmos_units, "d"),
+             ("NMOS finger width, um", first_cut.nmos_finger_m * 1e6, design.nmos_finger_m * 1e6, ".2f"),
+             ("PMOS two-finger units", first_cut.pmos_units, design.pmos_units, "d"),
+             ("PMOS finger width, um", first_cut.pmos_finger_m * 1e6, design.pmos_finger_m * 1e6, ".2f"),
              ("Cx each input, pF", first_cut.cx_f * 1e12, design.cx_f * 1e12, ".3f"),
              ("Cy NMOS gate, fF", first_cut.cy_n_f * 1e15, design.cy_n_f * 1e15, ".1f"),
              ("Cy PMOS gate, fF", first_cut.cy_p_f * 1e15, design.cy_p_f * 1e15, ".1f"),
@@ -364,8 +368,8 @@ def apply_command(arguments):
     parser.add_argument("--schematic", default=str(search.SCHEMATIC))
     options = parser.parse_args(arguments)
     design = search.read_sizes(options.sizes)
-    search.apply(design, options.schematic)
-    print(f"wrote the sizes of {options.sizes} into {options.schematic}")
+    search.apply(design, options.schematic, generator=f"micawave apply --sizes {_relative(options.sizes)}")
+    print(f"typed out {options.schematic} from the sizes of {options.sizes}")
     return 0
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from micawave import bench, bessel, classe, firstcut, match, network, ngspice, tables
+from micawave import bench, bessel, classe, firstcut, match, network, ngspice, schematic, tables
 from micawave.harmonics import dbm_to_watt, source_amplitude, waveform_distance
 from micawave.settings import ROOT
 
@@ -94,7 +94,8 @@ class Device:
     drain: str
     gate: str
     source: str
-    width: float
+    width: float  # of all its instances
+    instances: int = 1
 
 
 @dataclass(frozen=True)
@@ -165,7 +166,19 @@ def read_cell(path, name="rfdc_rect"):
                                f"does not read")
     if not devices:
         raise PredictError(f"{path}: {name} holds no sg13_hv_nmos or sg13_hv_pmos")
-    return Cell(tuple(devices), tuple(passives))
+    return Cell(_parallel(devices), tuple(passives))
+
+
+def _parallel(instances):
+    """One device for the instances that share drain, gate and source, named after the first one's prefix."""
+    groups = {}
+    for item in instances:
+        groups.setdefault((item.kind, item.drain, item.gate, item.source), []).append(item)
+    devices = []
+    for (kind, drain, gate, source), members in groups.items():
+        name = members[0].name.rpartition("_")[0] or members[0].name
+        devices.append(Device(name, kind, drain, gate, source, sum(member.width for member in members), len(members)))
+    return tuple(devices)
 
 
 def _device(instance, path):
@@ -182,11 +195,14 @@ def _device(instance, path):
     if abs(length - tables.LENGTH) > 1e-3 * tables.LENGTH:
         raise PredictError(f"{path}: {instance.name} is {length * 1e6:g} um long, the tables hold "
                            f"{tables.LENGTH * 1e6:g} um")
+    # The kit puts a gate, bulk and well resistance on every instance, which the tables do not
+    # hold, so only the schematic's form at the table's finger width is predicted.
     finger = unit.width / unit.fingers
-    if (multiplier != 1 or fingers < 1 or fingers % unit.fingers
-            or abs(width / fingers - finger) > 1e-3 * finger):
+    if multiplier != 1 or fingers != schematic.FINGERS or abs(width / fingers - finger) > 1e-3 * finger:
         raise PredictError(f"{path}: {instance.name} ({width * 1e6:g} um in {fingers:g} fingers, m = {multiplier:g}) "
-                           f"is not a whole number of table units of {unit.fingers} x {finger * 1e6:g} um")
+                           f"is not in the schematic's form, an instance of {schematic.FINGERS} fingers of the "
+                           f"table's {finger * 1e6:g} um and no m, which the predictor holds until it models the "
+                           f"network of each instance")
     return Device(instance.name.removeprefix("x"), kind, drain, gate, source, width)
 
 

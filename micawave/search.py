@@ -4,7 +4,6 @@ import dataclasses
 import math
 import multiprocessing
 import os
-import re
 import sqlite3
 import tomllib
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
@@ -14,7 +13,7 @@ from pathlib import Path
 import numpy as np
 import optuna
 
-from micawave import bench, ngspice, predict, psrr, replica, steady, tables
+from micawave import bench, ngspice, predict, psrr, replica, schematic, steady, tables
 from micawave.settings import ROOT
 
 FOLDER = ROOT / "build" / "search"
@@ -40,7 +39,8 @@ CORE_CURRENT = 100e-9
 FF_HOT_DRAW = 2.0
 
 # SEARCH SPACE
-UNITS = (1, 32)  # table units a device
+UNITS = (1, 32)  # two-finger units a device
+FINGER_M = (0.3e-6, 20e-6)  # finger width the kit's hv devices and the floor plan take
 CX_F = (0.5e-12, 4e-12)  # each input, drawn as CX_SQUARES squares
 CX_SQUARES = 4
 CY_F = (8e-15, 0.5e-12)  # each gate, one square
@@ -54,11 +54,12 @@ CURRENT_A = (20e-9, 250e-9)  # each output of the reference
 # the values of the drawn sizes from the kit, so these only place the sizes.
 CMIM_AREA = 1.5e-3  # F/m2
 CMIM_PERIMETER = 40e-12  # F/m
-CMIM_SIDE = (1.14e-6, 60e-6)
+CMIM_SIDE = (1.15e-6, 60e-6)  # the kit's 1.14 um square misses MIM.f (1.30 um2), and the grid is 10 nm
 RHIGH_WIDTH = 0.5e-6
 RHIGH_OHM_PER_M = 220511 / 68e-6
 RHIGH_LENGTH = (2e-6, 500e-6)
 GRID = 10e-9
+FINGER_KEYS = ("nmos_finger_m", "pmos_finger_m")
 
 # FIRST-CUT GATE MODES
 # The slow-node table of the rfdc_rect note holds the first cut. A design's gate modes scale with
@@ -77,8 +78,7 @@ GUESS_ERROR = 0.15  # of the predicted vout, where the settled run starts
 FINAL_CYCLES = 400
 LONG_SEARCH = 20  # trials from which Optuna's progress bar is shown
 
-NMOS = ("XMn1", "XMn2")
-PMOS = ("XMp1", "XMp2")
+DEVICE_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 CX = ("XCxp", "XCxn")
 CY_N = ("XCyn1", "XCyn2")
 CY_P = ("XCyp1", "XCyp2")
@@ -159,7 +159,7 @@ class Limits:
 
 @dataclass(frozen=True)
 class Design:
-    nmos_units: int
+    nmos_units: int  # two-finger units a device
     pmos_units: int
     cx_side_m: float
     cy_n_side_m: float
@@ -170,20 +170,34 @@ class Design:
     level_p_v: float
     current_n_a: float
     current_p_a: float
+    nmos_finger_m: float = tables.UNITS["nmos"].width / tables.UNITS["nmos"].fingers
+    pmos_finger_m: float = tables.UNITS["pmos"].width / tables.UNITS["pmos"].fingers
+
+    cx_squares = CX_SQUARES
+    rg_width_m = RHIGH_WIDTH
 
     @classmethod
     def from_values(cls, nmos_units, pmos_units, cx_f, cy_n_f, cy_p_f, rg_n_ohm, rg_p_ohm, level_n_v, level_p_v,
-                    current_n_a, current_p_a):
+                    current_n_a, current_p_a, nmos_finger_m=None, pmos_finger_m=None):
+        fingers = {name: _on_grid(value) for name, value in
+                   (("nmos_finger_m", nmos_finger_m), ("pmos_finger_m", pmos_finger_m)) if value is not None}
         return cls(int(nmos_units), int(pmos_units), cmim_side(cx_f / CX_SQUARES), cmim_side(cy_n_f),
                    cmim_side(cy_p_f), rhigh_length(rg_n_ohm), rhigh_length(rg_p_ohm), float(level_n_v),
-                   float(level_p_v), float(current_n_a), float(current_p_a))
+                   float(level_p_v), float(current_n_a), float(current_p_a), **fingers)
 
     @classmethod
     def from_mapping(cls, values, origin="the sizes"):
+        """The design of a sizes file or a trial. A file of the first release gives no finger widths,
+        and its units are then table units of the table's finger width; a file that gives one finger
+        width must give both."""
         names = [item.name for item in dataclasses.fields(cls)]
-        missing = [name for name in names if name not in values]
+        fingers = [name for name in FINGER_KEYS if name in values]
+        if len(fingers) == 1:
+            raise SearchError(f"{origin} give {fingers[0]} but not the other finger width")
+        missing = [name for name in names if name not in values and (fingers or name not in FINGER_KEYS)]
         if missing:
             raise SearchError(f"{origin} give no {', '.join(missing)}")
+        names = [name for name in names if name in values]
         for name in names:
             value = values[name]
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -209,6 +223,11 @@ class Design:
             if not RHIGH_LENGTH[0] <= value <= RHIGH_LENGTH[1]:
                 problems.append(f"{name} = {value * 1e6:g} um lies outside {RHIGH_LENGTH[0] * 1e6:g} to "
                                 f"{RHIGH_LENGTH[1] * 1e6:g} um")
+        for name in FINGER_KEYS:
+            value = getattr(self, name)
+            if not FINGER_M[0] <= value <= FINGER_M[1] or abs(value - _on_grid(value)) > 1e-12:
+                problems.append(f"{name} = {value * 1e6:g} um is not a finger width on the {GRID * 1e9:g} nm grid "
+                                f"from {FINGER_M[0] * 1e6:g} to {FINGER_M[1] * 1e6:g} um")
         for name in ("level_n_v", "level_p_v"):
             value = getattr(self, name)
             if not 0 < value <= 2.0:
@@ -242,6 +261,16 @@ class Design:
     def rg_p_ohm(self):
         return self.rg_p_length_m * RHIGH_OHM_PER_M
 
+    def units(self, kind):
+        return self.nmos_units if kind == "nmos" else self.pmos_units
+
+    def finger(self, kind):
+        return self.nmos_finger_m if kind == "nmos" else self.pmos_finger_m
+
+    def width(self, kind):
+        """Total width of one device of the type."""
+        return self.units(kind) * schematic.FINGERS * self.finger(kind)
+
     def draw_a(self):
         """Reference draw at ff_hot and 3.3 V."""
         return FF_HOT_DRAW * (CORE_CURRENT + self.current_n_a + self.current_p_a)
@@ -249,44 +278,33 @@ class Design:
     def mapping(self):
         return dataclasses.asdict(self)
 
-    def instance_changes(self):
-        """Parameters of each netlist instance that the design sets."""
-        nmos, pmos = tables.UNITS["nmos"], tables.UNITS["pmos"]
-        changes = {name: {"w": _micron(self.nmos_units * nmos.width), "ng": self.nmos_units * nmos.fingers}
-                   for name in NMOS}
-        changes |= {name: {"w": _micron(self.pmos_units * pmos.width), "ng": self.pmos_units * pmos.fingers}
-                    for name in PMOS}
-        changes |= {name: _square(self.cx_side_m, CX_SQUARES) for name in CX}
+    def passive_changes(self):
+        """Parameters of each passive instance of the netlist that the design sets."""
+        changes = {name: _square(self.cx_side_m, CX_SQUARES) for name in CX}
         changes |= {name: _square(self.cy_n_side_m, 1) for name in CY_N}
         changes |= {name: _square(self.cy_p_side_m, 1) for name in CY_P}
-        changes |= {name: {"w": _metres(RHIGH_WIDTH), "l": _metres(self.rg_n_length_m)} for name in RG_N}
-        changes |= {name: {"w": _metres(RHIGH_WIDTH), "l": _metres(self.rg_p_length_m)} for name in RG_P}
+        changes |= {name: {"w": schematic.metres(RHIGH_WIDTH), "l": schematic.metres(self.rg_n_length_m)}
+                    for name in RG_N}
+        changes |= {name: {"w": schematic.metres(RHIGH_WIDTH), "l": schematic.metres(self.rg_p_length_m)}
+                    for name in RG_P}
         return changes
 
 
-def _micron(value):
-    return f"{value * 1e6:.6g}u"
-
-
-def _metres(value):
-    return f"{value * 1e6:.6g}e-6"
-
-
 def _square(side, count):
-    return {"w": _metres(side), "l": _metres(side), "m": count}
+    return {"w": schematic.metres(side), "l": schematic.metres(side), "m": count}
 
 
 def design_of(netlist, level_n_v=bench.BIAS_N, level_p_v=bench.BIAS_P, current_a=replica.CURRENT):
     """The design that a netlist of rfdc_rect holds, with the bench bias for the levels."""
     cell = predict.read_cell(netlist)
-    units = {}
+    sizes = {}
     for device in cell.devices:
-        units.setdefault(device.kind, set()).add(round(device.width / tables.UNITS[device.kind].width))
+        sizes.setdefault(device.kind, set()).add((device.instances, device.width / (schematic.FINGERS * device.instances)))
     passives = {instance.name.upper(): instance for instance in cell.passives}
     missing = [name for name in CX + CY_N + CY_P + RG_N + RG_P if name.upper() not in passives]
-    if missing or any(len(found) != 1 for found in units.values()) or set(units) != {"nmos", "pmos"}:
+    if missing or any(len(found) != 1 for found in sizes.values()) or set(sizes) != {"nmos", "pmos"}:
         raise SearchError(f"{netlist} is not the rfdc_rect of the search (instances {', '.join(missing) or 'found'}, "
-                          f"device units {units})")
+                          f"device sizes {sizes})")
 
     def side(name):
         instance = passives[name.upper()]
@@ -298,9 +316,11 @@ def design_of(netlist, level_n_v=bench.BIAS_N, level_p_v=bench.BIAS_P, current_a
         for name in names:
             if passives[name.upper()].value("m") != count:
                 raise SearchError(f"{netlist}: {name} is not drawn as {count} squares")
-    return Design(units["nmos"].pop(), units["pmos"].pop(), side("XCxp"), side("XCyn1"), side("XCyp1"),
+    (nmos_units, nmos_finger), = sizes["nmos"]
+    (pmos_units, pmos_finger), = sizes["pmos"]
+    return Design(nmos_units, pmos_units, side("XCxp"), side("XCyn1"), side("XCyp1"),
                   passives["XRGN1"].value("l"), passives["XRGP1"].value("l"), level_n_v, level_p_v, current_a,
-                  current_a)
+                  current_a, _on_grid(nmos_finger), _on_grid(pmos_finger))
 
 
 def substitute(text, changes, error=SearchError):
@@ -321,14 +341,35 @@ def substitute(text, changes, error=SearchError):
     return "\n".join(lines) + "\n"
 
 
+def retype_devices(text, design, error=SearchError):
+    """The netlist text with its rectifier devices typed out again in the schematic's form for the design."""
+    lines, kept, inside, placed = text.splitlines(), [], False, False
+    for line in lines:
+        tokens = line.split()
+        word = tokens[0].lower() if tokens else ""
+        if word == ".subckt" and len(tokens) > 1 and tokens[1].lower() == "rfdc_rect":
+            inside = True
+        elif word == ".ends" and inside:
+            inside = False
+        if inside and word.startswith("x") and any(token.lower() in DEVICE_MODELS for token in tokens[1:]):
+            if not placed:
+                kept += schematic.device_lines(design)
+                placed = True
+            continue
+        kept.append(line)
+    if not placed:
+        raise error("the netlist holds no rectifier device of rfdc_rect to type out again")
+    return "\n".join(kept) + "\n"
+
+
 def write_netlist(design, source, path):
     source = Path(source)
     if not source.is_file():
         raise SearchError(f"no netlist {source}, make netlist writes it")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(f"* Generated by micawave size from {source.name}\n"
-                    + substitute(source.read_text(), design.instance_changes()))
+    text = retype_devices(substitute(source.read_text(), design.passive_changes()), design)
+    path.write_text(f"* Generated by micawave size from {source.name}\n" + text)
     return path
 
 
@@ -427,8 +468,7 @@ def slow_note(design, resistances, path, note=bench.NOTE, generator="micawave si
             else:
                 index = 0 if kind == "nmos" else 1
                 capacitance, width = GATE_ON[kind]
-                units = design.nmos_units if kind == "nmos" else design.pmos_units
-                gate = capacitance * units * tables.UNITS[kind].width / width
+                gate = capacitance * design.width(kind) / width
                 own = ((design.rg_n_ohm if kind == "nmos" else design.rg_p_ohm) + 2 * resistances[corner][index]) * (
                     (design.cy_n_f if kind == "nmos" else design.cy_p_f) + gate)
                 ratio = own / ((FIRST_CUT_RG + 2 * first[corner][index]) * (FIRST_CUT_CY + capacitance))
@@ -837,33 +877,12 @@ def read_sizes(path):
 
 # APPLY TO THE SCHEMATIC
 
-SCHEMATIC = ROOT / "xschem" / "rfdc_rect.sch"
-COMPONENT = re.compile(r"^C \{[^}]*\} [-\d.e+ ]+\{name=(\S+)\n(.*?)^\}", re.MULTILINE | re.DOTALL)
+SCHEMATIC = schematic.SCHEMATIC
 
 
-def apply(design, schematic=SCHEMATIC):
-    """Write the sizes into the attributes of the schematic's instances, and nothing else."""
-    schematic = Path(schematic)
-    if not schematic.is_file():
-        raise SearchError(f"no schematic {schematic}")
-    text = schematic.read_text()
-    changes = {name.removeprefix("X"): values for name, values in design.instance_changes().items()}
-    found = {match.group(1): match for match in COMPONENT.finditer(text)}
-    missing = [name for name in changes if name not in found]
-    if missing:
-        raise SearchError(f"{schematic} has no instance {', '.join(missing)}")
-    pieces, last = [], 0
-    for name in sorted(changes, key=lambda item: found[item].start(2)):
-        body_match = found[name]
-        body = body_match.group(2)
-        for key, value in changes[name].items():
-            pattern = re.compile(rf"^{key}=\S*$", re.MULTILINE)
-            if len(pattern.findall(body)) != 1:
-                raise SearchError(f"{schematic}: {name} gives {key} {len(pattern.findall(body))} times, "
-                                  "it must give it once")
-            body = pattern.sub(f"{key}={value}", body)
-        pieces += [text[last:body_match.start(2)], body]
-        last = body_match.end(2)
-    schematic.write_text("".join(pieces) + text[last:])
-    return schematic
-
+def apply(design, path=SCHEMATIC, generator="micawave apply"):
+    """Type out the rfdc_rect schematic of the design, every rectifier device in the schematic's form."""
+    try:
+        return schematic.write(design, generator, path)
+    except schematic.SchematicError as error:
+        raise SearchError(str(error)) from None

@@ -59,6 +59,24 @@ def test_rows_medians_and_projection_by_hand(tmp_path, capsys):
     assert float(left) == pytest.approx(60 - budget, abs=0.05)
 
 
+def test_projection_at_a_measured_cost_of_another_cell_by_hand(tmp_path, capsys):
+    for name, text in zip((TT, SS), [rf_log(200, 14.0), rf_log(400, 28.0)]):
+        write_run(tmp_path, "rf_rect", name, text)
+    write_run(tmp_path, "psrr_rect", "tt_vdc_2.0", "cpu_s = 12.0\n")
+    assert ci_times.main([str(tmp_path), "rf_rect", "psrr_rect", "--cycle-ms", "searched=250"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    hand = ((115 * 480 + 5 * 1200) * 0.250 + 135 * 12) / 2 / 60
+    assert float(printed["projected_rf_psrr_neighbour_minutes_on_2_cores_searched_top_factor_1"]) == pytest.approx(
+        hand, abs=0.05)
+
+
+@pytest.mark.parametrize("text", ["searched", "searched=", "searched=fast", "=250", "searched=0", "searched=-3",
+                                  "searched=inf"])
+def test_a_garbled_measured_cost_fails(text):
+    with pytest.raises(SystemExit, match="is not NAME=MS"):
+        ci_times.measured_costs([text])
+
+
 # CYCLE BUDGET AND MEDIAN AIM
 
 @pytest.mark.parametrize("largest, met, over", [(480, "True", "0"), (481, "False", "1")])

@@ -178,9 +178,8 @@ def test_an_unknown_device_fails():
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("XMn1 xp gn1 gnd gnd", "XMn1 xp gn1 gnd xp", "bulk"),
-    ("w=10u l=0.45u ng=4", "w=11u l=0.45u ng=4", "table units"),
-    ("w=10u l=0.45u ng=4", "w=10u l=0.5u ng=4", "long"),
+    ("XMn1_1 xp gn1 gnd gnd", "XMn1_1 xp gn1 gnd xp", "bulk"),
+    ("XMn1_1 xp gn1 gnd gnd sg13_hv_nmos w=5u l=0.45u", "XMn1_1 xp gn1 gnd gnd sg13_hv_nmos w=5u l=0.5u", "long"),
 ])
 def test_a_device_the_tables_do_not_hold_fails(tmp_path, old, new, message):
     text = (CASES / "rfdc_rect.spice").read_text()
@@ -189,6 +188,33 @@ def test_a_device_the_tables_do_not_hold_fails(tmp_path, old, new, message):
     path.write_text(text.replace(old, new, 1))
     with pytest.raises(predict.PredictError, match=message):
         predict.read_cell(path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XMp1_1 xp gp1 vout vout sg13_hv_pmos w=10u l=0.45u ng=2 m=1",
+     "XMp1 xp gp1 vout vout sg13_hv_pmos w=250u l=0.45u ng=50 m=1", r"xmp1 \(250 um in 50 fingers, m = 1\)"),
+    ("XMp1_1 xp gp1 vout vout sg13_hv_pmos w=10u l=0.45u ng=2 m=1",
+     "XMp1_1 xp gp1 vout vout sg13_hv_pmos w=5u l=0.45u ng=1 m=1", r"xmp1_1 \(5 um in 1 fingers, m = 1\)"),
+    ("XMn1_1 xp gn1 gnd gnd sg13_hv_nmos w=5u l=0.45u ng=2 m=1",
+     "XMn1_1 xp gn1 gnd gnd sg13_hv_nmos w=5u l=0.45u ng=2 m=2", r"xmn1_1 \(5 um in 2 fingers, m = 2\)"),
+    ("XMp2_2 xn gp2 vout vout sg13_hv_pmos w=10u l=0.45u ng=2 m=1",
+     "XMp2_2 xn gp2 vout vout sg13_hv_pmos w=25u l=0.45u ng=2 m=1", r"xmp2_2 \(25 um in 2 fingers, m = 1\)"),
+])
+def test_a_device_out_of_the_schematic_form_is_refused_with_its_size(tmp_path, old, new, message):
+    text = (CASES / "rfdc_rect.spice").read_text()
+    assert old in text
+    path = tmp_path / "rfdc_rect.spice"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(predict.PredictError, match=message + " is not in the schematic's form"):
+        predict.read_cell(path)
+
+
+def test_the_instances_of_a_device_are_read_as_one_device():
+    devices = {device.name: device for device in predict.read_cell(CASES / "rfdc_rect.spice").devices}
+    assert sorted(devices) == ["mn1", "mn2", "mp1", "mp2"]
+    assert devices["mp1"].width == pytest.approx(20e-6) and devices["mp1"].instances == 2
+    assert (devices["mn2"].drain, devices["mn2"].gate, devices["mn2"].source) == ("xn", "gn2", "0")
+    assert devices["mn2"].width == pytest.approx(10e-6)
 
 
 def test_missing_tables_fail(tmp_path):

@@ -1,6 +1,5 @@
 import dataclasses
 import math
-import shutil
 import sqlite3
 from pathlib import Path
 
@@ -264,9 +263,10 @@ def test_values_place_sizes_on_the_grid():
 
 
 @pytest.mark.parametrize("name,inside,outside", [
-    ("nmos_units", 32, 33), ("pmos_units", 1, 0), ("cy_n_side_m", 1.14e-6, 1.13e-6), ("cx_side_m", 60e-6, 60.01e-6),
+    ("nmos_units", 32, 33), ("pmos_units", 1, 0), ("cy_n_side_m", 1.15e-6, 1.14e-6), ("cx_side_m", 60e-6, 60.01e-6),
     ("rg_p_length_m", 500e-6, 500.01e-6), ("rg_n_length_m", 2e-6, 1.99e-6), ("current_n_a", 1e-6, 1.01e-6),
-    ("level_p_v", 2.0, 2.01)])
+    ("level_p_v", 2.0, 2.01), ("nmos_finger_m", 0.3e-6, 0.29e-6), ("pmos_finger_m", 20e-6, 20.01e-6),
+    ("pmos_finger_m", 5.01e-6, 5.005e-6)])
 def test_a_size_just_past_its_range_fails(name, inside, outside):
     design(**{name: inside}).check()
     with pytest.raises(search.SearchError, match=name):
@@ -292,6 +292,29 @@ def test_a_sizes_file_round_trips_and_a_garbled_or_missing_one_fails(tmp_path):
     path.write_text(search.sizes_text(design(), "a test").replace("pmos_units = 2", 'pmos_units = "two"'))
     with pytest.raises(search.SearchError, match="pmos_units = 'two' is not a finite number"):
         search.read_sizes(path)
+
+
+def test_a_sizes_file_of_the_first_release_takes_the_table_finger_widths(tmp_path):
+    path = tmp_path / "sizes.toml"
+    text = search.sizes_text(design(), "a test")
+    path.write_text(text.replace("nmos_finger_m = 2.5e-06\n", "").replace("pmos_finger_m = 5e-06\n", ""))
+    found = search.read_sizes(path)
+    assert (found.nmos_finger_m, found.pmos_finger_m) == (2.5e-6, 5e-6)
+    assert found.width("pmos") == pytest.approx(20e-6)
+    path.write_text(text.replace("pmos_finger_m = 5e-06\n", ""))
+    with pytest.raises(search.SearchError, match="nmos_finger_m but not the other finger width"):
+        search.read_sizes(path)
+    path.write_text(text.replace("pmos_finger_m = 5e-06", 'pmos_finger_m = "5u"'))
+    with pytest.raises(search.SearchError, match="pmos_finger_m = '5u' is not a finite number"):
+        search.read_sizes(path)
+
+
+def test_a_finger_width_enters_the_width_and_the_netlist(tmp_path):
+    chosen = design(nmos_units=3, pmos_units=10, pmos_finger_m=12.5e-6)
+    assert chosen.width("pmos") == pytest.approx(250e-6) and chosen.width("nmos") == pytest.approx(15e-6)
+    text = search.write_netlist(chosen, SCHEMATIC_NETLIST, tmp_path / "rfdc_rect.spice").read_text()
+    lines = [line for line in text.splitlines() if line.startswith("XMp2_")]
+    assert lines == [f"XMp2_{index} xn gp2 vout vout sg13_hv_pmos w=25u l=0.45u ng=2 m=1" for index in range(1, 11)]
 
 
 def test_a_design_netlist_reads_back_through_the_predictor(tmp_path):
@@ -413,36 +436,6 @@ def test_a_smaller_cy_and_rg_shorten_the_gate_modes(tmp_path):
 
 
 # APPLY
-
-def test_apply_writes_only_the_sizes_into_the_schematic(tmp_path):
-    schematic = tmp_path / "rfdc_rect.sch"
-    shutil.copy(search.SCHEMATIC, schematic)
-    before = schematic.read_text().splitlines()
-    chosen = design(nmos_units=3, pmos_units=5, cy_n_side_m=4.42e-6, rg_p_length_m=120e-6)
-    search.apply(chosen, schematic)
-    after = schematic.read_text().splitlines()
-    assert len(before) == len(after)
-    changed = [(old, new) for old, new in zip(before, after) if old != new]
-    assert all(old.split("=")[0] == new.split("=")[0] and old.split("=")[0] in ("w", "l", "ng", "m")
-               for old, new in changed)
-    assert ("w=10u", "w=15u") in changed and ("ng=4", "ng=6") in changed and ("w=20u", "w=50u") in changed
-    assert sum(1 for pair in changed if pair == ("l=68e-6", "l=120e-6")) == 2
-    assert sum(1 for pair in changed if pair == ("w=18.2e-6", "w=4.42e-6")) == 2
-
-
-def test_apply_refuses_a_schematic_without_an_instance_or_with_a_key_twice(tmp_path):
-    schematic = tmp_path / "rfdc_rect.sch"
-    text = search.SCHEMATIC.read_text()
-    schematic.write_text(text.replace("name=Rgp2", "name=Rgq2"))
-    with pytest.raises(search.SearchError, match="has no instance Rgp2"):
-        search.apply(design(), schematic)
-    assert schematic.read_text() == text.replace("name=Rgp2", "name=Rgq2")
-    schematic.write_text(text.replace("name=Mn1\nl=0.45u\n", "name=Mn1\nl=0.45u\nw=10u\n"))
-    with pytest.raises(search.SearchError, match="Mn1 gives w 2 times"):
-        search.apply(design(), schematic)
-    with pytest.raises(search.SearchError, match="no schematic"):
-        search.apply(design(), tmp_path / "missing.sch")
-
 
 # THE ACCEPTED DESIGN OF MAKE SEARCH
 

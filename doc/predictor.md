@@ -10,7 +10,7 @@ The nodes that no device touches (`rfp`, `rfn`, `vbn`, `vbp`) are eliminated at 
 
 ## Device charges
 
-The tables hold the drain current and the capacitances Cgg, Cgd, Cdg and Cdd of one unit. The gate and drain charges are integrated from the capacitances with their own voltage last, so that Cgg and Cdd hold within 1 % where the cubic fit of the charge allows and the current of a periodic charge has no mean. The capacitance tables are not exactly derivatives of one charge, so the transcapacitance Cdg of the integrated drain charge lies up to 1.3 fF from its table, p95 0.57 fF of a unit, in the part of the plane the rectifier uses (review P1). Each device must be a whole number of table units with its bulk on its source.
+The tables hold the drain current and the capacitances Cgg, Cgd, Cdg and Cdd of one unit. The gate and drain charges are integrated from the capacitances with their own voltage last, so that Cgg and Cdd hold within 1 % where the cubic fit of the charge allows and the current of a periodic charge has no mean. The capacitance tables are not exactly derivatives of one charge, so the transcapacitance Cdg of the integrated drain charge lies up to 1.3 fF from its table, p95 0.57 fF of a unit, in the part of the plane the rectifier uses (review P1). The instances of one device share drain, gate and source and are read as one device of their summed width. Each instance must be in the schematic's form at the table's finger width (two fingers of 2.5 um NMOS or 5 um PMOS, no `m=`), with its bulk on its source. The kit puts a gate, bulk and well resistance on every instance, which the tables do not hold, so another form or finger width is refused with its name, width and finger count until the predictor models that network.
 
 ## Solver
 

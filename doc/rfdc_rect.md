@@ -210,7 +210,7 @@ The floor plan holds these sizes:
 | Side of a square | 1.145 to 60 um, its own for Cx, Cyn and Cyp |
 | Rg | 2 to 500 um |
 
-The least side is 1.145 um, not the kit's 1.14 um, because a square of 1.14 um holds 1.2996 um2 of MIM and the kit's DRC fails it under MIM.f (1.30 um2). The search allows sides down to 1.14 um, so a design at that bound would be refused.
+The least side is 1.145 um, not the kit's 1.14 um, because a square of 1.14 um holds 1.2996 um2 of MIM and the kit's DRC fails it under MIM.f (1.30 um2). The search holds its sides to 1.15 um and up on its 10 nm grid.
 
 The cell is mirror-symmetric about the vertical axis between `rfp` and `rfn` but for the channel. Because the A and B units alternate, every drain and gate meets its bus at a unit whose mirror image is wired to the other bus of the pair. `make symmetry` (`layout/symmetry.py`) compares the layout with its mirror image. Every device layer, Metal1, Metal2, Via1 and Via2 match exactly, and on the first cut the differences lie on three routing layers alone:
 
