@@ -11,7 +11,7 @@ CELLS := rfdc_rect
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all run search test netlist layout picture tables tables-check extract replica match time-step rf psrr unbiased slow-nodes study bias-study steady-benchmark settle-grid settle-cases firstcut-study predict-study predict-benchmark ci-times device-forms device-forms-first-cut symmetry pytest signoff-report table-vi steady signoff venv clean
+.PHONY: all run search test netlist layout picture tables tables-check extract replica match time-step rf psrr unbiased slow-nodes study bias-study steady-benchmark settle-grid settle-cases firstcut-study predict-study predict-benchmark ci-times device-forms-match device-forms device-forms-first-cut symmetry pytest signoff-report table-vi steady signoff venv clean
 
 all: netlist layout
 
@@ -96,15 +96,21 @@ rf: venv extract
 psrr: venv extract
 	$(PYTHON) -m micawave.bench psrr --netlist build/extracted/rfdc_rect.spice
 
-# The extracted netlist of the design goes in FORMS_EXTRACTED; make extract writes the first cut's
+# FORMS_EXTRACTED is the extracted netlist of the design of FORMS_SIZES, drawn and extracted as
+# make layout and make extract do for the schematic typed out from it. device-forms-match sizes the
+# matches of both binding points on it, and device-forms runs behind the committed ones.
 FORMS_SIZES := benches/search.toml
 FORMS_EXTRACTED := build/study/device_forms/accepted_extracted.spice
+FORMS_MATCH := benches/study/device_forms_match.toml
+device-forms-match: venv netlist tables
+	@mkdir -p build/study/device_forms
+	$(PYTHON) benches/study/device_forms.py match --sizes $(FORMS_SIZES) --extracted $(FORMS_EXTRACTED) \
+		$(FORMS_START:%=--start %)
+
 device-forms: venv netlist tables
 	@mkdir -p build/study/device_forms
-	test -f build/study/device_forms/match.toml || $(PYTHON) benches/study/device_forms.py match \
-		--sizes $(FORMS_SIZES) --extracted $(FORMS_EXTRACTED)
 	set -o pipefail; $(PYTHON) benches/study/device_forms.py run --sizes $(FORMS_SIZES) --extracted $(FORMS_EXTRACTED) \
-		| tee build/study/device_forms/forms.txt
+		--match $(FORMS_MATCH) | tee build/study/device_forms/forms.txt
 
 device-forms-first-cut: venv netlist extract
 	@mkdir -p build/study/device_forms_first_cut

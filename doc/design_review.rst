@@ -848,3 +848,96 @@ their schematics. The note "Search of the rfdc_rect sizes" gives the figures.
      - medium
      - The distance of such a device is left out and the figures are kept.
      - ``test_a_device_that_does_not_rectify_leaves_the_figures_standing``.
+
+Review of the held start and the repeated units
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The searched core of 25 PMOS units a side costs 158 ms a cycle on its schematic, so the
+       115 rf runs at 480 cycles alone take about 73 minutes on two cores. The area tie-break
+       acts only within the stated error of the best PCE.
+     - high
+     - The finger width of each type is a size of the design, which ``micawave apply`` writes
+       and the layout generator draws, so fewer and wider units can keep the bulk loss. The
+       search holds the PSP instance count of the core to a bound from the CI time table.
+     - The design, the schematic and the layout take the finger width
+       (``test_a_finger_width_enters_the_width_and_the_netlist``, ``tests/test_floorplan.py``
+       from 0.3 to 20 um). The CI time table gives the measured cost of a cycle of the
+       extracted first cut and of the extracted accepted design (85.5 and 333.8 ms). The bound in the
+       search is not built yet (issue "The search over seeds, and the accepted core").
+   * - U2
+     - A held filter node makes each step of a gate on its own current times Rg + R_bias
+       multiply the gate error by -R_bias/Rg, about -27 on the NMOS gates of the searched core.
+     - high
+     - One linear DC solve of the bias distribution gives every gate and filter level.
+     - Not covered. The start that holds every slow node in one run is not built yet.
+   * - U3
+     - The pulsed neighbour run starts from the rf state settled without pulses, so ``vout``
+       steps by 43 to 56 mV at 0 dBm and its first window cannot settle.
+     - medium
+     - The held start adds the mean current of the pulses and judges from the second load
+       period on.
+     - Not covered. The neighbour bench is not built yet.
+   * - U4
+     - The start would have been tuned and gridded with each device as one instance, which
+       signoff never runs, and the searched core reads 64.3 % as one 50-finger instance and
+       75.7 % as 25 two-finger instances.
+     - medium
+     - Every rectifier device of the schematic is typed out as repeated instances of two
+       fingers, the form chosen against the extracted cell, before the start is tuned on it.
+       The predictor refuses another form until it models the network of each instance.
+     - ``make device-forms`` and ``make device-forms-first-cut`` (note "rfdc_rect", Schematic
+       form), ``test_xschem_netlists_the_typed_out_devices_of_the_accepted_design``,
+       ``test_another_form_fails`` and
+       ``test_a_device_out_of_the_schematic_form_is_refused_with_its_size``. The first cut under
+       signoff in CI is drawn from this schematic.
+
+Schematic form
+--------------
+
+These cases were found while the rectifier devices were drawn in the schematic's form and the
+generator was made to draw any design. The note "rfdc_rect" (Schematic form, Layout) gives the
+figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Behind the match sized on the extracted cell, no schematic form comes within 1 point of
+       PCE and 2 % of ``vout`` of it. The extracted wiring and the devices at pre_layout = 0
+       move the input impedance, and the match of the -10 dBm point (loaded Q of 22 and 29) turns that
+       into 23 to 27 points of PCE on the first cut and 33 points on the accepted design.
+     - medium
+     - The form is chosen on the devices alone, each form put into the extracted netlist with its
+       wiring and pre_layout = 0 kept. The schematic is compared with signoff only behind a
+       match sized on its own impedance, as the search does. Listed.
+     - ``make device-forms``, ``miss:schematic_behind_the_extracted_match_in_every_form``.
+   * - F2
+     - The kit's least MIM square of 1.14 um holds 1.2996 um2 and fails MIM.f (1.30 um2), and
+       the search allowed it.
+     - low
+     - The generator draws squares from 1.145 um, and the search holds its sides to 1.15 um on
+       its 10 nm grid.
+     - ``tests/test_floorplan.py`` (``cyp_side_1_14``) and
+       ``test_a_size_just_past_its_range_fails``.
+   * - F3
+     - A row of 20 um fingers with its tap row on one side only puts the far end of the active
+       over 20 um from its tie, against LU.a.
+     - medium
+     - A row whose fingers are wider than 15 um gets a second tap row on its channel side.
+     - The kit DRC on the design of every size at its largest (note "rfdc_rect", Layout).

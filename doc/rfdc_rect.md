@@ -22,12 +22,12 @@
 
 ## First-cut sizes
 
-The sizes are a hand first cut. The Optuna search will replace them through `micawave apply`, and the schematic stays the one source of sizes because the layout generator reads them from the netlist that xschem writes.
+The sizes are a hand first cut, written by hand in `benches/first_cut.toml` in the form of the sizes file that `micawave size` writes. `micawave apply --sizes benches/first_cut.toml` types out `xschem/rfdc_rect.sch` from it, and the schematic names that command on its own text line. The search will replace the sizes through the same command. The schematic stays the one source of sizes for the layout, because the layout generator reads them from the netlist that xschem writes, and a test holds the committed schematic to what its command types out.
 
 | Device | Value | Reason |
 |---|---|---|
-| Mn1, Mn2 (sg13_hv_nmos) | W = 10 um, L = 0.45 um, 4 fingers | Shortest 3.3 V channel, for the least series resistance per unit of gate capacitance |
-| Mp1, Mp2 (sg13_hv_pmos) | W = 20 um, L = 0.45 um, 4 fingers | Twice the NMOS width for about the same on-conductance at the lower hole mobility, so both half cycles see a similar path. The PMOS could take 0.40 um, but one length keeps the pairs alike. |
+| Mn1, Mn2 (sg13_hv_nmos) | W = 10 um, L = 0.45 um, 4 fingers of 2.5 um as two instances of two fingers | Shortest 3.3 V channel, for the least series resistance per unit of gate capacitance |
+| Mp1, Mp2 (sg13_hv_pmos) | W = 20 um, L = 0.45 um, 4 fingers of 5 um as two instances of two fingers | Twice the NMOS width for about the same on-conductance at the lower hole mobility, so both half cycles see a similar path. The PMOS could take 0.40 um, but one length keeps the pairs alike. |
 | Cxp, Cxn (cap_cmim) | 4 units of 18.2 x 18.2 um, 2.0 pF | 88 Ohm at 900 MHz, under 4 % of the 4.7 kOhm differential input reactance of the cell at -10 dBm |
 | Cyn1, Cyn2, Cyp1, Cyp2 (cap_cmim) | 18.2 x 18.2 um, 0.50 pF | 12 to 24 times the gate capacitance of the PMOS (21 to 42 fF) and 22 to 44 times that of the NMOS (11 to 22 fF), so over 90 % of the input swing reaches the gate |
 | Rgn1, Rgn2, Rgp1, Rgp2 (rhigh) | w = 0.5 um, l = 68 um, 220 kOhm at tt | The low end of the 200 kOhm to 1 MOhm range, for the PSRR trade-off below |
@@ -35,6 +35,64 @@ The sizes are a hand first cut. The Optuna search will replace them through `mic
 Rg sets two things that pull apart. With RF off, `rfp` and `rfn` carry 0.2 to 0.4 of any ripple on `vout`, and each gate picks it up through Cy. For 40 dB at 10 kHz the ripple share times w Cy times the impedance of the gate's DC path must stay at or below 0.005. With Cy = 0.5 pF and a share of 0.4 that bounds the path at 400 kOhm, and about 240 kOhm of it will be the diode-connected replica of `rfdc_gate` (n Vt / I with n = 1.4 at 150 nA). Rg should therefore be small. Rg also dissipates the RF gate swing, Vg^2 / (2 Rg) per gate, which is 2.3 uW at a 1 V gate amplitude and 220 kOhm, a loss that counts at -10 dBm. We take 220 kOhm, which lies about 15 % over the 400 kOhm path bound at the worst share of 0.4 and within it at 0.3. The psrr bench and the PSRR constraint of the search will settle the value.
 
 Cx and Cy use one square unit, so the two arrays are regular and every capacitor sees the same edge.
+
+## Schematic form
+
+Every rectifier device is drawn in the schematic as repeated instances of two fingers, one for each two-finger unit of the layout, with no `m=`. `micawave apply` types them out from the unit count and the finger width of each type (`micawave/schematic.py`), and names them `Mn1_1`, `Mn1_2` and so on. The netlist reader of the layout and the predictor read the instances of one device as one and refuse any other form.
+
+The form matters because of what the extraction and the kit model do with an instance. The extraction gives every finger its own PSP instance at pre_layout = 0, with half of the inner diffusion as its drain and the whole outer one as its source. The kit model puts a gate resistance and a bulk and a well resistance on every instance (rshg, rgo, rbulko and rwello), fixed per instance and not scaled by the finger count. A two-finger instance of the kit carries exactly the diffusion areas and perimeters of a layout unit, so it differs from the two extracted fingers of that unit only in that its network serves both of them.
+
+We chose the form against the extracted cell with `make device-forms` (`benches/study/device_forms.py`). It runs the settled rf bench at tt at both binding points behind matches sized on the extracted cell, with the design's own gate bias at tt, on the extracted netlist and on netlists of the same design with every device in one of these forms:
+
+| Form | Instances of a device |
+|---|---|
+| `one` | one instance of every finger, the form of the first release |
+| `two` | one instance of two fingers for each layout unit, the chosen form |
+| `two_12u5` | instances of two 12.5 um fingers for the PMOS, the same width |
+| `single_12u5` | instances of one 12.5 um finger for the PMOS |
+| `single` | one instance for each finger, with the kit's own diffusions of a lone finger |
+| `layout` | one instance for each finger, with the diffusions of the layout written out by the study |
+
+Each form runs twice. On the schematic (`schematic_`) it sits among the schematic's passives with no wiring, at pre_layout = 1 as the schematic has it. Put into the extracted netlist (`wired_`), it replaces the extracted devices and keeps their wiring and pre_layout = 0, so that it differs from the extracted cell by the form of its devices alone. The diffusions that the study writes for the `layout` form are those that Magic extracts, 0.95 um2 and 5.38 um of drain and 1.7 um2 and 10.68 um of source for a 5 um finger (`test_the_layout_form_writes_the_diffusions_that_the_extraction_gives`).
+
+The table gives the accepted design of `benches/search.toml` (trial 283 of `make search`, each PMOS 25 units of two 5 um fingers, each NMOS one unit of two 2.5 um fingers), drawn by the present generator and extracted (234.04 x 55.34 um, clean in DRC and LVS). Its matches were sized on the extracted cell by `benches/study/device_forms.py match` (the command of `make device-forms-match`) and are kept in `benches/study/device_forms_match.toml`. From the match that the search predicted, the -10 dBm point did not settle within eight restarts, so it was started again from the section that an earlier sizing had reached on the same design drawn by an earlier commit of the generator (its Rg cut into other segments), and the file names both starts. The matches are 64.85 nH and 131.0 fF for 238.4 - j1587.2 Ohm at 0 dBm, 127.16 nH and 17.5 fF for 67.9 - j1676.1 Ohm at -10 dBm. Every run had up to eight restarts and final runs of 400 cycles, because the PMOS gate mode of this core outlasts the bench's budget (review O1), and a run that was not settled after them gives no figure. The figures are from `benches/study/device_forms.py run` behind those matches, the command of `make device-forms`, in the session of this change.
+
+| Netlist | PSP instances | PCE at 0 dBm | `vout` at 0 dBm | Largest terminal voltage at 0 dBm | PCE at -10 dBm | `vout` at -10 dBm |
+|---|---|---|---|---|---|---|
+| extracted | 104 | 73.90 % | 2.7184 V | 3.341 V | 34.78 % | 1.8651 V |
+| `schematic_one` | 4 | 37.64 % | 1.9401 V | 2.404 V | not settled | |
+| `schematic_two` | 52 | 43.88 % | 2.0947 V | 2.517 V | 1.87 % | 0.4320 V |
+| `schematic_two_12u5` | 22 | 43.45 % | 2.0844 V | 2.511 V | 1.82 % | 0.4265 V |
+| `schematic_single_12u5` | 44 | 57.57 % | 2.3994 V | 2.861 V | not settled | |
+| `schematic_single` | 104 | 58.06 % | 2.4095 V | 2.875 V | not settled | |
+| `schematic_layout` | 104 | 44.24 % | 2.1033 V | 2.527 V | 1.85 % | 0.4295 V |
+| `wired_one` | 4 | 67.29 % | 2.5941 V | 3.247 V | 30.34 % | 1.7419 V |
+| `wired_two` | 52 | 73.70 % | 2.7147 V | 3.336 V | 34.68 % | 1.8622 V |
+| `wired_single` | 104 | not settled | | | 8.56 % | 0.9250 V |
+| `wired_layout` | 104 | 73.90 % | 2.7184 V | 3.341 V | 34.78 % | 1.8651 V |
+| `wired_two_pre_layout` | 52 | 58.12 % | 2.4109 V | 2.916 V | not settled | |
+
+A cycle of the plain transient at 0 dBm costs 333.8 ms on the extracted accepted design, 159.6 ms on its schematic in the two-finger form, 85.5 ms on the extracted first cut and 29.5 ms on its schematic, each the median of three runs of 100 cycles on one core of a quiet machine (`benches/cycle_cost.py`). The runs of the table itself ran eight at a time and read 310 to 345 ms a cycle on the extracted cell.
+
+Behind the same match no schematic form comes within 1 point of PCE and 2 % of `vout` of the extracted cell at either point, on the first cut or on the accepted design. The extraction adds the wiring capacitance and drops the device capacitance that pre_layout = 1 estimates, and the match of the -10 dBm point, with a loaded Q of 22 on the first cut and 29 on the accepted design, turns that shift of the input impedance into tens of points of PCE. On the accepted design at 0 dBm the two-finger form loses 15.6 points when only pre_layout goes back to 1 in the extracted wiring (`wired_two_pre_layout`), and another 14.2 points when the wiring goes as well (`schematic_two`), so both shares are large. The schematic is therefore compared with signoff only behind a match sized on its own impedance, as the search sizes its own match on the prediction, and the miss stays listed as `miss:schematic_behind_the_extracted_match_in_every_form`.
+
+With the wiring held, the form of the devices alone decides, and there the two-finger form reads within 0.20 points of PCE and 0.15 % of `vout` of the extracted cell at both points, where the one-instance form of the first release reads 6.6 and 4.4 points low, because one instance sends the gate-to-bulk charge of 50 fingers through the bulk resistance of one. The one-finger instances with the layout's diffusions read the extracted cell exactly, and those with the kit's own diffusions of a lone finger read far off, because every drain then carries a whole outer diffusion. We take the two-finger form. It meets the tolerance on both designs, it is the unit that the layout draws, so the schematic and the layout count the same units, and it holds half the PSP instances of the one-finger form, so the search's confirmation runs cost half as much (160 against about 330 ms a cycle on the accepted design).
+
+On the first cut the forms differ less, because each device holds only four fingers. `make device-forms-first-cut` runs the same comparison behind `benches/match.toml` with the bench bias of the rf_rect rows (0.4 V behind the replica resistances of `benches/replica.toml`):
+
+| Netlist | PSP instances | PCE at 0 dBm | `vout` at 0 dBm | PCE at -10 dBm | `vout` at -10 dBm | CPU a cycle |
+|---|---|---|---|---|---|---|
+| extracted | 16 | 65.52 % | 2.5596 V | 35.30 % | 1.8788 V | 89 to 91 ms |
+| `schematic_one`, before the change | 4 | 60.10 % | 2.4515 V | 8.45 % | 0.9190 V | 18 to 22 ms |
+| `schematic_two`, after the change | 8 | 60.93 % | 2.4685 V | 8.99 % | 0.9481 V | 31 to 33 ms |
+| `schematic_single` | 16 | 62.82 % | 2.5064 V | 12.08 % | 1.0989 V | 54 to 55 ms |
+| `schematic_layout` | 16 | 61.93 % | 2.4887 V | 10.13 % | 1.0065 V | 52 to 54 ms |
+| `wired_one` | 4 | 64.99 % | 2.5493 V | 34.68 % | 1.8622 V | 52 to 56 ms |
+| `wired_two` | 8 | 65.34 % | 2.5561 V | 35.10 % | 1.8734 V | 62 to 64 ms |
+| `wired_single` | 16 | 65.44 % | 2.5581 V | 34.74 % | 1.8640 V | 84 to 88 ms |
+| `wired_layout` | 16 | 65.52 % | 2.5596 V | 35.30 % | 1.8788 V | 82 to 85 ms |
+
+The `wired_layout` netlist reads the extracted cell to the last digit, which confirms that the study puts the layout's devices back as the extraction wrote them. The schematic of the first cut moves from 60.10 to 60.93 % at 0 dBm and from 0.919 to 0.948 V at -10 dBm with the change, behind the extracted match. The CPU times were read on eight cores with every core busy, and a cycle of the extracted cell cost 91 ms there against 67 to 69 ms in a signoff run on a quiet machine (note "CI time table").
 
 ## Unbiased start
 
@@ -75,6 +133,8 @@ No level brings every terminal within 3.3 V on this cut, so vterm_0dbm waits for
 ## Benches
 
 Both benches hold the extracted `rfdc_rect` under signoff and the xschem netlist or the extracted netlist while designing. signoff knows them as `rf_rect` and `psrr_rect`, because the locked rows name benches `rf` and `psrr` on `rfdc_top`, and a bench on `rfdc_rect` cannot measure them.
+
+The bias sweep above, the time-step table and the unbiased runs below were made on the first cut as the generator of the earlier floor plan drew it, in which the NMOS and PMOS rows shared their columns. The figures of the signoff run (Figures on the extracted cell) and the match are from the present floor plan, on which the binding figures moved by under 0.1 points and 0.2 %.
 
 ### rf bench
 
@@ -132,11 +192,11 @@ The table gives the figures of the extracted cell from the `signoff run signoff/
 
 | Corner | `psrr_10k_db` (PMOS) | NMOS at 10 kHz | `psrr_1m_db` (PMOS) | NMOS at 1 MHz | Share s at 10 kHz |
 |---|---|---|---|---|---|
-| tt | 32.25 | 92.2 to 93.4 dB | 0.84 | 68.3 to 69.9 dB | 1.1e-6 |
-| ss_cold | 31.75 | 115.5 to 115.9 dB | 0.75 | 85.8 to 86.3 dB | 8.8e-7 |
-| ff_hot | 32.68 to 32.71 | 75.2 to 75.4 dB | 0.99 to 1.00 | 39.0 to 40.2 dB | 2.7e-6 to 2.9e-6 |
+| tt | 32.22 to 32.23 | 93.5 to 94.7 dB | 0.84 | 69.6 to 71.2 dB | 1.1e-6 |
+| ss_cold | 31.73 | 120.9 to 121.4 dB | 0.75 | 86.9 to 87.4 dB | 8.8e-7 |
+| ff_hot | 32.66 to 32.68 | 76.3 to 76.5 dB | 0.98 to 0.99 | 40.1 to 41.2 dB | 2.7e-6 to 2.9e-6 |
 
-At ss_cold the bench reads 31.75 dB against the hand bound of 32.0 dB. The 0.25 dB between them is the wiring capacitance of the extracted gates, and on the schematic the bench reads 31.90 dB. Both rows are stretch rows of our own while the first cut misses them, and both stand in `signoff/pending` as misses.
+At ss_cold the bench reads 31.73 dB against the hand bound of 32.0 dB. The 0.27 dB between them is the wiring capacitance of the extracted gates, and on the schematic the bench reads 31.90 dB. Both rows are stretch rows of our own while the first cut misses them, and both stand in `signoff/pending` as misses.
 
 The first cut therefore misses psrr_10k by about 8 dB. A fix needs the PMOS path below 145 kOhm at ss_cold for Cy of 0.549 pF, which the replica alone exceeds. In the block the filter capacitor of `rfdc_gate` returns to `vout` and shorts the replica at 10 kHz, which leaves Rg, and Rg x Cy must then stay below 80 ns at ss_cold, less than half of the 176 ns of the first cut. At 1 MHz 1/(w Cy) is below the gate path, so the PMOS gate follows the grounded input and psrr_1m reads about 1 dB, which no size of Rg mends.
 
@@ -146,18 +206,18 @@ The first cut therefore misses psrr_10k by about 8 dB. A fix needs the PMOS path
 
 | Row | tt | ss_cold | ff_hot | sf_hot | fs_cold | Limit |
 |---|---|---|---|---|---|---|
-| `rect_pce_0dbm` | 65.47 % | 67.53 % | 62.81 % | | | at least 45 % |
-| `rect_vout_m10dbm` | 1.875 V | 1.985 V | 1.718 V | | | at least 1.0 V |
-| `rect_ripple_0dbm` (stretch) | 1.037 % | 1.007 % | 1.079 % | | | at most 2 % |
+| `rect_pce_0dbm` | 65.51 % | 67.56 % | 62.87 % | | | at least 45 % |
+| `rect_vout_m10dbm` | 1.879 V | 1.989 V | 1.721 V | | | at least 1.0 V |
+| `rect_ripple_0dbm` (stretch) | 1.034 % | 1.003 % | 1.077 % | | | at most 2 % |
 | `vterm_0dbm` (stretch) | 4.12 V | 4.18 V | 4.04 V | 4.16 V | 4.06 V | at most 3.3 V |
 | `rect_vterm_3dbm` at 10 kOhm (stretch) | 5.72 V | 5.80 V | 5.63 V | | | at most 3.3 V |
-| `rect_vterm_3dbm` at 100 kOhm (stretch) | 8.65 V | 8.80 V | 8.46 V | | | at most 3.3 V |
-| `rect_psrr_10k` (stretch) | 32.25 dB | 31.75 dB | 32.68 dB | | | at least 40 dB |
-| `rect_psrr_1m` (stretch) | 0.84 dB | 0.75 dB | 0.99 dB | | | at least 30 dB |
+| `rect_vterm_3dbm` at 100 kOhm (stretch) | 8.64 V | 8.79 V | 8.46 V | | | at most 3.3 V |
+| `rect_psrr_10k` (stretch) | 32.22 dB | 31.73 dB | 32.66 to 32.68 dB | | | at least 40 dB |
+| `rect_psrr_1m` (stretch) | 0.84 dB | 0.75 dB | 0.98 to 0.99 dB | | | at least 30 dB |
 
 Both binding figures hold with wide margin at all three corners. The largest terminal voltage at 0 dBm lies between the gate and the drain of an off device, 4.0 to 4.2 V at every corner, beside 5.6 to 5.8 V at +3 dBm into 10 kOhm and 8.5 to 8.8 V into 100 kOhm, where `vout` reaches 5.3 to 5.5 V. vterm_0dbm is therefore entered as a stretch row and listed as a miss, and so are rect_psrr_10k and rect_psrr_1m. The +3 dBm stress needs the shunt limiter that the plan leaves to a later study.
 
-At tt the extracted cell reads 965.2 - j2161.7 Ohm at 0 dBm and 331.3 - j2866.7 Ohm at -10 dBm, within 0.1 % of the impedances that sized the match.
+The first cut was drawn again by the generator of the new floor plan, which moves every bus and the capacitor arrays, so `make match` sized the match again on its extracted cell. The input impedance moved from 965.2 - j2161.7 to 934.6 - j2135.3 Ohm at 0 dBm and from 331.1 - j2867.0 to 315.4 - j2804.0 Ohm at -10 dBm, and the figures above moved by under 0.1 points and 0.2 %.
 
 ### Unbiased start
 

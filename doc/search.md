@@ -38,6 +38,8 @@ The final runs of a confirmation are 400 cycles long, twice the bench's. On the 
 
 ## The accepted design
 
+The confirmations below ran with each device as one instance of all its fingers, the schematic's form of the first release. The search now writes every trial in the two-finger form of the rfdc_rect note (Schematic form), in which the predictor reads it and ngspice confirms it, so the confirmed figures of `benches/search.toml` are those of the old form until `make search` runs again. The same design reads 73.90 % at 0 dBm on its extracted cell at tt.
+
 `make search` (300 trials, seed 1, 10 minutes on eight cores, output in `build/search/search.txt`) accepted trial 283 and wrote `benches/search.toml`. 279 trials gave figures, and in the 21 others the predictor did not converge at -10 dBm and ss_cold. 239 trials met every binding row in the prediction, 219 of them within 3.3 V. The five best lie within 0.2 points of one another and hold nearly the same sizes.
 
 | Size | First cut | Search |
