@@ -11,7 +11,7 @@ CELLS := rfdc_rect
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all run search test netlist layout picture tables tables-check extract replica match time-step rf psrr unbiased slow-nodes study bias-study steady-benchmark settle-grid settle-cases firstcut-study predict-study predict-benchmark ci-times device-forms-match device-forms device-forms-first-cut symmetry pytest signoff-report table-vi steady signoff venv clean
+.PHONY: all run search test netlist layout picture tables tables-check extract replica match time-step rf psrr unbiased slow-nodes study bias-study steady-benchmark settle-grid settle-cases firstcut-study predict-study predict-benchmark ci-times cycle-cost device-forms-match device-forms device-forms-first-cut symmetry pytest signoff-report table-vi steady signoff venv clean
 
 all: netlist layout
 
@@ -128,6 +128,10 @@ bias-study: venv extract
 
 # CYCLE_MS adds projections at the measured cost of a cycle of another cell, as NAME=MS
 CYCLE_MS :=
+cycle-cost: venv extract
+	$(PYTHON) benches/cycle_cost.py first_cut=build/extracted/rfdc_rect.spice=benches/match.toml \
+		schematic=build/netlist/rfdc_rect.spice=benches/match.toml
+
 ci-times: venv
 	$(PYTHON) benches/ci_times.py build/signoff/rfdc rf_rect psrr_rect $(CYCLE_MS:%=--cycle-ms %)
 

@@ -50,9 +50,10 @@ First review
        power sweeps and extra samples in ``make proof``.
      - The CI time table (note "CI time table") from the one-core times of the rf and psrr
        runs of ``signoff run``. At the budget of 480 cycles the rf, psrr and neighbour runs of
-       ``rfdc_top`` project to 38.1 minutes on two cores if a cycle of the top costs what one of
-       ``rfdc_rect`` costs, and to 76.0 at twice that. Start-up and bias runs are not timed yet,
-       so the miss ``miss:ci_time_projection`` stays, narrowed to these figures.
+       ``rfdc_top`` project to 43.7 minutes on two cores if a cycle of the top costs what one of
+       ``rfdc_rect`` costs, to 87.2 at twice that and to 170.4 at a cycle of the extracted
+       accepted design. Start-up and bias runs are not timed yet, so the miss
+       ``miss:ci_time_projection`` stays, narrowed to these figures.
    * - R4
      - A beta multiplier without its start-up device stays at 1e-15 A at ss_cold, and a deviation
        taken from that final value reads 0.2 %.
