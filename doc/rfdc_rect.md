@@ -57,22 +57,22 @@ Each form runs twice. On the schematic (`schematic_`) it sits among the schemati
 
 The table gives the accepted design of `benches/search.toml` (trial 283 of `make search`, each PMOS 25 units of two 5 um fingers, each NMOS one unit of two 2.5 um fingers), drawn by the present generator and extracted (234.04 x 55.34 um, clean in DRC and LVS). Its matches were sized on the extracted cell by `benches/study/device_forms.py match` (the command of `make device-forms-match`) and are kept in `benches/study/device_forms_match.toml`. From the match that the search predicted, the -10 dBm point did not settle within eight restarts, so it was started again from the section that an earlier sizing had reached on the same design drawn by an earlier commit of the generator (its Rg cut into other segments), and the file names both starts. The matches are 64.85 nH and 131.0 fF for 238.4 - j1587.2 Ohm at 0 dBm, 127.16 nH and 17.5 fF for 67.9 - j1676.1 Ohm at -10 dBm. Every run had up to eight restarts and final runs of 400 cycles, because the PMOS gate mode of this core outlasts the bench's budget (review O1), and a run that was not settled after them gives no figure. The figures are from `benches/study/device_forms.py run` behind those matches, the command of `make device-forms`, in the session of this change.
 
-| Netlist | PSP instances | PCE at 0 dBm | `vout` at 0 dBm | Largest terminal voltage at 0 dBm | PCE at -10 dBm | `vout` at -10 dBm |
-|---|---|---|---|---|---|---|
-| extracted | 104 | 73.90 % | 2.7184 V | 3.341 V | 34.78 % | 1.8651 V |
-| `schematic_one` | 4 | 37.64 % | 1.9401 V | 2.404 V | not settled | |
-| `schematic_two` | 52 | 43.88 % | 2.0947 V | 2.517 V | 1.87 % | 0.4320 V |
-| `schematic_two_12u5` | 22 | 43.45 % | 2.0844 V | 2.511 V | 1.82 % | 0.4265 V |
-| `schematic_single_12u5` | 44 | 57.57 % | 2.3994 V | 2.861 V | not settled | |
-| `schematic_single` | 104 | 58.06 % | 2.4095 V | 2.875 V | not settled | |
-| `schematic_layout` | 104 | 44.24 % | 2.1033 V | 2.527 V | 1.85 % | 0.4295 V |
-| `wired_one` | 4 | 67.29 % | 2.5941 V | 3.247 V | 30.34 % | 1.7419 V |
-| `wired_two` | 52 | 73.70 % | 2.7147 V | 3.336 V | 34.68 % | 1.8622 V |
-| `wired_single` | 104 | not settled | | | 8.56 % | 0.9250 V |
-| `wired_layout` | 104 | 73.90 % | 2.7184 V | 3.341 V | 34.78 % | 1.8651 V |
-| `wired_two_pre_layout` | 52 | 58.12 % | 2.4109 V | 2.916 V | not settled | |
+| Netlist | PSP instances | PCE at 0 dBm | `vout` at 0 dBm | Largest terminal voltage at 0 dBm | PCE at -10 dBm | `vout` at -10 dBm | PMOS fingers a device | CPU a cycle |
+|---|---|---|---|---|---|---|---|---|
+| extracted | 104 | 73.90 % | 2.7184 V | 3.341 V | 34.78 % | 1.8651 V | 50 | 343 to 344 ms |
+| `schematic_one` | 4 | 37.64 % | 1.9401 V | 2.404 V | not settled | | 50 | 22 ms |
+| `schematic_two` | 52 | 43.88 % | 2.0947 V | 2.517 V | 1.87 % | 0.4320 V | 50 | 164 to 175 ms |
+| `schematic_two_12u5` | 22 | 43.45 % | 2.0844 V | 2.511 V | 1.82 % | 0.4265 V | 20 | 75 to 78 ms |
+| `schematic_single_12u5` | 44 | 57.57 % | 2.3994 V | 2.861 V | not settled | | 20 | 146 ms |
+| `schematic_single` | 104 | 58.06 % | 2.4095 V | 2.875 V | not settled | | 50 | 342 ms |
+| `schematic_layout` | 104 | 44.24 % | 2.1033 V | 2.527 V | 1.85 % | 0.4295 V | 50 | 308 to 324 ms |
+| `wired_one` | 4 | 67.29 % | 2.5941 V | 3.247 V | 30.34 % | 1.7419 V | 50 | 31 to 32 ms |
+| `wired_two` | 52 | 73.70 % | 2.7147 V | 3.336 V | 34.68 % | 1.8622 V | 50 | 172 to 178 ms |
+| `wired_single` | 104 | not settled | | | 8.56 % | 0.9250 V | 50 | 329 ms |
+| `wired_layout` | 104 | 73.90 % | 2.7184 V | 3.341 V | 34.78 % | 1.8651 V | 50 | 317 to 330 ms |
+| `wired_two_pre_layout` | 52 | 58.12 % | 2.4109 V | 2.916 V | not settled | | 50 | 170 ms |
 
-A cycle of the plain transient at 0 dBm costs 333.8 ms on the extracted accepted design, 159.6 ms on its schematic in the two-finger form, 85.5 ms on the extracted first cut and 29.5 ms on its schematic, each the median of three runs of 100 cycles on one core of a quiet machine (`benches/cycle_cost.py`). The runs of the table itself ran eight at a time and read 310 to 345 ms a cycle on the extracted cell.
+A cycle of the plain transient at 0 dBm costs 304 to 334 ms on the extracted accepted design, 159.6 ms on its schematic in the two-finger form, 74 to 94 ms on the extracted first cut and 29.5 ms on its schematic, each the median of three runs of 100 cycles on one core of a quiet machine (`benches/cycle_cost.py`, the range over the runs of this change, note "CI time table"). The CPU times of the table are those of its own settled runs, which ran eight at a time with two start windows each and read up to 13 % over the quiet figures. Every form holds 50 PMOS fingers and 2 NMOS fingers a device, but for the two 12.5 um forms with 20 PMOS fingers.
 
 Behind the same match no schematic form comes within 1 point of PCE and 2 % of `vout` of the extracted cell at either point, on the first cut or on the accepted design. The extraction adds the wiring capacitance and drops the device capacitance that pre_layout = 1 estimates, and the match of the -10 dBm point, with a loaded Q of 22 on the first cut and 29 on the accepted design, turns that shift of the input impedance into tens of points of PCE. On the accepted design at 0 dBm the two-finger form loses 15.6 points when only pre_layout goes back to 1 in the extracted wiring (`wired_two_pre_layout`), and another 14.2 points when the wiring goes as well (`schematic_two`), so both shares are large. The schematic is therefore compared with signoff only behind a match sized on its own impedance, as the search sizes its own match on the prediction, and the miss stays listed as `miss:schematic_behind_the_extracted_match_in_every_form`.
 
