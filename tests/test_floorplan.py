@@ -1,24 +1,12 @@
 import os
 import re
-import shutil
-import subprocess
 
 import pytest
 
+from klayout_runs import klayout
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
-
-
-def klayout(script, workspace, **values):
-    assert shutil.which("klayout"), "klayout is not on PATH"
-    arguments = ["klayout", "-zz"]
-    for key, value in values.items():
-        arguments += ["-rd", f"{key}={value}"]
-    scratch = workspace / "scratch"
-    scratch.mkdir(exist_ok=True)
-    env = dict(os.environ, TMPDIR=str(scratch),
-               KLAYOUT_PATH=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout"))
-    return subprocess.run(arguments + ["-r", script], capture_output=True, text=True, env=env, timeout=600)
 
 
 @pytest.fixture(scope="module")
