@@ -9,7 +9,7 @@ make test    # netlists, layouts, Python tests and signoff
 
 `make test` builds every netlist with xschem and every layout with its KLayout generator, checks the mirror symmetry of `rfdc_rect`, runs the Python tests and then `signoff run signoff/rfdc.toml`, prints `signoff/pending`, and then runs the tests that read that signoff run (`make signoff-report`, the stored `vout` of each match point against the reported one). It fails when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR, or when a stored `vout` is stale. Each command creates the virtual environment it needs under `build/`.
 
-`make run` builds the virtual environment, the schematic netlist and the device tables it needs and runs `micawave size` at the default operating point (900 MHz, 0 dBm available, 10 kOhm) with 60 trials. It prints one line a trial with the predicted PCE, the largest terminal voltage at 0 dBm, the least `vout` at -10 dBm into 100 kOhm biased and unbiased, the PSRR at 10 kHz, the reference draw and the terminal voltages at +3 dBm, with Optuna's progress bar on stderr. It then runs the five best trials in settled ngspice runs on their schematic netlists, prints their confirmed figures, and ends with one table: the sizes of the first cut beside those of the accepted trial, and the predicted and ngspice figures of each binding point at every corner, with the gate levels, the PSRR, the draw and the cycles of each run. The accepted sizes go to `build/search/run.toml`, and `micawave apply --sizes build/search/run.toml` types out `xschem/rfdc_rect.sch` from them. It exits 1 when no trial meets every binding row, after printing the least violation. On a fresh clone with an empty HOME it took 4 min 49 s on eight cores. `make search` runs 300 trials and keeps its accepted design in `benches/search.toml` (note "Search of the rfdc_rect sizes").
+`make run` builds the virtual environment, the schematic netlist and the device tables it needs and runs `micawave size` at the default operating point (900 MHz, 0 dBm available, 10 kOhm) with 60 trials. It prints one line a trial with the predicted PCE, the largest terminal voltage at 0 dBm, the least `vout` at -10 dBm into 100 kOhm biased and unbiased, the PSRR at 10 kHz, the reference draw and the terminal voltages at +3 dBm, with Optuna's progress bar on stderr. It then runs the five best trials in settled ngspice runs on their schematic netlists, prints their confirmed figures, and ends with one table: the sizes of the first cut beside those of the accepted trial, and the predicted and ngspice figures of each binding point at every corner, with the gate levels, the PSRR, the draw and the cycles of each run. The accepted sizes go to `build/search/run.toml`, and `micawave apply --sizes build/search/run.toml` types out `xschem/rfdc_rect.sch` from them. It exits 1 when no trial meets every binding row, after printing the least violation. On a fresh clone with an empty HOME it took 31 min on eight cores, most of it in the confirmation runs. `make search` runs 300 trials and keeps its accepted design in `benches/search.toml` (note "Search of the rfdc_rect sizes").
 
 ## What the project needs
 

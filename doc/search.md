@@ -81,7 +81,7 @@ The aim of the search is met on the schematic: every terminal stays within 2.99 
 
 ## The short search of make run
 
-`make run` runs `micawave size` with 60 trials into `build/search/run.db` and writes `build/search/run.toml`. On a fresh clone with an empty HOME it took 4 min 49 s on eight cores, with the virtual environment, the netlist and the six device tables (output in `build/search/run.txt`). It accepted trial 58, which holds 1 NMOS unit, 10 PMOS units, 0.598 pF of Cx, 13.2 fF and 46.1 fF of Cy, 49.8 kOhm and 31.8 kOhm of Rg, and levels of 0.842 V and 0.528 V at tt from 71.7 nA and 53.1 nA.
+`make run` runs `micawave size` with 60 trials into `build/search/run.db` and writes `build/search/run.toml`. On a fresh clone with an empty HOME it took 4 min 49 s on eight cores, with the virtual environment, the netlist and the six device tables (output in `build/search/run.txt`), when every device was one instance. With the devices typed out as two-finger instances it took 30 min 57 s on eight cores, with a clean-clone `.ci/run` beside it for its first 4 minutes, and the predictions and the five trials it confirms are the same. The longest confirmation runs are four of trial 55, which did not settle after three restarts (1680 to 1740 cycles each) and leave that trial refused, and the -10 dBm runs of trial 58 at tt and ss_cold (1340 cycles each). It accepted trial 58, which holds 1 NMOS unit, 10 PMOS units, 0.598 pF of Cx, 13.2 fF and 46.1 fF of Cy, 49.8 kOhm and 31.8 kOhm of Rg, and levels of 0.842 V and 0.528 V at tt from 71.7 nA and 53.1 nA.
 
 | Figure | tt predicted | tt ngspice | ss_cold predicted | ss_cold ngspice | ff_hot predicted | ff_hot ngspice |
 |---|---|---|---|---|---|---|
@@ -89,6 +89,15 @@ The aim of the search is met on the schematic: every terminal stays within 2.99 
 | Terminal voltage, 0 dBm into 10 kOhm | 3.121 V | 3.090 V | 3.041 V | 2.998 V | 3.165 V | 3.143 V |
 | `vout`, -10 dBm into 100 kOhm | 1.998 V | 1.793 V | 1.814 V | 1.624 V | 1.974 V | 1.823 V |
 | Unbiased `vout`, -10 dBm into 100 kOhm | 2.336 V | 2.239 V | 2.448 V | 2.314 V | 2.167 V | 2.101 V |
+
+In the two-finger form the same trial confirms as follows, the ngspice figures of the first release in brackets.
+
+| Figure | tt ngspice | ss_cold ngspice | ff_hot ngspice |
+|---|---|---|---|
+| PCE, 0 dBm into 10 kOhm | 65.71 % (63.82 %) | 64.17 % (61.91 %) | 65.50 % (63.32 %) |
+| Terminal voltage, 0 dBm into 10 kOhm | 3.102 V (3.090 V) | 3.020 V (2.998 V) | 3.156 V (3.143 V) |
+| `vout`, -10 dBm into 100 kOhm | 1.890 V (1.793 V) | 1.683 V (1.624 V) | 1.925 V (1.823 V) |
+| Unbiased `vout`, -10 dBm into 100 kOhm | 2.324 V (2.239 V) | 2.431 V (2.314 V) | 2.162 V (2.101 V) |
 
 Its PSRR at 10 kHz at ss_cold is 45.15 dB. After 60 trials the confirmed PCE lies within 0.5 points of the 300-trial search at tt, with a predictor error of 3.0 to 3.5 points instead of 12, so the longer search gained in the prediction what it lost to the missing loss. Of its five confirmed trials, one did not settle at ss_cold within three restarts of 400-cycle final runs and was refused.
 
