@@ -1,4 +1,3 @@
-import math
 import re
 
 from netlist_reader import read_subckt

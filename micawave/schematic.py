@@ -37,7 +37,6 @@ DEVICES = {
     "Mn2": Rectifier("nmos", "sg13_hv_nmos", "xn", "gn2", "gnd"),
 }
 
-INSTANCE = re.compile(r"^(M[np][12])_(\d+)$")
 
 
 def instance_names(device, count):
