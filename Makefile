@@ -1,6 +1,9 @@
 SHELL := /bin/bash
 PDK := ihp-sg13g2
 export PDK
+# One BLAS thread a process, as micawave sets it for itself
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
 KIT_KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 

@@ -135,8 +135,8 @@ def device_figures(table, bias):
     return Figures(threshold=tables.threshold(table),
                    i_s0_per_width=tables.specific_current(table),
                    slope=tables.slope_factor(table),
-                   gate_capacitance=float(table.capacitance("cgg", sense * bias, 0.0)),
-                   drain_capacitance=float(table.capacitance("cdd", sense * bias, 0.0)))
+                   gate_capacitance=float(table.terminal_capacitance("cgg", sense * bias, 0.0)),
+                   drain_capacitance=float(table.terminal_capacitance("cdd", sense * bias, 0.0)))
 
 
 # SIZING

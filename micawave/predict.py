@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from micawave import bench, bessel, classe, firstcut, match, network, ngspice, schematic, tables
+from micawave import bench, bessel, classe, firstcut, instances, match, network, ngspice, schematic, tables
 from micawave.harmonics import dbm_to_watt, source_amplitude, waveform_distance
 from micawave.settings import ROOT
 
@@ -93,9 +93,17 @@ class Device:
     kind: str  # "nmos" or "pmos"
     drain: str
     gate: str
-    source: str
+    source: str  # and bulk
     width: float  # of all its instances
     instances: int = 1
+
+    @property
+    def finger(self):
+        return self.width / self.instances / schematic.FINGERS
+
+    def inner(self, node):
+        """The name of an inner node of the kit's network: gp, bp, bi, bs or bd."""
+        return f"{self.name}.{node}"
 
 
 @dataclass(frozen=True)
@@ -103,11 +111,19 @@ class Cell:
     devices: tuple
     passives: tuple
 
-    def nodes(self):
+    def nodes(self, inner=True):
         names = []
         for item in [(d.drain, d.gate, d.source) for d in self.devices] + [p.nodes for p in self.passives]:
             names += [name for name in item if name != "0" and name not in names]
+        for device in self.devices if inner else ():
+            names += [device.inner(node) for node in INNER]
         return names
+
+
+# Inner nodes of an instance in PSP103: the intrinsic gate behind the gate resistance, the intrinsic
+# bulk behind the bulk resistance from the inner bulk node, which lies behind the well resistance from
+# the bulk terminal, and the source and drain junctions each behind its own resistance from that node.
+INNER = ("gp", "bp", "bi", "bs", "bd")
 
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -170,14 +186,19 @@ def read_cell(path, name="rfdc_rect"):
 
 
 def _parallel(instances):
-    """One device for the instances that share drain, gate and source, named after the first one's prefix."""
+    """One device for the instances of one width that share drain, gate and source, named after the
+    first one's prefix."""
     groups = {}
     for item in instances:
-        groups.setdefault((item.kind, item.drain, item.gate, item.source), []).append(item)
+        groups.setdefault((item.kind, item.drain, item.gate, item.source, round(item.width, 12)), []).append(item)
     devices = []
-    for (kind, drain, gate, source), members in groups.items():
+    for (kind, drain, gate, source, _), members in groups.items():
         name = members[0].name.rpartition("_")[0] or members[0].name
         devices.append(Device(name, kind, drain, gate, source, sum(member.width for member in members), len(members)))
+    names = [device.name for device in devices]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise PredictError(f"the instances of {', '.join(repeated)} differ in width or terminals")
     return tuple(devices)
 
 
@@ -188,21 +209,17 @@ def _device(instance, path):
     drain, gate, source, bulk = instance.nodes
     if bulk != source:
         raise PredictError(f"{path}: {instance.name} has its bulk on {bulk}, not on its source {source}, "
-                           f"where the tables hold it")
-    unit = tables.UNITS[kind]
+                           f"where the predictor holds it")
     width, length, fingers = instance.value("w"), instance.value("l"), instance.value("ng")
     multiplier = instance.value("m") if any(t.lower().startswith("m=") for t in instance.parameters) else 1.0
     if abs(length - tables.LENGTH) > 1e-3 * tables.LENGTH:
         raise PredictError(f"{path}: {instance.name} is {length * 1e6:g} um long, the tables hold "
                            f"{tables.LENGTH * 1e6:g} um")
-    # The kit puts a gate, bulk and well resistance on every instance, which the tables do not
-    # hold, so only the schematic's form at the table's finger width is predicted.
-    finger = unit.width / unit.fingers
-    if multiplier != 1 or fingers != schematic.FINGERS or abs(width / fingers - finger) > 1e-3 * finger:
+    # The kit's network is read for one instance of the schematic's finger count, so each instance
+    # must be one of those, without m
+    if multiplier != 1 or fingers != schematic.FINGERS or not width > 0:
         raise PredictError(f"{path}: {instance.name} ({width * 1e6:g} um in {fingers:g} fingers, m = {multiplier:g}) "
-                           f"is not in the schematic's form, an instance of {schematic.FINGERS} fingers of the "
-                           f"table's {finger * 1e6:g} um and no m, which the predictor holds until it models the "
-                           f"network of each instance")
+                           f"is not in the schematic's form, an instance of {schematic.FINGERS} fingers and no m")
     return Device(instance.name.removeprefix("x"), kind, drain, gate, source, width)
 
 
@@ -320,10 +337,27 @@ def _stamp(matrix, nodes, element):
                 matrix[:, nodes.index(a), nodes.index(b)] += element.admittance[:, row, column]
 
 
-def bench_network(cell, rf, elements, harmonics):
+def device_network(device, corner, harmonics):
+    """The kit's resistors of the device's instances in parallel, as linear elements."""
+    try:
+        values = instances.read(device.kind, corner, device.finger).parallel(device.instances)
+    except instances.InstanceError as error:
+        raise PredictError(str(error)) from None
+    branches = ((device.gate, device.inner("gp"), values.rg), (device.source, device.inner("bi"), values.rwell),
+                (device.inner("bi"), device.inner("bp"), values.rbulk),
+                (device.inner("bi"), device.inner("bs"), values.rjuns),
+                (device.inner("bi"), device.inner("bd"), values.rjund))
+    for a, b, value in branches:
+        if not value > 0:
+            raise PredictError(f"{device.name}: the kit gives a resistance of {value} Ohm between {a} and {b}, "
+                               f"and the predictor needs every branch of the network")
+    return [resistor(a, b, value, harmonics) for a, b, value in branches]
+
+
+def bench_network(cell, rf, elements, harmonics, with_devices=True):
     """The cell's passive elements with the balun, the match, the bench bias, the storage capacitor and the load."""
     frequency = rf.frequency
-    nodes = cell.nodes()
+    nodes = cell.nodes(inner=with_devices)
     for port in ("rfp", "rfn", "vout", "vbn", "vbp"):
         if port not in nodes:
             nodes.append(port)
@@ -331,6 +365,9 @@ def bench_network(cell, rf, elements, harmonics):
     own = np.zeros((count, size, size), dtype=complex)
     for element in elements:
         _stamp(own, nodes, element)
+    for device in cell.devices if with_devices else ():
+        for element in device_network(device, rf.corner, harmonics):
+            _stamp(own, nodes, element)
     total = own.copy()
 
     # Balun and match: each side is V/2 behind 25 Ohm and the series inductor, Csh across the inputs
@@ -360,26 +397,92 @@ def bench_network(cell, rf, elements, harmonics):
 
 
 # DEVICE MODELS
+# A nonlinear element gives, at every sample, the current and charge into each of its terminals and
+# their derivatives by each terminal voltage. Voltages outside the tables are clipped while Newton runs.
 
-class TableModel:
-    """A device of one width on its table. Voltages outside the table are clipped while Newton runs."""
+def _by_terminals(by_gate, by_drain, by_bulk):
+    """The derivatives by the drain, gate, source and bulk voltages of one taken by Vgs, Vds and Vbs."""
+    return (by_drain, by_gate, -(by_gate + by_drain + by_bulk), by_bulk)
+
+
+class Channel:
+    """The intrinsic device on its table, between drain, intrinsic gate, source and intrinsic bulk."""
 
     def __init__(self, table, width):
         self.table, self.width = table, width
         self.vgs_range = (max(table.vgs[0], table.cap_vgs[0]), min(table.vgs[-1], table.cap_vgs[-1]))
         self.vds_range = (max(table.vds[0], table.cap_vds[0]), min(table.vds[-1], table.cap_vds[-1]))
+        self.vbs_range = (table.vbs[0], table.vbs[-1])
 
-    def evaluate(self, vgs, vds):
-        """Id, gm, gds, Qg with its two derivatives, Qd with its two, at each sample."""
+    def evaluate(self, vgs, vds, vbs):
+        """(Id, gm, gds, gmb) and each of Qg, Qd and Qb with its derivatives by Vgs, Vds and Vbs."""
         vgs, vds = np.clip(vgs, *self.vgs_range), np.clip(vds, *self.vds_range)
-        current, gm, gds = self.table.current_and_conductances(vgs, vds, self.width)
-        return (current, gm, gds) + self.table.charge("qg", vgs, vds, self.width) + \
-            self.table.charge("qd", vgs, vds, self.width)
+        vbs = np.clip(vbs, *self.vbs_range)
+        current = self.table.current_and_derivatives(vgs, vds, vbs, self.width)
+        return (current,) + tuple(self.table.charge(name, vgs, vds, self.width, vbs) for name in ("qg", "qd", "qb"))
 
-    def outside(self, vgs, vds):
+    def flows(self, voltages, jacobian=True):
+        drain, gate, source, bulk = voltages
+        (current, gm, gds, gmb), qg, qd, qb = self.evaluate(gate - source, drain - source, bulk - source)
+        zero = np.zeros_like(current)
+        flow = np.array([current, zero, -current, zero])
+        held = np.array([qd[0], qg[0], -(qg[0] + qd[0] + qb[0]), qb[0]])
+        if not jacobian:
+            return flow, held, None, None
+        by_current = np.array(_by_terminals(gm, gds, gmb))
+        by_flow = np.array([by_current, np.zeros_like(by_current), -by_current, np.zeros_like(by_current)])
+        charges = [np.array(_by_terminals(*charge[1:])) for charge in (qd, qg, qb)]
+        by_held = np.array([charges[0], charges[1], -(charges[0] + charges[1] + charges[2]), charges[2]])
+        return flow, held, by_flow, by_held
+
+    def outside(self, voltages):
         """The largest excursion of a sample past the table, in V, or 0."""
-        return max(0.0, self.vgs_range[0] - np.min(vgs), np.max(vgs) - self.vgs_range[1],
-                   self.vds_range[0] - np.min(vds), np.max(vds) - self.vds_range[1])
+        drain, gate, source, bulk = voltages
+        excursion = 0.0
+        for values, (low, high) in ((gate - source, self.vgs_range), (drain - source, self.vds_range),
+                                    (bulk - source, self.vbs_range)):
+            excursion = max(excursion, low - np.min(values), np.max(values) - high)
+        return excursion
+
+
+class Junction:
+    """A source or drain junction, its charge on the bulk side, between that node and its diffusion."""
+
+    def __init__(self, table, width, name):
+        self.table, self.width, self.name = table, width, name
+        self.range = (table.junction[0], table.junction[-1])
+
+    def flows(self, voltages, jacobian=True):
+        bulk, diffusion = voltages
+        charge, capacitance = self.table.junction_charge(self.name, np.clip(bulk - diffusion, *self.range),
+                                                         self.width)
+        zero = np.zeros_like(charge)
+        flow, held = np.array([zero, zero]), np.array([charge, -charge])
+        if not jacobian:
+            return flow, held, None, None
+        return (flow, held, np.zeros((2, 2) + charge.shape),
+                np.array([[capacitance, -capacitance], [-capacitance, capacitance]]))
+
+    def outside(self, voltages):
+        bulk, diffusion = voltages
+        return max(0.0, self.range[0] - np.min(bulk - diffusion), np.max(bulk - diffusion) - self.range[1])
+
+
+@dataclass
+class Nonlinear:
+    """A nonlinear element on named nodes of the network, "0" for ground."""
+
+    model: object
+    nodes: tuple
+    device: str = ""
+
+
+def device_elements(device, table):
+    """The channel and the two junctions of a device on its inner nodes."""
+    return [Nonlinear(Channel(table, device.width),
+                      (device.drain, device.inner("gp"), device.source, device.inner("bp")), device.name),
+            Nonlinear(Junction(table, device.width, "cjs"), (device.inner("bs"), device.source), device.name),
+            Nonlinear(Junction(table, device.width, "cjd"), (device.inner("bd"), device.drain), device.name)]
 
 
 # HARMONIC BASIS
@@ -485,36 +588,29 @@ def reduce(network, kept):
                    to_real(drive.T).reshape(-1), tuple(recover))
 
 
-@dataclass
-class Terminal:
-    """Where a device's drain, gate and source sit among the kept nodes, or -1 on ground."""
-
-    drain: int
-    gate: int
-    source: int
-
-
 class Solver:
-    def __init__(self, network, devices, models, basis):
-        self.network, self.devices, self.models, self.basis = network, devices, models, basis
+    def __init__(self, network, devices, elements, basis):
+        self.network, self.devices, self.elements, self.basis = network, devices, elements, basis
         kept = []
-        for device in devices:
-            kept += [name for name in (device.drain, device.gate, device.source) if name != "0" and name not in kept]
+        for element in elements:
+            kept += [name for name in element.nodes if name != "0" and name not in kept]
         self.reduced = reduce(network, kept)
         self.kept = kept
         position = {name: index for index, name in enumerate(kept)}
-        self.terminals = [Terminal(*(position.get(name, -1) for name in (d.drain, d.gate, d.source)))
-                          for d in devices]
+        self.terminals = [tuple(position.get(name, -1) for name in element.nodes) for element in elements]
+        pairs = sorted({(a, b) for terminals in self.terminals for a in terminals for b in terminals
+                        if a >= 0 and b >= 0})
+        self.pairs = np.array(pairs, dtype=int).reshape(-1, 2)
+        slot = {pair: index for index, pair in enumerate(pairs)}
+        self.slots = [[[slot.get((a, b), -1) for b in terminals] for a in terminals] for terminals in self.terminals]
 
     def samples(self, coefficients):
         """(nodes, samples) on the grid."""
         return coefficients @ self.basis.synthesis.T
 
-    def device_voltages(self, waves, terminal):
-        def at(index):
-            return waves[index] if index >= 0 else np.zeros(waves.shape[1])
-        source = at(terminal.source)
-        return at(terminal.gate) - source, at(terminal.drain) - source
+    def terminal_voltages(self, waves, terminals):
+        zero = np.zeros(waves.shape[1])
+        return np.array([waves[index] if index >= 0 else zero for index in terminals])
 
     def residual(self, x, scale, jacobian=True):
         nodes, width, samples = len(self.kept), self.basis.width, self.basis.samples
@@ -522,28 +618,21 @@ class Solver:
         waves = self.samples(coefficients)
         current = np.zeros((nodes, samples))
         charge = np.zeros((nodes, samples))
-        conductance = np.zeros((nodes, nodes, samples)) if jacobian else None
-        capacitance = np.zeros((nodes, nodes, samples)) if jacobian else None
-        for terminal, model in zip(self.terminals, self.models):
-            vgs, vds = self.device_voltages(waves, terminal)
-            drain_current, gm, gds, qg, qg_gs, qg_ds, qd, qd_gs, qd_ds = model.evaluate(vgs, vds)
-            # into drain, gate and source, and their change by the gate and drain voltage
-            flows = ((terminal.drain, drain_current, gm, gds, qd, qd_gs, qd_ds),
-                     (terminal.gate, 0.0, 0.0, 0.0, qg, qg_gs, qg_ds),
-                     (terminal.source, -drain_current, -gm, -gds, -qg - qd, -qg_gs - qd_gs, -qg_ds - qd_ds))
-            for node, flow, by_gate, by_drain, held, held_gate, held_drain in flows:
+        conductance = np.zeros((len(self.pairs), samples)) if jacobian else None
+        capacitance = np.zeros((len(self.pairs), samples)) if jacobian else None
+        for element, terminals, slots in zip(self.elements, self.terminals, self.slots):
+            flow, held, by_flow, by_held = element.model.flows(self.terminal_voltages(waves, terminals), jacobian)
+            for a, node in enumerate(terminals):
                 if node < 0:
                     continue
-                current[node] += flow
-                charge[node] += held
+                current[node] += flow[a]
+                charge[node] += held[a]
                 if not jacobian:
                     continue
-                for other, sign_gate, sign_drain in ((terminal.gate, 1, 0), (terminal.drain, 0, 1),
-                                                     (terminal.source, -1, -1)):
-                    if other < 0:
-                        continue
-                    conductance[node, other] += sign_gate * by_gate + sign_drain * by_drain
-                    capacitance[node, other] += sign_gate * held_gate + sign_drain * held_drain
+                for b, other in enumerate(terminals):
+                    if other >= 0:
+                        conductance[slots[a][b]] += by_flow[a][b]
+                        capacitance[slots[a][b]] += by_held[a][b]
         analysis, derivative = self.basis.analysis, self.basis.derivative
         nonlinear = current @ analysis.T + (charge @ analysis.T) @ derivative.T
         residual = (self.reduced.matrix @ x - self.reduced.bias - scale * self.reduced.drive
@@ -551,10 +640,11 @@ class Solver:
         if not jacobian:
             return residual, None, waves
         synthesis = self.basis.synthesis
-        blocks = (analysis * conductance[:, :, None, :]) @ synthesis
-        blocks += derivative @ ((analysis * capacitance[:, :, None, :]) @ synthesis)
-        matrix = self.reduced.matrix + blocks.transpose(0, 2, 1, 3).reshape(nodes * width, nodes * width)
-        return residual, matrix, waves
+        blocks = (analysis[None] * conductance[:, None, :]) @ synthesis
+        blocks += derivative @ ((analysis[None] * capacitance[:, None, :]) @ synthesis)
+        matrix = self.reduced.matrix.reshape(nodes, width, nodes, width).copy()
+        matrix[self.pairs[:, 0], :, self.pairs[:, 1], :] += blocks
+        return residual, matrix.reshape(nodes * width, nodes * width), waves
 
     def newton(self, x, scale, iterations=ITERATIONS):
         """x at the power scale (a share of the available source amplitude), and the iterations taken."""
@@ -583,11 +673,16 @@ class Solver:
                             f"{worst:.3g} A left", worst)
 
     def start(self, vout, rf):
-        """DC guesses: vout, each gate at its level behind Rg, the drains at half of vout."""
-        levels = {"vout": vout}
+        """DC guesses: vout, each gate at its level behind Rg, the drains at half of vout, the inner
+        gate at the gate and the inner bulk nodes at the source."""
+        levels = {"vout": vout, "0": 0.0}
         for device in self.devices:
             levels.setdefault(device.drain, vout / 2)
             levels.setdefault(device.gate, rf.bias_n if device.kind == "nmos" else vout - rf.bias_p)
+        for device in self.devices:
+            levels[device.inner("gp")] = levels[device.gate]
+            for node in INNER[1:]:
+                levels[device.inner(node)] = levels[device.source]
         x = np.zeros((len(self.kept), self.basis.width))
         for index, name in enumerate(self.kept):
             x[index, 0] = levels.get(name, 0.0)
@@ -625,21 +720,22 @@ class Solver:
 
     def balance(self, x):
         """The largest current imbalance at any node of the whole network, the eliminated ones included, in A."""
-        network, nodes, width = self.network, len(self.kept), self.basis.width
-        waves = self.samples(x.reshape(nodes, width))
-        current = np.zeros((len(network.nodes), self.basis.samples))
-        charge = np.zeros_like(current)
-        for device, terminal, model in zip(self.devices, self.terminals, self.models):
-            vgs, vds = self.device_voltages(waves, terminal)
-            drain_current, _, _, qg, _, _, qd, _, _ = model.evaluate(vgs, vds)
-            for name, flow, held in ((device.drain, drain_current, qd), (device.gate, 0.0, qg),
-                                     (device.source, -drain_current, -qg - qd)):
-                if name != "0":
-                    current[network.index(name)] += flow
-                    charge[network.index(name)] += held
-        analysis, derivative = self.basis.analysis, self.basis.derivative
-        device_phasors = to_complex(current @ analysis.T + (charge @ analysis.T) @ derivative.T)
+        network = self.network
         phasors = self.all_nodes(x)
+        fine = Basis(network.harmonics, self.basis.samples, network.frequency)
+        waves = {name: fine.synthesis @ to_real(values) for name, values in phasors.items()}
+        zero = np.zeros(fine.samples)
+        current = np.zeros((len(network.nodes), fine.samples))
+        charge = np.zeros_like(current)
+        for element in self.elements:
+            voltages = np.array([waves[name] if name != "0" else zero for name in element.nodes])
+            flow, held, _, _ = element.model.flows(voltages, jacobian=False)
+            for name, into, stored in zip(element.nodes, flow, held):
+                if name != "0":
+                    current[network.index(name)] += into
+                    charge[network.index(name)] += stored
+        analysis, derivative = fine.analysis, fine.derivative
+        device_phasors = to_complex(current @ analysis.T + (charge @ analysis.T) @ derivative.T)
         voltages = np.array([phasors[name] for name in network.nodes])
         injection = network.drive.T.copy()
         injection[:, 0] += network.bias
@@ -707,12 +803,13 @@ class Prediction:
         return lines
 
 
-def models_for(cell, corner, folder=tables.FOLDER):
+def elements_for(cell, corner, folder=tables.FOLDER):
+    """The channel and junctions of every device of the cell on its table."""
     loaded = {}
     for device in cell.devices:
         if device.kind not in loaded:
             loaded[device.kind] = tables.load(device.kind, corner, folder=folder)
-    return [TableModel(loaded[device.kind], device.width) for device in cell.devices]
+    return [element for device in cell.devices for element in device_elements(device, loaded[device.kind])]
 
 
 def start_vout(cell, rf, elements):
@@ -746,7 +843,7 @@ def solve(rf, harmonics=HARMONICS, oversampling=OVERSAMPLING, tables_folder=tabl
     elements = read_passives(cell, rf.corner, rf.frequency, harmonics, folder)
     network = bench_network(cell, rf, elements, harmonics)
     basis = Basis(harmonics, oversampling * harmonics, rf.frequency)
-    solver = Solver(network, list(cell.devices), models_for(cell, rf.corner, tables_folder), basis)
+    solver = Solver(network, list(cell.devices), elements_for(cell, rf.corner, tables_folder), basis)
     if start is None:
         start = solver.start(start_vout(cell, rf, elements), rf)
     x, iterations, path = solver.solve(start)
@@ -778,16 +875,18 @@ def figures(solver, x, rf, iterations=0, path=()):
     stress, at_device, pair = bench.terminal_stress(waves, devices)
 
     drain_waves = {}
+    channels = {element.device: element for element in solver.elements if isinstance(element.model, Channel)}
     for kind in ("nmos", "pmos"):
-        index = next((i for i, d in enumerate(solver.devices) if d.kind == kind), None)
-        if index is not None:
-            device = solver.devices[index]
+        device = next((d for d in solver.devices if d.kind == kind), None)
+        if device is not None:
             # A device that does not rectify at a low vout has no class-E distance, and the figures stand
             try:
-                drain_waves[device.name] = _waveform(device, solver.models[index], waves, fine, rf)
+                drain_waves[device.name] = _waveform(device, channels[device.name], waves, fine, rf)
             except NotRectifying:
                 pass
-    outside = max(model.outside(*_voltages(device, waves)) for device, model in zip(solver.devices, solver.models))
+    zero = np.zeros(fine.samples)
+    outside = max(element.model.outside(np.array([waves[name] if name != "0" else zero for name in element.nodes]))
+                  for element in solver.elements)
     if outside > 0:
         raise tables.TableError(f"the solution leaves the device tables by {outside:.3g} V")
     residual, _, _ = solver.residual(x, 1.0, jacobian=False)
@@ -799,18 +898,40 @@ def figures(solver, x, rf, iterations=0, path=()):
                       imbalance=float(np.max(np.abs(residual))))
 
 
-def _voltages(device, waves):
-    def at(name):
-        return waves[name] if name != "0" else np.zeros_like(waves["vout"])
-    source = at(device.source)
-    return at(device.gate) - source, at(device.drain) - source
+def _wave(waves, name):
+    return waves[name] if name != "0" else np.zeros_like(waves["vout"])
 
 
-def _waveform(device, model, waves, fine, rf):
+def terminal_currents(solver, x, device, samples):
+    """Voltages and currents at the drain and gate terminals of a device over one period on a grid of
+    samples, against its source, which carries its bulk. Currents flow into the terminals."""
+    network = solver.network
+    fine = Basis(network.harmonics, samples, network.frequency)
+    waves = {name: fine.synthesis @ to_real(values) for name, values in solver.all_nodes(x).items()}
+    drain = np.zeros(samples)
+    gate = np.zeros(samples)
+    for element in solver.elements:
+        if element.device != device.name:
+            continue
+        voltages = np.array([_wave(waves, name) for name in element.nodes])
+        flow, held, _, _ = element.model.flows(voltages, jacobian=False)
+        for name, into, stored in zip(element.nodes, flow, held):
+            if name == device.drain:
+                drain += into + _time_derivative(stored, network.frequency)
+            elif name == device.inner("gp"):
+                gate += into + _time_derivative(stored, network.frequency)
+    source = _wave(waves, device.source)
+    return (_wave(waves, device.gate) - source, _wave(waves, device.drain) - source, gate, drain)
+
+
+def _waveform(device, channel, waves, fine, rf):
     """Drain voltage and channel current in the rectifier sense, normalised and aligned to the class-E target."""
     sense = 1.0 if device.kind == "nmos" else -1.0
-    vgs, vds = _voltages(device, waves)
-    current, _, _, _, _, _, charge, _, _ = model.evaluate(vgs, vds)
+    voltages = np.array([_wave(waves, name) for name in channel.nodes])
+    drain, gate, source, bulk = voltages
+    (current, _, _, _), _, (charge, _, _, _), _ = channel.model.evaluate(gate - source, drain - source,
+                                                                          bulk - source)
+    vds = drain - source
     voltage, current = sense * vds, sense * current
     spectrum_current = np.fft.rfft(current)
     spectrum_terminal = np.fft.rfft(current + sense * _time_derivative(charge, rf.frequency))

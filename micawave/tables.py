@@ -6,10 +6,11 @@ import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import RectBivariateSpline, make_interp_spline
+from scipy.interpolate import NdBSpline, make_interp_spline
 
 from micawave import ngspice, replica
 
@@ -17,7 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 FOLDER = ROOT / "build" / "tables"
 RUNS = ROOT / "build" / "tables" / "runs"
 
-FORMAT = 1
+FORMAT = 2  # with the reading of the build runs, so that a change of either rebuilds
 LENGTH = 0.45e-6
 TABLE_CORNERS = ("tt", "ss_cold", "ff_hot")
 
@@ -56,14 +57,22 @@ VDS = _stepped(VDS_SEGMENTS)
 CAP_VGS = np.round(np.linspace(-5.0, 5.0, 101), 6)
 CAP_VDS = _stepped(CAP_VDS_SEGMENTS)
 CAP_FREQUENCY = 1e6
+# The intrinsic bulk moves from the source behind the kit's bulk resistances by the displacement
+# current of the bulk and junction charges. Both current and charges are splined across the slices.
+VBS = np.round(np.linspace(-0.6, 0.6, 7), 6)
+# Junction voltage, bulk side against the diffusion, from 6 V of reverse bias to 0.6 V forward
+JUNCTION = {"nmos": _stepped(((-6.0, 0.6, 0.05),)), "pmos": _stepped(((-0.6, 6.0, 0.05),))}
 # The current is splined as asinh(Id / S(Vgs)), S being the larger current at Vds of +-SCALE_VDS. Near
 # Vds = 0 this follows the current itself, in subthreshold and in triode alike, and far from it the
 # logarithm of the current.
 SCALE_VDS = 0.05
 SCALE_FLOOR = 1e-15
-CAPACITANCES = ("cgg", "cgd", "cdg", "cdd")
-# Each charge with the capacitance tables of its change by Vgs and by Vds, and its own voltage
-CHARGES = {"qg": ("cgg", "cgd", "vgs"), "qd": ("cdg", "cdd", "vds")}
+TERMINALS = ("g", "d", "b")
+# dQx/dVy of the intrinsic device, x and y among gate, drain and bulk, the source the reference
+CAPACITANCES = tuple(f"c{x}{y}" for x in TERMINALS for y in TERMINALS)
+# Each charge with the capacitances of its change by Vgs, Vds and Vbs
+CHARGES = {"qg": ("cgg", "cgd", "cgb"), "qd": ("cdg", "cdd", "cdb"), "qb": ("cbg", "cbd", "cbb")}
+JUNCTIONS = ("cjs", "cjd")
 
 # Kit files whose change calls for new tables
 KIT_FILES = ("libs.tech/ngspice/models/cornerMOShv.lib",
@@ -99,11 +108,12 @@ def fingerprint(device, corner, kit=ngspice.KIT):
         digest.update(path.read_bytes())
     unit = UNITS[device]
     digest.update(f"{FORMAT} {kit} {device} {corner} {unit} {LENGTH} {CAP_FREQUENCY}".encode())
-    for grid in (VGS, VDS, CAP_VGS, CAP_VDS):
+    for grid in (VGS, VDS, CAP_VGS, CAP_VDS, VBS, JUNCTION[device]):
         digest.update(np.ascontiguousarray(grid, dtype="<f8").tobytes())
     digest.update(_corner_file(corner).encode())
     digest.update(_dc_deck(device, corner).encode())
-    digest.update(_cap_deck(device, corner, CAP_VGS, CAP_VDS).encode())
+    for index in range(len(VBS)):
+        digest.update(_cap_deck(device, CAP_VGS, CAP_VDS, VBS[index]).encode())
     return digest.hexdigest()
 
 
@@ -113,74 +123,86 @@ def path_of(device, corner, folder=FOLDER):
 
 # DECKS
 
-def _instance(device):
+def _instance(device, name="XM", nodes="d g 0 b"):
     unit = UNITS[device]
-    return (f"XM d g 0 0 {unit.model} w={unit.width:.6g} l={LENGTH:.6g} ng={unit.fingers} m=1")
+    return f"{name} {nodes} {unit.model} w={unit.width:.6g} l={LENGTH:.6g} ng={unit.fingers} m=1"
 
 
-def _head(device, contents):
-    return [f"{UNITS[device].model} unit: {contents}, bulk on source",
-            ".include corner.spi",
-            "Vd d 0 dc 0 ac 0",
-            "Vg g 0 dc 0 ac 0",
-            _instance(device),
-            ".control"]
+def _operating_point(device, instance, name):
+    """ngspice's name of a PSP103 operating-point value of an instance of the kit subcircuit."""
+    return f"@n.{instance.lower()}.n{UNITS[device].model}[{name}]"
 
 
-def _ac_reading(indent):
-    """Both capacitance columns at the present bias, read into the vectors at index point.
+def _dc_deck(device, corner):
+    lines = [f"{UNITS[device].model} unit: drain current over the gate, drain and bulk, and the junctions",
+             ".include corner.spi",
+             "Vd d 0 dc 0",
+             "Vg g 0 dc 0",
+             "Vb b 0 dc 0",
+             _instance(device),
+             ".control"]
+    vgs_start, vgs_stop, vgs_step = VGS[0], VGS[-1], VGS[1] - VGS[0]
+    for slice_index, vbs in enumerate(VBS):
+        lines.append(f"alter Vb dc = {vbs:.6g}")
+        for index, (start, stop, step) in enumerate(VDS_SEGMENTS):
+            lines += [f"dc Vd {start:.6g} {stop:.6g} {step:.6g} Vg {vgs_start:.6g} {vgs_stop:.6g} {vgs_step:.6g}",
+                      f"write dc{slice_index}_{index}.raw v(d) v(g) v(b) i(vd)",
+                      "destroy"]
+    # Both junctions sit at the bulk voltage with drain, gate and source at 0
+    grid = JUNCTION[device]
+    lines += ["alter Vb dc = 0",
+              "save v(b) " + " ".join(_operating_point(device, "XM", name) for name in JUNCTIONS),
+              f"dc Vb {grid[0]:.6g} {grid[-1]:.6g} {grid[1] - grid[0]:.6g}"]
+    lines += [f"let {name} = {_operating_point(device, 'XM', name)}" for name in JUNCTIONS]
+    lines += [f"write junctions.raw v(b) {' '.join(JUNCTIONS)}", ".endc", ".end", ""]
+    return "\n".join(lines)
 
-    The vectors live in the constant plot, so each AC plot is destroyed once it has been read.
+
+def _cap_deck(device, vgs_points, vds_points, vbs):
+    """Capacitance deck over the outer product vgs_points x vds_points at one bulk voltage.
+
+    Three copies of the unit sit at the same bias, with the gate, the drain and the bulk of one each
+    driven, so that one AC run reads every column.
     """
+    count = len(vgs_points) * len(vds_points)
     omega = 2 * np.pi * CAP_FREQUENCY
-    lines = []
-    for driven, idle, gate_name, drain_name in (("Vg", "Vd", "cgg", "cdg"), ("Vd", "Vg", "cgd", "cdd")):
-        lines += [f"alter {driven} ac = 1",
-                  f"alter {idle} ac = 0",
-                  f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
-                  f"let {gate_name}[point] = -imag(i(Vg))/{omega:.12g}",
-                  f"let {drain_name}[point] = -imag(i(Vd))/{omega:.12g}",
-                  "destroy"]
-    return [" " * indent + line for line in lines]
+    lines = [f"{UNITS[device].model} unit: capacitances at the terminals and of the junctions at Vbs = {vbs:.6g} V",
+             ".include corner.spi"]
+    for copy, driven in enumerate(TERMINALS, start=1):
+        for terminal in TERMINALS:
+            level = f" dc {vbs:.6g}" if terminal == "b" else " dc 0"
+            lines.append(f"V{terminal}{copy} {terminal}{copy} 0{level} ac {1 if terminal == driven else 0}")
+        lines.append(_instance(device, f"X{copy}", f"d{copy} g{copy} 0 b{copy}"))
+    lines.append(".control")
+    lines += _vector_lines("gate_points", vgs_points) + _vector_lines("drain_points", vds_points)
+    lines += [f"let {name} = vector({count})" for name in CAPACITANCES + JUNCTIONS]
+    lines += ["let point = 0",
+              "let gate_index = 0",
+              f"while gate_index < {len(vgs_points)}",
+              "  let drain_index = 0",
+              f"  while drain_index < {len(vds_points)}"]
+    for copy in range(1, 4):
+        lines += [f"    alter Vg{copy} dc = gate_points[gate_index]",
+                  f"    alter Vd{copy} dc = drain_points[drain_index]"]
+    lines.append(f"    ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}")
+    for copy, driven in enumerate(TERMINALS, start=1):
+        for terminal in TERMINALS:
+            lines.append(f"    let c{terminal}{driven}[point] = -imag(i(V{terminal}{copy}))/{omega:.12g}")
+    lines += [f"    let {name}[point] = {_operating_point(device, 'X1', name)}" for name in JUNCTIONS]
+    lines += ["    destroy",
+              "    let point = point + 1",
+              "    let drain_index = drain_index + 1",
+              "  end",
+              "  let gate_index = gate_index + 1",
+              "end",
+              f"write caps.raw {' '.join(CAPACITANCES + JUNCTIONS)}",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
 
 
 def _vector_lines(name, values):
     return [f"let {name} = vector({len(values)})"] + [f"let {name}[{index}] = {value:.9g}"
                                                       for index, value in enumerate(values)]
-
-
-def _dc_deck(device, corner):
-    lines = _head(device, "table of the drain and gate current")
-    vgs_start, vgs_stop, vgs_step = VGS[0], VGS[-1], VGS[1] - VGS[0]
-    for index, (start, stop, step) in enumerate(VDS_SEGMENTS):
-        lines += [f"dc Vd {start:.6g} {stop:.6g} {step:.6g} Vg {vgs_start:.6g} {vgs_stop:.6g} {vgs_step:.6g}",
-                  f"write dc{index}.raw v(d) v(g) i(vd) i(vg)"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def _cap_deck(device, corner, vgs_points, vds_points):
-    """Capacitance deck over the outer product vgs_points x vds_points."""
-    count = len(vgs_points) * len(vds_points)
-    lines = _head(device, "table of the gate and drain capacitances")
-    lines += _vector_lines("gate_points", vgs_points) + _vector_lines("drain_points", vds_points)
-    lines += [f"let {name} = vector({count})" for name in CAPACITANCES]
-    lines += ["let point = 0",
-              "let gate_index = 0",
-              f"while gate_index < {len(vgs_points)}",
-              "  alter Vg dc = gate_points[gate_index]",
-              "  let drain_index = 0",
-              f"  while drain_index < {len(vds_points)}",
-              "    alter Vd dc = drain_points[drain_index]"]
-    lines += _ac_reading(4)
-    lines += ["    let point = point + 1",
-              "    let drain_index = drain_index + 1",
-              "  end",
-              "  let gate_index = gate_index + 1",
-              "end",
-              f"write caps.raw {' '.join(CAPACITANCES)}",
-              ".endc", ".end", ""]
-    return "\n".join(lines)
 
 
 def _corner_file(corner):
@@ -204,44 +226,84 @@ def _vector(plot, name, size, source):
     return values
 
 
-def _read_dc(folder):
-    columns = []
-    for index, (start, stop, step) in enumerate(VDS_SEGMENTS):
-        count = int(round((stop - start) / step)) + 1
-        path = Path(folder) / f"dc{index}.raw"
-        try:
-            plots = ngspice.read_raw(path)
-        except ngspice.SpiceError as error:
-            raise TableError(str(error)) from None
-        plot = plots[0]
-        size = count * len(VGS)
-        drain = _vector(plot, "v(d)", size, path).reshape(len(VGS), count)
-        gate = _vector(plot, "v(g)", size, path).reshape(len(VGS), count)
-        current = -_vector(plot, "i(vd)", size, path).reshape(len(VGS), count)
-        expected = np.linspace(start, stop, count)
-        if np.max(np.abs(drain - expected[None, :])) > 1e-6 or np.max(np.abs(gate - VGS[:, None])) > 1e-6:
-            raise TableError(f"{path}: the swept voltages are not the grid")
-        columns.append(current)
-    return np.concatenate(columns, axis=1)
-
-
-def _read_caps(folder, shape):
-    path = Path(folder) / "caps.raw"
+def _read_plot(path):
     try:
-        plot = ngspice.read_raw(path)[0]
+        return ngspice.read_raw(path)[0]
     except ngspice.SpiceError as error:
         raise TableError(str(error)) from None
+
+
+def _read_dc(folder):
+    """The drain current (Vgs, Vds, Vbs) and the junction capacitances along the junction grid."""
+    slices = []
+    for slice_index, vbs in enumerate(VBS):
+        columns = []
+        for index, (start, stop, step) in enumerate(VDS_SEGMENTS):
+            count = int(round((stop - start) / step)) + 1
+            path = Path(folder) / f"dc{slice_index}_{index}.raw"
+            plot = _read_plot(path)
+            size = count * len(VGS)
+            drain = _vector(plot, "v(d)", size, path).reshape(len(VGS), count)
+            gate = _vector(plot, "v(g)", size, path).reshape(len(VGS), count)
+            bulk = _vector(plot, "v(b)", size, path)
+            current = -_vector(plot, "i(vd)", size, path).reshape(len(VGS), count)
+            expected = np.linspace(start, stop, count)
+            if (np.max(np.abs(drain - expected[None, :])) > 1e-6 or np.max(np.abs(gate - VGS[:, None])) > 1e-6
+                    or np.max(np.abs(bulk - vbs)) > 1e-6):
+                raise TableError(f"{path}: the swept voltages are not the grid")
+            columns.append(current)
+        slices.append(np.concatenate(columns, axis=1))
+    return np.stack(slices, axis=2)
+
+
+def _read_junctions(folder, device):
+    path = Path(folder) / "junctions.raw"
+    plot = _read_plot(path)
+    grid = JUNCTION[device]
+    if np.max(np.abs(_vector(plot, "v(b)", grid.size, path) - grid)) > 1e-6:
+        raise TableError(f"{path}: the swept voltages are not the grid")
+    return {name: _vector(plot, name, grid.size, path) for name in JUNCTIONS}
+
+
+def _read_caps(folder, shape, device):
+    """The intrinsic capacitances of one slice, the junctions taken out of the terminal readings."""
+    path = Path(folder) / "caps.raw"
+    plot = _read_plot(path)
     size = shape[0] * shape[1]
-    return {name: _vector(plot, name, size, path).reshape(shape) for name in CAPACITANCES}
+    read = {name: _vector(plot, name, size, path).reshape(shape) for name in CAPACITANCES + JUNCTIONS}
+    # PSP103 names the junctions of the swapped device where the drain conducts as the source (Vds < 0
+    # of an NMOS, Vds > 0 of a PMOS), so they are turned back there
+    swapped = (_sense_of(device) * CAP_VDS < 0)[None, :]
+    source, drain = np.where(swapped, read["cjd"], read["cjs"]), np.where(swapped, read["cjs"], read["cjd"])
+    return intrinsic(read, source, drain)
+
+
+def _sense_of(device):
+    return 1.0 if device == "nmos" else -1.0
+
+
+def intrinsic(terminal, cjs, cjd):
+    """The capacitances of the channel and overlaps from those at the terminals.
+
+    The drain junction lies between bulk and drain, the source junction between bulk and the
+    grounded source.
+    """
+    caps = {name: np.array(terminal[name], dtype=float) for name in CAPACITANCES}
+    caps["cdd"] = caps["cdd"] - cjd
+    caps["cdb"] = caps["cdb"] + cjd
+    caps["cbd"] = caps["cbd"] + cjd
+    caps["cbb"] = caps["cbb"] - cjd - cjs
+    return caps
 
 
 def build_jobs(device, corner, kit=ngspice.KIT, runs=RUNS):
     _check_name(device, corner)
     files = {"corner.spi": _corner_file(corner)}
     base = Path(runs) / f"{device}_{corner}"
-    return [dict(deck=_dc_deck(device, corner), folder=base / "dc", raw=False, files=files, kit=kit),
-            dict(deck=_cap_deck(device, corner, CAP_VGS, CAP_VDS), folder=base / "caps", raw=False,
-                 files=files, kit=kit)]
+    jobs = [dict(deck=_dc_deck(device, corner), folder=base / "dc", raw=False, files=files, kit=kit)]
+    jobs += [dict(deck=_cap_deck(device, CAP_VGS, CAP_VDS, vbs), folder=base / f"caps{index}", raw=False,
+                  files=files, kit=kit) for index, vbs in enumerate(VBS)]
+    return jobs
 
 
 def build(pairs=None, kit=ngspice.KIT, folder=FOLDER, runs=RUNS, force=False, workers=None):
@@ -261,18 +323,21 @@ def build(pairs=None, kit=ngspice.KIT, folder=FOLDER, runs=RUNS, force=False, wo
 
     Path(folder).mkdir(parents=True, exist_ok=True)
     built = []
+    shape = (len(CAP_VGS), len(CAP_VDS))
     for device, corner, stamp in wanted:
         base = Path(runs) / f"{device}_{corner}"
         current = _read_dc(base / "dc")
-        caps = _read_caps(base / "caps", (len(CAP_VGS), len(CAP_VDS)))
+        junctions = _read_junctions(base / "dc", device)
+        slices = [_read_caps(base / f"caps{index}", shape, device) for index in range(len(VBS))]
+        caps = {name: np.stack([item[name] for item in slices], axis=2) for name in CAPACITANCES}
         target = path_of(device, corner, folder)
         temporary = target.with_suffix(".part.npz")
         np.savez(temporary, format=np.array(FORMAT), fingerprint=np.array(stamp), kit=np.array(kit),
                  device=np.array(device), corner=np.array(corner),
                  temperature=np.array(float(ngspice.CORNERS[corner].temp)),
                  width=np.array(UNITS[device].width), fingers=np.array(UNITS[device].fingers),
-                 length=np.array(LENGTH), vgs=VGS, vds=VDS, drain_current=current,
-                 cap_vgs=CAP_VGS, cap_vds=CAP_VDS, **caps)
+                 length=np.array(LENGTH), vgs=VGS, vds=VDS, vbs=VBS, drain_current=current,
+                 cap_vgs=CAP_VGS, cap_vds=CAP_VDS, junction=JUNCTION[device], **caps, **junctions)
         temporary.replace(target)
         built.append(target)
     return built
@@ -288,8 +353,26 @@ def _stored_fingerprint(path):
 
 # TABLES
 
+def _tensor_spline(axes, values):
+    """The cubic tensor-product spline through values on the grid of axes, one axis at a time."""
+    coefficients, knots = values, []
+    for axis, grid in enumerate(axes):
+        spline = make_interp_spline(grid, coefficients, k=3, axis=axis)
+        knots.append(spline.t)
+        coefficients = np.moveaxis(spline.c, 0, axis)
+    return NdBSpline(tuple(knots), coefficients, 3)
+
+
+def _derivatives(spline, points, orders):
+    return [spline(points, nu=order) for order in orders]
+
+
+FIRST = ((0, 0, 0), (1, 0, 0), (0, 1, 0), (0, 0, 1))
+
+
 class Table:
-    """One device at one corner, per unit, with bulk on source. Currents flow into the drain."""
+    """One device at one corner, per unit, the intrinsic bulk driven apart from the source, and the
+    junctions of the unit apart. Currents flow into the drain."""
 
     def __init__(self, path, device, corner, kit=ngspice.KIT):
         path = Path(path)
@@ -300,13 +383,14 @@ class Table:
                 stored = {key: data[key] for key in data.files}
         except Exception as error:
             raise TableError(f"{path} is not a readable table ({type(error).__name__}: {error})") from None
+        if "format" in stored and int(stored["format"]) != FORMAT:
+            raise TableError(f"{path} has format {int(stored['format'])}, this tool reads {FORMAT}; run make tables")
         needed = ("format", "fingerprint", "kit", "device", "corner", "temperature", "width", "fingers",
-                  "length", "vgs", "vds", "drain_current", "cap_vgs", "cap_vds") + CAPACITANCES
+                  "length", "vgs", "vds", "vbs", "drain_current", "cap_vgs", "cap_vds", "junction") + \
+            CAPACITANCES + JUNCTIONS
         missing = [key for key in needed if key not in stored]
         if missing:
             raise TableError(f"{path} lacks {', '.join(missing)}")
-        if int(stored["format"]) != FORMAT:
-            raise TableError(f"{path} has format {int(stored['format'])}, this tool reads {FORMAT}")
         for key, value in (("kit", kit), ("device", device), ("corner", corner)):
             if str(stored[key]) != value:
                 raise TableError(f"{path} holds {key} {str(stored[key])!r}, not {value!r}")
@@ -319,105 +403,157 @@ class Table:
         self.width = float(stored["width"])
         self.fingers = int(stored["fingers"])
         self.length = float(stored["length"])
-        self.vgs, self.vds = stored["vgs"], stored["vds"]
+        self.vgs, self.vds, self.vbs = stored["vgs"], stored["vds"], stored["vbs"]
         self.cap_vgs, self.cap_vds = stored["cap_vgs"], stored["cap_vds"]
+        self.junction = stored["junction"]
         self.drain_current = stored["drain_current"]
         self.caps = {name: stored[name] for name in CAPACITANCES}
+        self.junctions = {name: stored[name] for name in JUNCTIONS}
         self._check_shapes()
 
         near = [np.argmin(np.abs(self.vds - SCALE_VDS)), np.argmin(np.abs(self.vds + SCALE_VDS))]
-        scale = np.maximum(np.max(np.abs(self.drain_current[:, near]), axis=1), SCALE_FLOOR)
-        self._log_scale = make_interp_spline(self.vgs, np.log(scale), k=3)
-        self._current = RectBivariateSpline(self.vgs, self.vds, np.arcsinh(self.drain_current / scale[:, None]),
-                                            kx=3, ky=3, s=0)
-        self._cap = {name: RectBivariateSpline(self.cap_vgs, self.cap_vds, values, kx=3, ky=3, s=0)
-                     for name, values in self.caps.items()}
+        scale = np.maximum(np.max(np.abs(self.drain_current[:, near, :]), axis=1), SCALE_FLOOR)
+        self._log_scale = _tensor_spline((self.vgs, self.vbs), np.log(scale))
+        self._current = _tensor_spline((self.vgs, self.vds, self.vbs),
+                                       np.arcsinh(self.drain_current / scale[:, None, :]))
+        self._cap = {}
         self._charge = {}
+        self._junction = {}
 
     def _check_shapes(self):
-        for name, grid in (("vgs", self.vgs), ("vds", self.vds), ("cap_vgs", self.cap_vgs),
-                           ("cap_vds", self.cap_vds)):
+        for name, grid in (("vgs", self.vgs), ("vds", self.vds), ("vbs", self.vbs), ("cap_vgs", self.cap_vgs),
+                           ("cap_vds", self.cap_vds), ("junction", self.junction)):
             if grid.ndim != 1 or grid.size < 4 or np.any(np.diff(grid) <= 0) or not np.all(np.isfinite(grid)):
                 raise TableError(f"{self.path}: the grid {name} does not rise in finite steps")
-        if self.drain_current.shape != (self.vgs.size, self.vds.size):
+        if self.drain_current.shape != (self.vgs.size, self.vds.size, self.vbs.size):
             raise TableError(f"{self.path}: the current table is {self.drain_current.shape}, "
-                             f"the grid {self.vgs.size} x {self.vds.size}")
-        for name, values in [("drain_current", self.drain_current)] + list(self.caps.items()):
+                             f"the grid {self.vgs.size} x {self.vds.size} x {self.vbs.size}")
+        for name, values in [("drain_current", self.drain_current)] + list(self.caps.items()) + \
+                list(self.junctions.items()):
             if not np.all(np.isfinite(values)):
                 raise TableError(f"{self.path}: {name} holds a value that is not finite")
         for name, values in self.caps.items():
-            if values.shape != (self.cap_vgs.size, self.cap_vds.size):
+            if values.shape != (self.cap_vgs.size, self.cap_vds.size, self.vbs.size):
                 raise TableError(f"{self.path}: {name} is {values.shape}, the grid "
-                                 f"{self.cap_vgs.size} x {self.cap_vds.size}")
+                                 f"{self.cap_vgs.size} x {self.cap_vds.size} x {self.vbs.size}")
+        for name, values in self.junctions.items():
+            if values.shape != self.junction.shape:
+                raise TableError(f"{self.path}: {name} holds {values.size} values for {self.junction.size} "
+                                 f"junction voltages")
 
-    def _inside(self, vgs, vds, grid_vgs, grid_vds):
-        vgs, vds = np.broadcast_arrays(np.asarray(vgs, dtype=float), np.asarray(vds, dtype=float))
-        if not (np.all(np.isfinite(vgs)) and np.all(np.isfinite(vds))):
+    def _points(self, vgs, vds, vbs, grid_vgs, grid_vds):
+        vgs, vds, vbs = np.broadcast_arrays(np.asarray(vgs, dtype=float), np.asarray(vds, dtype=float),
+                                            np.asarray(vbs, dtype=float))
+        if not (np.all(np.isfinite(vgs)) and np.all(np.isfinite(vds)) and np.all(np.isfinite(vbs))):
             raise TableError("a bias point is not finite")
         if (vgs.min() < grid_vgs[0] or vgs.max() > grid_vgs[-1] or vds.min() < grid_vds[0]
-                or vds.max() > grid_vds[-1]):
+                or vds.max() > grid_vds[-1] or vbs.min() < self.vbs[0] or vbs.max() > self.vbs[-1]):
             raise TableError(f"a bias point lies outside the table ({grid_vgs[0]:g} to {grid_vgs[-1]:g} V "
-                             f"for Vgs, {grid_vds[0]:g} to {grid_vds[-1]:g} V for Vds)")
-        return vgs, vds
+                             f"for Vgs, {grid_vds[0]:g} to {grid_vds[-1]:g} V for Vds, {self.vbs[0]:g} to "
+                             f"{self.vbs[-1]:g} V for Vbs)")
+        return vgs.shape, np.column_stack([vgs.ravel(), vds.ravel(), vbs.ravel()])
 
-    def current(self, vgs, vds, width=None):
+    def current_and_derivatives(self, vgs, vds, vbs=0.0, width=None):
+        """(Id, gm, gds, gmb) of a device of the given total width (the unit by default)."""
+        shape, points = self._points(vgs, vds, vbs, self.vgs, self.vds)
+        log_scale, by_gate, by_bulk = _derivatives(self._log_scale, points[:, [0, 2]], ((0, 0), (1, 0), (0, 1)))
+        value, along_gate, along_drain, along_bulk = _derivatives(self._current, points, FIRST)
+        scale = self._scale(width) * np.exp(log_scale)
+        sinh, cosh = np.sinh(value), np.cosh(value)
+        figures = (scale * sinh, scale * (by_gate * sinh + cosh * along_gate), scale * cosh * along_drain,
+                   scale * (by_bulk * sinh + cosh * along_bulk))
+        return tuple(item.reshape(shape) for item in figures)
+
+    def current(self, vgs, vds, width=None, vbs=0.0):
         """Drain current of a device of the given total width (the unit by default)."""
-        vgs, vds = self._inside(vgs, vds, self.vgs, self.vds)
-        return self._scale(width) * np.exp(self._log_scale(vgs)) * np.sinh(self._current.ev(vgs, vds))
+        shape, points = self._points(vgs, vds, vbs, self.vgs, self.vds)
+        scale = self._scale(width) * np.exp(self._log_scale(points[:, [0, 2]]))
+        return (scale * np.sinh(self._current(points))).reshape(shape)
 
-    def conductances(self, vgs, vds, width=None):
+    def conductances(self, vgs, vds, width=None, vbs=0.0):
         """(gm, gds), the derivatives of the drain current by Vgs and Vds."""
-        vgs, vds = self._inside(vgs, vds, self.vgs, self.vds)
-        scale = self._scale(width) * np.exp(self._log_scale(vgs))
-        shape = self._current.ev(vgs, vds)
-        gm = scale * (self._log_scale(vgs, 1) * np.sinh(shape) + np.cosh(shape) * self._current.ev(vgs, vds, dx=1))
-        gds = scale * np.cosh(shape) * self._current.ev(vgs, vds, dy=1)
-        return gm, gds
+        return self.current_and_derivatives(vgs, vds, vbs, width)[1:3]
 
-    def current_and_conductances(self, vgs, vds, width=None):
+    def current_and_conductances(self, vgs, vds, width=None, vbs=0.0):
         """(Id, gm, gds) in one pass over the splines."""
-        vgs, vds = self._inside(vgs, vds, self.vgs, self.vds)
-        scale = self._scale(width) * np.exp(self._log_scale(vgs))
-        shape = self._current.ev(vgs, vds)
-        sinh, cosh = np.sinh(shape), np.cosh(shape)
-        gm = scale * (self._log_scale(vgs, 1) * sinh + cosh * self._current.ev(vgs, vds, dx=1))
-        gds = scale * cosh * self._current.ev(vgs, vds, dy=1)
-        return scale * sinh, gm, gds
+        return self.current_and_derivatives(vgs, vds, vbs, width)[:3]
 
-    def charge(self, name, vgs, vds, width=None):
-        """(Q, dQ/dVgs, dQ/dVds) of the gate ("qg") or drain ("qd"), from 0 at Vgs = Vds = 0."""
+    def charge(self, name, vgs, vds, width=None, vbs=0.0):
+        """(Q, dQ/dVgs, dQ/dVds, dQ/dVbs) of the intrinsic gate ("qg"), drain ("qd") or bulk ("qb"),
+        from 0 at Vgs = Vds = Vbs = 0."""
         if name not in CHARGES:
             raise TableError(f"no charge {name!r}, the tables hold {', '.join(CHARGES)}")
         if name not in self._charge:
-            self._charge[name] = self._charge_spline(*CHARGES[name])
-        vgs, vds = self._inside(vgs, vds, self.cap_vgs, self.cap_vds)
-        spline, scale = self._charge[name], self._scale(width)
-        return (scale * spline.ev(vgs, vds), scale * spline.ev(vgs, vds, dx=1),
-                scale * spline.ev(vgs, vds, dy=1))
+            self._charge[name] = _tensor_spline((self.cap_vgs, self.cap_vds, self.vbs),
+                                                self._charge_grid(name))
+        shape, points = self._points(vgs, vds, vbs, self.cap_vgs, self.cap_vds)
+        scale = self._scale(width)
+        return tuple(scale * item.reshape(shape) for item in _derivatives(self._charge[name], points, FIRST))
 
-    def _charge_spline(self, along_gate, along_drain, own):
-        # The path ends along the charge's own voltage (Vgs for the gate, Vds for the drain), so that
-        # its own capacitance holds up to the fit of the charge. The other one holds as far as the two capacitance tables are
-        # derivatives of one charge.
+    def _charge_grid(self, name):
+        # Within a slice the path ends along the charge's own voltage (Vgs for the gate, Vds for the
+        # drain), so that its own capacitance holds up to the fit of the charge. The bulk charge ends
+        # along Vds. Each slice starts from the charge at Vgs = Vds = 0, integrated along Vbs.
+        by_gate, by_drain, by_bulk = (self.caps[item] for item in CHARGES[name])
         gate_axis, drain_axis = self.cap_vgs, self.cap_vds
-        if own == "vgs":
-            first = make_interp_spline(drain_axis, self._cap[along_drain].ev(np.zeros_like(drain_axis), drain_axis),
-                                       k=3).antiderivative()
-            last = make_interp_spline(gate_axis, self.caps[along_gate], k=3, axis=0).antiderivative()
-            charge = (first(drain_axis) - first(0.0))[None, :] + last(gate_axis) - last(0.0)[None, :]
-        else:
-            first = make_interp_spline(gate_axis, self._cap[along_gate].ev(gate_axis, np.zeros_like(gate_axis)),
-                                       k=3).antiderivative()
-            last = make_interp_spline(drain_axis, self.caps[along_drain], k=3, axis=1).antiderivative()
-            charge = (first(gate_axis) - first(0.0))[:, None] + last(drain_axis) - last(0.0)[:, None]
-        return RectBivariateSpline(gate_axis, drain_axis, charge, kx=3, ky=3, s=0)
+        zero_gate, zero_drain = np.argmin(np.abs(gate_axis)), np.argmin(np.abs(drain_axis))
+        if abs(gate_axis[zero_gate]) > 1e-9 or abs(drain_axis[zero_drain]) > 1e-9:
+            raise TableError(f"{self.path}: the capacitance grid does not hold Vgs = Vds = 0")
+        along_bulk = make_interp_spline(self.vbs, by_bulk[zero_gate, zero_drain, :], k=3).antiderivative()
+        start = along_bulk(self.vbs) - along_bulk(0.0)
+        slices = []
+        for index in range(self.vbs.size):
+            if name == "qg":
+                first = make_interp_spline(drain_axis, by_drain[zero_gate, :, index], k=3).antiderivative()
+                last = make_interp_spline(gate_axis, by_gate[:, :, index], k=3, axis=0).antiderivative()
+                charge = (first(drain_axis) - first(0.0))[None, :] + last(gate_axis) - last(0.0)[None, :]
+            else:
+                first = make_interp_spline(gate_axis, by_gate[:, zero_drain, index], k=3).antiderivative()
+                last = make_interp_spline(drain_axis, by_drain[:, :, index], k=3, axis=1).antiderivative()
+                charge = (first(gate_axis) - first(0.0))[:, None] + last(drain_axis) - last(0.0)[:, None]
+            slices.append(start[index] + charge)
+        return np.stack(slices, axis=2)
 
-    def capacitance(self, name, vgs, vds, width=None):
-        """cgg, cgd, cdg or cdd: the change of gate or drain charge by gate or drain voltage."""
-        if name not in self._cap:
+    def capacitance(self, name, vgs, vds, width=None, vbs=0.0):
+        """One of the nine intrinsic capacitances dQx/dVy, x and y among g, d and b."""
+        if name not in CAPACITANCES:
             raise TableError(f"no capacitance {name!r}, the tables hold {', '.join(CAPACITANCES)}")
-        vgs, vds = self._inside(vgs, vds, self.cap_vgs, self.cap_vds)
-        return self._scale(width) * self._cap[name].ev(vgs, vds)
+        if name not in self._cap:
+            self._cap[name] = _tensor_spline((self.cap_vgs, self.cap_vds, self.vbs), self.caps[name])
+        shape, points = self._points(vgs, vds, vbs, self.cap_vgs, self.cap_vds)
+        return self._scale(width) * self._cap[name](points).reshape(shape)
+
+    def junction_charge(self, name, voltage, width=None):
+        """(Q, C) of the source ("cjs") or drain ("cjd") junction at the bulk-side voltage against its
+        diffusion, Q from 0 at 0 V."""
+        if name not in JUNCTIONS:
+            raise TableError(f"no junction {name!r}, the tables hold {', '.join(JUNCTIONS)}")
+        voltage = np.asarray(voltage, dtype=float)
+        if not np.all(np.isfinite(voltage)):
+            raise TableError("a junction voltage is not finite")
+        if voltage.min() < self.junction[0] or voltage.max() > self.junction[-1]:
+            raise TableError(f"a junction voltage lies outside the table ({self.junction[0]:g} to "
+                             f"{self.junction[-1]:g} V)")
+        if name not in self._junction:
+            spline = make_interp_spline(self.junction, self.junctions[name], k=3)
+            charge = spline.antiderivative()
+            self._junction[name] = (charge, spline, float(charge(0.0)))
+        charge, capacitance, offset = self._junction[name]
+        scale = self._scale(width)
+        return scale * (charge(voltage) - offset), scale * capacitance(voltage)
+
+    def terminal_capacitance(self, name, vgs, vds, width=None, vbs=0.0):
+        """dQx/dVy at the terminals of the instance, its junctions included, as an AC reading at
+        1 MHz gives it with the source grounded. With vbs = 0 this is the bulk on the source."""
+        value = self.capacitance(name, vgs, vds, width, vbs)
+        vgs, vds, vbs = np.broadcast_arrays(np.asarray(vgs, dtype=float), np.asarray(vds, dtype=float),
+                                            np.asarray(vbs, dtype=float))
+        if name in ("cdd", "cdb", "cbd", "cbb"):
+            drain = self.junction_charge("cjd", vbs - vds, width)[1]
+            value = value + {"cdd": drain, "cdb": -drain, "cbd": -drain, "cbb": drain}[name]
+        if name == "cbb":
+            value = value + self.junction_charge("cjs", vbs, width)[1]
+        return value
 
     def _scale(self, width):
         if width is None:
@@ -428,8 +564,19 @@ class Table:
 
 
 def load(device, corner, kit=ngspice.KIT, folder=FOLDER):
+    """The table, kept while its file is unchanged, since its splines take a second to fit."""
     _check_name(device, corner)
-    return Table(path_of(device, corner, folder), device, corner, kit)
+    path = path_of(device, corner, folder)
+    try:
+        stamp = path.stat()
+    except OSError:
+        raise TableError(f"no table {path}; run make tables") from None
+    return _loaded(device, corner, kit, str(path.resolve()), stamp.st_mtime_ns, stamp.st_size)
+
+
+@lru_cache(maxsize=16)
+def _loaded(device, corner, kit, path, modified, size):
+    return Table(path, device, corner, kit)
 
 
 # DEVICE FIGURES
@@ -488,26 +635,50 @@ def slope_factor(table, vds=FIGURE_VDS):
 
 # INTERPOLATION ERROR
 
-def check_points(seed=1, plane=300, low=100):
-    """Off-grid bias points: spread over the whole plane, and in the weak-inversion square."""
+def check_points(device="nmos", seed=1, plane=300, low=100):
+    """Off-grid bias points (Vgs, Vds, Vbs): spread over the whole plane, and in the weak-inversion
+    square, each at a bulk voltage within the table. A point whose drain junction would pass the
+    forward end of its table is drawn again. The PMOS takes the NMOS points with every sign turned."""
+    _check_name(device, "tt")
     generator = np.random.default_rng(seed)
-    spread = generator.uniform(VGS[0] + 0.01, VGS[-1] - 0.01, size=(plane, 2))
-    weak = np.column_stack([generator.uniform(-0.8, 0.8, low), generator.uniform(-0.5, 0.5, low)])
-    return np.vstack([spread, weak])
+    forward = JUNCTION["nmos"][-1] - 0.05
+
+    def draw(count, gate, drain):
+        points = np.empty((0, 3))
+        while len(points) < count:
+            batch = np.column_stack([generator.uniform(-gate, gate, count), generator.uniform(-drain, drain, count),
+                                     generator.uniform(VBS[0] + 0.01, VBS[-1] - 0.01, count)])
+            points = np.vstack([points, batch[batch[:, 2] - batch[:, 1] <= forward]])
+        return points[:count]
+    points = np.vstack([draw(plane, VGS[-1] - 0.01, VDS[-1] - 0.01), draw(low, 0.8, 0.5)])
+    return points if device == "nmos" else -points
 
 
 def _point_deck(device, points):
     count = len(points)
-    lines = _head(device, "bias points off the table grid")
-    lines += _vector_lines("gate_points", points[:, 0]) + _vector_lines("drain_points", points[:, 1])
+    omega = 2 * np.pi * CAP_FREQUENCY
+    lines = [f"{UNITS[device].model} unit: bias points off the table grid", ".include corner.spi"]
+    for copy, driven in enumerate(TERMINALS, start=1):
+        for terminal in TERMINALS:
+            lines.append(f"V{terminal}{copy} {terminal}{copy} 0 dc 0 ac {1 if terminal == driven else 0}")
+        lines.append(_instance(device, f"X{copy}", f"d{copy} g{copy} 0 b{copy}"))
+    lines.append(".control")
+    lines += (_vector_lines("gate_points", points[:, 0]) + _vector_lines("drain_points", points[:, 1])
+              + _vector_lines("bulk_points", points[:, 2]))
     lines += [f"let {name} = vector({count})" for name in ("id",) + CAPACITANCES]
     lines += ["let point = 0",
-              f"while point < {count}",
-              "  alter Vg dc = gate_points[point]",
-              "  alter Vd dc = drain_points[point]"]
-    lines += _ac_reading(2)
-    lines += ["  op",
-              "  let id[point] = -i(Vd)",
+              f"while point < {count}"]
+    for copy in range(1, 4):
+        lines += [f"  alter Vg{copy} dc = gate_points[point]",
+                  f"  alter Vd{copy} dc = drain_points[point]",
+                  f"  alter Vb{copy} dc = bulk_points[point]"]
+    lines.append(f"  ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}")
+    for copy, driven in enumerate(TERMINALS, start=1):
+        for terminal in TERMINALS:
+            lines.append(f"  let c{terminal}{driven}[point] = -imag(i(V{terminal}{copy}))/{omega:.12g}")
+    lines += ["  destroy",
+              "  op",
+              "  let id[point] = -i(Vd1)",
               "  destroy",
               "  let point = point + 1",
               "end",
@@ -517,9 +688,9 @@ def _point_deck(device, points):
 
 
 def simulate_points(device, corner, points, folder, kit=ngspice.KIT):
-    """Drain current and capacitances of the unit at each (vgs, vds), straight from ngspice."""
+    """Drain current and terminal capacitances of the unit at each (vgs, vds, vbs), straight from ngspice."""
     _check_name(device, corner)
-    points = np.asarray(points, dtype=float).reshape(-1, 2)
+    points = np.asarray(points, dtype=float).reshape(-1, 3)
     try:
         ngspice.run(_point_deck(device, points), folder, raw=False,
                     files={"corner.spi": _corner_file(corner)}, kit=kit)
@@ -535,8 +706,14 @@ CURRENT_FLOOR = 1e-9  # relative error is judged above this current of a unit
 
 def interpolation_errors(table, points, simulated):
     """Error figures of the table against simulated values at the same points."""
-    vgs, vds = points[:, 0], points[:, 1]
-    current = table.current(vgs, vds)
+    points = np.asarray(points, dtype=float)
+    if points.ndim != 2 or points.shape[1] != 3:
+        raise TableError(f"the check points are {points.shape}, not (Vgs, Vds, Vbs) rows")
+    vgs, vds, vbs = points[:, 0], points[:, 1], points[:, 2]
+    missing = [name for name in ("id",) + CAPACITANCES if name not in simulated]
+    if missing:
+        raise TableError(f"the simulated values lack {', '.join(missing)}")
+    current = table.current(vgs, vds, vbs=vbs)
     measured = simulated["id"]
     large = np.abs(measured) >= CURRENT_FLOOR
     if not np.any(large) or np.all(large):
@@ -548,7 +725,7 @@ def interpolation_errors(table, points, simulated):
                "id_abs_max_below_floor": float(np.max(np.abs(current[~large] - measured[~large])))}
     scale = np.max(np.abs(simulated["cgg"]))
     for name in CAPACITANCES:
-        error = np.abs(table.capacitance(name, vgs, vds) - simulated[name]) / scale
+        error = np.abs(table.terminal_capacitance(name, vgs, vds, vbs=vbs) - simulated[name]) / scale
         figures[f"{name}_p95"] = float(np.percentile(error, 95))
         figures[f"{name}_max"] = float(np.max(error))
     return figures
@@ -556,14 +733,14 @@ def interpolation_errors(table, points, simulated):
 
 def check(pairs=None, kit=ngspice.KIT, folder=FOLDER, runs=RUNS, seed=1):
     pairs = list(pairs or [(device, corner) for device in UNITS for corner in TABLE_CORNERS])
-    points = check_points(seed)
     tables = [load(device, corner, kit, folder) for device, corner in pairs]
     with ThreadPoolExecutor(max_workers=ngspice.workers()) as pool:
-        futures = [pool.submit(simulate_points, device, corner, points,
+        futures = [pool.submit(simulate_points, device, corner, check_points(device, seed),
                                Path(runs) / f"{device}_{corner}" / "check", kit)
                    for device, corner in pairs]
         simulated = [future.result() for future in futures]
-    return [(table, interpolation_errors(table, points, values)) for table, values in zip(tables, simulated)]
+    return [(table, interpolation_errors(table, check_points(table.device, seed), values))
+            for table, values in zip(tables, simulated)]
 
 
 # COMMAND

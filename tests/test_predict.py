@@ -5,7 +5,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from micawave import bench, predict, tables
+from micawave import bench, instances, predict, tables
 from micawave.harmonics import dbm_to_watt, source_amplitude
 from micawave.settings import ROOT, SCHEMATIC
 
@@ -25,12 +25,18 @@ def rf_bench(tmp_path, power=0.0, rload=10e3, lseries=47.5e-9, cshunt=276e-15, n
 # parallel, and two gate branches of Cy in series with Rg.
 
 class Resistor:
+    """A linear element between drain and source in the solver's form of a nonlinear one."""
+
     def __init__(self, resistance):
         self.conductance = 1 / resistance
 
-    def evaluate(self, vgs, vds):
-        zero = np.zeros_like(vds)
-        return (self.conductance * vds, zero, np.full_like(vds, self.conductance)) + (zero,) * 6
+    def flows(self, voltages, jacobian=True):
+        drain, source = voltages
+        current = self.conductance * (drain - source)
+        by = np.full_like(drain, self.conductance)
+        zero = np.zeros((2, drain.size))
+        return (np.array([current, -current]), zero, np.array([[by, -by], [-by, by]]),
+                np.zeros((2, 2, drain.size)))
 
 
 CX, CY, RG, R_NMOS, R_PMOS = 2e-12, 0.5e-12, 220e3, 3e3, 5e3
@@ -46,10 +52,11 @@ def linear_solver(rf, harmonics=8):
     for gate, side in (("gp1", "rfn"), ("gn1", "rfn"), ("gp2", "rfp"), ("gn2", "rfp")):
         elements.append(predict.capacitor(gate, side, CY, harmonics, FREQUENCY))
         elements.append(predict.resistor(gate, "vbp" if gate.startswith("gp") else "vbn", RG, harmonics))
+    resistors = [predict.Nonlinear(Resistor(R_PMOS if d.kind == "pmos" else R_NMOS), (d.drain, d.source))
+                 for d in devices]
     cell = predict.Cell(tuple(devices), ())
-    network = predict.bench_network(cell, rf, elements, harmonics)
-    models = [Resistor(R_PMOS), Resistor(R_PMOS), Resistor(R_NMOS), Resistor(R_NMOS)]
-    return predict.Solver(network, devices, models, predict.Basis(harmonics, 4 * harmonics, FREQUENCY))
+    network = predict.bench_network(cell, rf, elements, harmonics, with_devices=False)
+    return predict.Solver(network, devices, resistors, predict.Basis(harmonics, 4 * harmonics, FREQUENCY))
 
 
 def test_the_linear_case_against_its_half_circuit(tmp_path):
@@ -91,7 +98,9 @@ def solved(tmp_path_factory):
 def test_every_node_balances_within_the_newton_tolerance(solved):
     _, (solver, x, _, _, _) = solved
     assert solver.balance(x) < predict.TOLERANCE
-    assert set(solver.reduced.eliminated) == {"rfp", "rfn", "vbn", "vbp"}
+    # The gate terminals and the inner bulk nodes touch only linear elements
+    linear = {name for device in solver.devices for name in (device.gate, device.inner("bi"))}
+    assert set(solver.reduced.eliminated) == {"rfp", "rfn", "vbn", "vbp"} | linear
 
 
 def test_the_power_into_the_cell_covers_the_load(solved):
@@ -124,8 +133,6 @@ def bench_points():
     with open(BENCH_CASE, "rb") as handle:
         case = tomllib.load(handle)
     misses = {
-        (-20.0, 100e3): "PCE 62.19 % against 58.74 %, 3.44 points over; the quasi-static table charges miss "
-                        "gate loss that ngspice shows at 900 MHz",
         (3.0, 100e3): "vout of 5.42 V drives Vds past the 5 V edge of the device tables",
     }
     points = []
@@ -133,13 +140,22 @@ def bench_points():
         key = (float(point["pav_dbm"]), float(point["rload_ohm"]))
         marks = [pytest.mark.xfail(strict=True, reason=misses[key])] if key in misses else []
         name = f"{'m' if key[0] < 0 else 'p'}{abs(key[0]):g}dbm_{key[1] / 1e3:g}k"
+        name += "" if point["corner"] == "tt" else f"_{point['corner']}"
         points.append(pytest.param(point, id=name, marks=marks))
     return points
+
+
+def test_the_comparison_holds_every_point_at_tt_and_the_binding_points_at_the_other_corners():
+    keys = [(p.values[0]["corner"], p.values[0]["pav_dbm"], p.values[0]["rload_ohm"]) for p in bench_points()]
+    assert len(keys) == len(set(keys)) == 12 + 4
+    assert {key for key in keys if key[0] != "tt"} == {(corner, power, rload) for corner in ("ss_cold", "ff_hot")
+                                                       for power, rload in ((0, 10e3), (-10, 100e3))}
 
 
 @pytest.mark.parametrize("point", bench_points())
 def test_the_prediction_against_the_settled_rf_bench(point, tmp_path):
     rf = rf_bench(tmp_path, point["pav_dbm"], point["rload_ohm"], point["lseries_h"], point["cshunt_f"])
+    rf.corner = point["corner"]
     result = predict.predict(rf)
     _, _, within = predict.within_stated_error(result.pce_pct, result.vout_v, point["pce_pct"], point["vout_v"])
     assert within
@@ -194,11 +210,11 @@ def test_a_device_the_tables_do_not_hold_fails(tmp_path, old, new, message):
     ("XMp1_1 xp gp1 vout vout sg13_hv_pmos w=10u l=0.45u ng=2 m=1",
      "XMp1 xp gp1 vout vout sg13_hv_pmos w=250u l=0.45u ng=50 m=1", r"xmp1 \(250 um in 50 fingers, m = 1\)"),
     ("XMp1_1 xp gp1 vout vout sg13_hv_pmos w=10u l=0.45u ng=2 m=1",
+     "XMp1_1 xp gp1 vout vout sg13_hv_pmos w=0u l=0.45u ng=2 m=1", r"xmp1_1 \(0 um in 2 fingers, m = 1\)"),
+    ("XMp1_1 xp gp1 vout vout sg13_hv_pmos w=10u l=0.45u ng=2 m=1",
      "XMp1_1 xp gp1 vout vout sg13_hv_pmos w=5u l=0.45u ng=1 m=1", r"xmp1_1 \(5 um in 1 fingers, m = 1\)"),
     ("XMn1_1 xp gn1 gnd gnd sg13_hv_nmos w=5u l=0.45u ng=2 m=1",
      "XMn1_1 xp gn1 gnd gnd sg13_hv_nmos w=5u l=0.45u ng=2 m=2", r"xmn1_1 \(5 um in 2 fingers, m = 2\)"),
-    ("XMp2_2 xn gp2 vout vout sg13_hv_pmos w=10u l=0.45u ng=2 m=1",
-     "XMp2_2 xn gp2 vout vout sg13_hv_pmos w=25u l=0.45u ng=2 m=1", r"xmp2_2 \(25 um in 2 fingers, m = 1\)"),
 ])
 def test_a_device_out_of_the_schematic_form_is_refused_with_its_size(tmp_path, old, new, message):
     text = (CASES / "rfdc_rect.spice").read_text()
@@ -207,6 +223,39 @@ def test_a_device_out_of_the_schematic_form_is_refused_with_its_size(tmp_path, o
     path.write_text(text.replace(old, new, 1))
     with pytest.raises(predict.PredictError, match=message + " is not in the schematic's form"):
         predict.read_cell(path)
+
+
+def test_instances_of_another_finger_width_are_read_with_their_own_network(tmp_path):
+    text = (CASES / "rfdc_rect.spice").read_text()
+    for index in (1, 2):
+        old = f"XMp2_{index} xn gp2 vout vout sg13_hv_pmos w=10u l=0.45u ng=2 m=1"
+        assert old in text
+        text = text.replace(old, old.replace("w=10u", "w=25u"))
+    path = tmp_path / "rfdc_rect.spice"
+    path.write_text(text)
+    devices = {device.name: device for device in predict.read_cell(path).devices}
+    assert devices["mp2"].width == pytest.approx(50e-6) and devices["mp2"].finger == pytest.approx(12.5e-6)
+    wide, unit = (instances.read("pmos", "tt", finger) for finger in (12.5e-6, 5e-6))
+    assert wide.rbulk == pytest.approx(unit.rbulk * 5 / 12.5, rel=1e-9)
+
+
+def test_instances_of_one_device_in_two_widths_fail(tmp_path):
+    text = (CASES / "rfdc_rect.spice").read_text()
+    old = "XMp2_2 xn gp2 vout vout sg13_hv_pmos w=10u l=0.45u ng=2 m=1"
+    path = tmp_path / "rfdc_rect.spice"
+    path.write_text(text.replace(old, old.replace("w=10u", "w=25u")))
+    with pytest.raises(predict.PredictError, match="the instances of mp2 differ in width or terminals"):
+        predict.read_cell(path)
+
+
+def test_each_device_carries_the_kit_network_of_its_instances_in_parallel():
+    device = next(d for d in predict.read_cell(CASES / "rfdc_rect.spice").devices if d.name == "mp1")
+    elements = predict.device_network(device, "tt", 2)
+    single = instances.read("pmos", "tt", 5e-6)
+    resistances = {element.nodes: 1 / element.admittance[0, 0, 0].real for element in elements}
+    assert resistances == pytest.approx({("gp1", "mp1.gp"): single.rg / 2, ("vout", "mp1.bi"): single.rwell / 2,
+                                         ("mp1.bi", "mp1.bp"): single.rbulk / 2, ("mp1.bi", "mp1.bs"): single.rjuns / 2,
+                                         ("mp1.bi", "mp1.bd"): single.rjund / 2}, rel=1e-12)
 
 
 def test_the_instances_of_a_device_are_read_as_one_device():
