@@ -14,8 +14,12 @@ MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 LENGTH = 0.45e-6
 FINGERS = 2
 
-# PSP103 operating-point names of the network, after clipping. rg is the gate resistance over m.
-READINGS = {"rg": "rg", "rbulk": "lp_rbulk", "rwell": "lp_rwell", "rjuns": "lp_rjuns", "rjund": "lp_rjund"}
+# PSP103 operating-point names of the network. rg is the gate resistance as the instance applies it,
+# the others are the local parameters of one finger, which the instance applies over m times the
+# finger count, as it divides lp_rg into rg.
+READINGS = {"rg": "rg", "rbulk": "lp_rbulk", "rwell": "lp_rwell", "rjuns": "lp_rjuns", "rjund": "lp_rjund",
+            "cgbov": "lp_cgbov", "lp_rg": "lp_rg"}
+SHARED = ("rbulk", "rwell", "rjuns", "rjund")
 
 
 class InstanceError(RuntimeError):
@@ -24,18 +28,21 @@ class InstanceError(RuntimeError):
 
 @dataclass(frozen=True)
 class Network:
-    """Ohm. gate to intrinsic gate, intrinsic bulk to the inner bulk node, inner bulk node to the
-    bulk terminal, and inner bulk node to each junction."""
+    """Ohm: gate to intrinsic gate, intrinsic bulk to the inner bulk node, inner bulk node to the
+    bulk terminal, and inner bulk node to each junction. F: the gate-bulk overlap, which the kit
+    gives a finger whatever its width."""
 
     rg: float
     rbulk: float
     rwell: float
     rjuns: float
     rjund: float
+    cgbov: float = 0.0
 
     def parallel(self, count):
         """The network of count equal instances that share every terminal."""
-        return Network(*(value / count for value in (self.rg, self.rbulk, self.rwell, self.rjuns, self.rjund)))
+        return Network(*(value / count for value in (self.rg, self.rbulk, self.rwell, self.rjuns, self.rjund)),
+                       self.cgbov * count)
 
 
 def _deck(kind, finger, corner):
@@ -47,6 +54,7 @@ def _deck(kind, finger, corner):
              "Vg g 0 dc 0",
              f"XM d g 0 0 {model} w={width:.6g} l={LENGTH:.6g} ng={FINGERS} m=1",
              ".control",
+             "set numdgt=12",
              "op"]
     lines += [f"let {field} = @n.xm.n{model}[{name}]" for field, name in READINGS.items()]
     lines += [f"print {' '.join(READINGS)}", ".endc", ".end", ""]
@@ -78,6 +86,10 @@ def _read(kind, corner, finger, folder):
             raise InstanceError(f"{run}: ngspice printed no {field}")
         value = result.figures[field]
         if not (math.isfinite(value) and value >= 0):
-            raise InstanceError(f"{run}: {field} = {value} is not a resistance")
+            raise InstanceError(f"{run}: {field} = {value} is not a resistance or capacitance")
         values[field] = value
-    return Network(**values)
+    if not values["rg"] > 0:
+        raise InstanceError(f"{run}: the gate resistance is {values['rg']} Ohm, so the network cannot be scaled")
+    multiplier = values.pop("lp_rg") / values["rg"]
+    values["cgbov"] *= multiplier
+    return Network(**{field: value / multiplier if field in SHARED else value for field, value in values.items()})

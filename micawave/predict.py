@@ -337,10 +337,13 @@ def _stamp(matrix, nodes, element):
                 matrix[:, nodes.index(a), nodes.index(b)] += element.admittance[:, row, column]
 
 
-def device_network(device, corner, harmonics):
-    """The kit's resistors of the device's instances in parallel, as linear elements."""
+def device_network(device, corner, harmonics, frequency):
+    """The kit's resistors of the device's instances in parallel, as linear elements, and the gate-bulk
+    overlap that the table scaled by width gives too much or too little."""
+    unit = tables.UNITS[device.kind]
     try:
         values = instances.read(device.kind, corner, device.finger).parallel(device.instances)
+        scaled = instances.read(device.kind, corner, unit.width / unit.fingers).cgbov * device.width / unit.width
     except instances.InstanceError as error:
         raise PredictError(str(error)) from None
     branches = ((device.gate, device.inner("gp"), values.rg), (device.source, device.inner("bi"), values.rwell),
@@ -351,7 +354,10 @@ def device_network(device, corner, harmonics):
         if not value > 0:
             raise PredictError(f"{device.name}: the kit gives a resistance of {value} Ohm between {a} and {b}, "
                                f"and the predictor needs every branch of the network")
-    return [resistor(a, b, value, harmonics) for a, b, value in branches]
+    elements = [resistor(a, b, value, harmonics) for a, b, value in branches]
+    if values.cgbov != scaled:
+        elements.append(capacitor(device.inner("gp"), device.inner("bp"), values.cgbov - scaled, harmonics, frequency))
+    return elements
 
 
 def bench_network(cell, rf, elements, harmonics, with_devices=True):
@@ -366,7 +372,7 @@ def bench_network(cell, rf, elements, harmonics, with_devices=True):
     for element in elements:
         _stamp(own, nodes, element)
     for device in cell.devices if with_devices else ():
-        for element in device_network(device, rf.corner, harmonics):
+        for element in device_network(device, rf.corner, harmonics, frequency):
             _stamp(own, nodes, element)
     total = own.copy()
 

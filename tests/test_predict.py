@@ -250,7 +250,7 @@ def test_instances_of_one_device_in_two_widths_fail(tmp_path):
 
 def test_each_device_carries_the_kit_network_of_its_instances_in_parallel():
     device = next(d for d in predict.read_cell(CASES / "rfdc_rect.spice").devices if d.name == "mp1")
-    elements = predict.device_network(device, "tt", 2)
+    elements = predict.device_network(device, "tt", 2, FREQUENCY)
     single = instances.read("pmos", "tt", 5e-6)
     resistances = {element.nodes: 1 / element.admittance[0, 0, 0].real for element in elements}
     assert resistances == pytest.approx({("gp1", "mp1.gp"): single.rg / 2, ("vout", "mp1.bi"): single.rwell / 2,

@@ -25,7 +25,7 @@ class DriveError(RuntimeError):
 
 # CASE POINT
 
-def case_point(power, rload, path=CASE):
+def case_point(power, rload, corner="tt", path=CASE):
     try:
         with open(path, "rb") as handle:
             case = tomllib.load(handle)
@@ -34,25 +34,23 @@ def case_point(power, rload, path=CASE):
     except tomllib.TOMLDecodeError as error:
         raise DriveError(f"{path}: {error}") from None
     for point in case.get("point", []):
-        if (point.get("pav_dbm"), point.get("rload_ohm")) == (power, rload):
-            missing = [key for key in ("netlist", "corner", "frequency_hz") if key not in case]
+        if (point.get("pav_dbm"), point.get("rload_ohm"), point.get("corner")) == (power, rload, corner):
+            missing = [key for key in ("netlist", "frequency_hz") if key not in case]
             missing += [key for key in ("lseries_h", "cshunt_f") if key not in point]
             if missing:
                 raise DriveError(f"{path} gives no {', '.join(missing)} for the point at {power:g} dBm "
                                  f"into {rload:g} Ohm")
             return case, point
-    raise DriveError(f"{path} holds no point at {power:g} dBm into {rload:g} Ohm")
+    raise DriveError(f"{path} holds no point at {power:g} dBm into {rload:g} Ohm at {corner}")
 
 
 # TABLE SIDE
-# The tables hold neither the gate resistance nor the bulk resistances of the kit model, so the loss in
-# them shows on the ngspice side alone.
+# The predicted side is the harmonic-balance solution itself, read at the terminals of the device
+# outside its gate, bulk and junction network.
 
-def table_side(model, vgs, vds, frequency):
-    """Mean drain current, total power and gate power on the tables, from one period of uniform samples."""
-    current, _, _, gate_charge, _, _, drain_charge, _, _ = model.evaluate(vgs, vds)
-    drain = current + predict._time_derivative(drain_charge, frequency)
-    gate = predict._time_derivative(gate_charge, frequency)
+def table_side(solver, x, device, samples=predict.FINE_SAMPLES):
+    """Mean drain current, total power and gate power of the prediction, over one period."""
+    vgs, vds, gate, drain = predict.terminal_currents(solver, x, device, samples)
     return float(np.mean(drain)), float(np.mean(vgs * gate + vds * drain)), float(np.mean(vgs * gate))
 
 
@@ -81,8 +79,9 @@ def sine_stack(name, node, phasors, frequency):
 def drive_deck(device, gate, drain, frequency):
     """The device alone, its gate and drain driven against its source by the stacks of their phasors."""
     period = 1 / frequency
-    unit = tables.UNITS[device.kind]
-    fingers = int(round(device.width / (unit.width / unit.fingers)))
+    model = tables.UNITS[device.kind].model
+    instance = (f"d g 0 0 {model} w={device.width / device.instances:.6g} l={tables.LENGTH:.6g} "
+                f"ng={predict.schematic.FINGERS} m=1")
     # reltol is 1e-5 because at the default of 1e-3 the Newton error of the terminal currents moves the
     # power by about 2 % as the time step changes.
     return "\n".join([f"{device.name} driven by its predicted harmonics",
@@ -90,8 +89,8 @@ def drive_deck(device, gate, drain, frequency):
                       ".options reltol=1e-5"]
                      + sine_stack("Vd", "d", drain, frequency)
                      + sine_stack("Vg", "g", gate, frequency)
-                     + [f"XM d g 0 0 {unit.model} w={device.width:.6g} l={tables.LENGTH:.6g} ng={fingers} m=1",
-                        ".control",
+                     + [f"XM{index} {instance}" for index in range(1, device.instances + 1)]
+                     + [".control",
                         f"tran {period / STEPS:.12e} {PERIODS * period:.12e} 0 {period / STEPS:.12e}",
                         "write out.raw time v(d) v(g) i(vd) i(vg)",
                         ".endc", ".end", ""])
@@ -144,26 +143,25 @@ def main(arguments):
         power, rload = float(arguments[0]), float(arguments[1])
     except ValueError:
         raise DriveError(f"PAV_DBM and RLOAD must be numbers, not {arguments[0]!r} and {arguments[1]!r}") from None
-    case, point = case_point(power, rload)
-    rf = bench.RfBench(netlist=ROOT / case["netlist"], folder=FOLDER, corner=case["corner"],
+    corner = arguments[2] if len(arguments) > 2 else "tt"
+    case, point = case_point(power, rload, corner)
+    rf = bench.RfBench(netlist=ROOT / case["netlist"], folder=FOLDER, corner=corner,
                        frequency=case["frequency_hz"], power_dbm=power, rload=rload,
                        lseries=point["lseries_h"], cshunt=point["cshunt_f"])
     solver, x, _, _, _ = predict.solve(rf)
     phasors = solver.all_nodes(x)
     phasors["0"] = np.zeros_like(phasors["vout"])
-    fine = predict.Basis(predict.HARMONICS, predict.FINE_SAMPLES, rf.frequency)
     missing = set(DEVICES) - {device.name for device in solver.devices}
     if missing:
         raise DriveError(f"{case['netlist']} has no device {', '.join(sorted(missing))}")
 
-    for device, model in zip(solver.devices, solver.models):
+    for device in solver.devices:
         if device.name not in DEVICES:
             continue
         gate = phasors[device.gate] - phasors[device.source]
         drain = phasors[device.drain] - phasors[device.source]
-        table = table_side(model, fine.synthesis @ predict.to_real(gate), fine.synthesis @ predict.to_real(drain),
-                           rf.frequency)
-        folder = FOLDER / f"{device.name}_{power:g}dbm_{rload:g}ohm"
+        table = table_side(solver, x, device)
+        folder = FOLDER / f"{device.name}_{power:g}dbm_{rload:g}ohm_{corner}"
         spice, before = ngspice_side(device, gate, drain, rf.frequency, rf.corner, folder)
         for name, value in (("mean_id_table_a", table[0]), ("mean_id_ngspice_a", spice[0]),
                             ("power_table_w", table[1]), ("power_ngspice_w", spice[1]),
@@ -175,8 +173,8 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        print("usage: predict_drive.py PAV_DBM RLOAD", file=sys.stderr)
+    if len(sys.argv) not in (3, 4):
+        print("usage: predict_drive.py PAV_DBM RLOAD [CORNER]", file=sys.stderr)
         sys.exit(2)
     try:
         sys.exit(main(sys.argv[1:]))
