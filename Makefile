@@ -14,7 +14,7 @@ CELLS := rfdc_rect
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all run search test netlist layout picture tables tables-check extract replica match time-step rf psrr unbiased slow-nodes study bias-study steady-benchmark settle-grid settle-cases firstcut-study predict-study predict-benchmark ci-times cycle-cost device-forms-match device-forms device-forms-first-cut symmetry pytest signoff-report table-vi steady signoff venv clean
+.PHONY: all run search test netlist layout picture tables tables-check extract replica match time-step rf psrr unbiased slow-nodes study bias-study steady-benchmark settle-grid settle-cases firstcut-study predict-study predict-drive instance-ac accepted-vs-bench predict-benchmark ci-times cycle-cost device-forms-match device-forms device-forms-first-cut symmetry pytest signoff-report table-vi steady signoff venv clean
 
 all: netlist layout
 
@@ -149,6 +149,19 @@ predict-study: venv netlist tables
 	@mkdir -p build/study
 	$(PYTHON) benches/study/predict_vs_bench.py bench
 	set -o pipefail; $(PYTHON) benches/study/predict_vs_bench.py compare | tee build/study/predict_vs_bench.txt
+
+predict-drive: venv netlist tables
+	@mkdir -p build/study
+	set -o pipefail; for point in "-20 100e3" "0 10e3"; do $(PYTHON) benches/study/predict_drive.py $$point || exit 1; \
+		done | tee build/study/predict_drive.txt
+
+instance-ac: venv tables
+	@mkdir -p build/study
+	set -o pipefail; $(PYTHON) benches/study/instance_ac.py | tee build/study/instance_ac.txt
+
+accepted-vs-bench: venv netlist tables
+	@mkdir -p build/study
+	set -o pipefail; $(PYTHON) benches/study/accepted_vs_bench.py run | tee build/study/accepted_vs_bench.txt
 
 predict-benchmark: venv netlist tables
 	$(PYTHON) benches/predict_benchmark.py

@@ -14,10 +14,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches" / "study"))
 
-from micawave import bench, predict, tables  # noqa: E402
+from micawave import bench, instances, predict, tables  # noqa: E402
 from predict_vs_bench import FOLDER, bench_of, label, read_case  # noqa: E402
 
 POINTS = ((0.0, 10e3), (-10.0, 100e3))
+CORNER = "tt"
 REPEATS = 3
 GOAL = 50
 FLOOR = 20
@@ -29,8 +30,10 @@ def cpu():
 
 
 def predicted(rf):
-    """CPU of one prediction with the passive instances read again in ngspice, the tables in memory."""
+    """CPU of one prediction with the passive instances and the network of each device read again in
+    ngspice, the tables in memory."""
     predict._read.cache_clear()
+    instances._read.cache_clear()
     start = cpu()
     predict.predict(rf)
     return cpu() - start
@@ -46,10 +49,10 @@ def settled(rf, repeat):
 def main():
     case = read_case()
     for device in ("nmos", "pmos"):
-        tables.load(device, case["corner"])
+        tables.load(device, CORNER)
     status = 0
     for power, rload in POINTS:
-        point = next(p for p in case["point"] if (p["pav_dbm"], p["rload_ohm"]) == (power, rload))
+        point = next(p for p in case["point"] if (p["pav_dbm"], p["rload_ohm"], p["corner"]) == (power, rload, CORNER))
         name = label(power, rload)
         predict_cpu = statistics.median(predicted(bench_of(point, case)) for _ in range(REPEATS))
         spice_cpu = statistics.median(settled(bench_of(point, case), repeat) for repeat in range(REPEATS))

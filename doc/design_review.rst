@@ -728,7 +728,7 @@ Harmonic-balance predictor
 --------------------------
 
 These cases were found while the predictor was built and compared with the rf bench on the
-``rfdc_rect`` schematic at tt. The note "Harmonic-balance predictor" gives the figures.
+``rfdc_rect`` schematic. The note "Harmonic-balance predictor" gives the figures.
 
 .. list-table::
    :header-rows: 1
@@ -748,15 +748,25 @@ These cases were found while the predictor was built and compared with the rf be
        transcapacitance Cdg then carries the error, p95 0.57 fF of a unit.
      - ``Table.charge`` in ``micawave/tables.py``, the note (Device charges).
    * - P2
-     - The predictor reads 1 to 3.4 points of PCE over the bench at every point, most at -20 dBm
-       into 100 kOhm. Driven in ngspice by the predicted waveforms, Mp1 and Mn1 dissipate 0.87
-       and 0.62 uW at -20 dBm against 0.45 and 0.44 uW on the tables, and the gate terminal
-       takes most of the difference (``benches/study/predict_drive.py``). The tables hold quasi-static charges from a 1 MHz reading,
-       so a loss that PSP shows at 900 MHz is missing.
-     - medium
-     - None yet. The point stays a listed miss. Where the loss comes from in the kit model is
-       not traced yet.
-     - ``test_the_prediction_against_the_settled_rf_bench[m20dbm_100k]`` (strict xfail).
+     - On the tables alone the predictor read 1 to 1.3 points of PCE over the bench into 10 kOhm
+       and 3.44 points over at -20 dBm into 100 kOhm on the first cut, and 11.5 to 13.4 points
+       over on the accepted design of ``make search`` with each PMOS as one instance of 50
+       fingers. The kit's model puts a gate resistance and a bulk network (RWELL, RBULK, RJUNS,
+       RJUND) on every instance at rfmode = 0. The intrinsic bulk moves behind the bulk
+       resistances with the displacement current of the bulk and junction charges, the body
+       effect lowers the drain current, and the charges that couple to the bulk dissipate there.
+       A 50-finger instance carries that network at 25 times the resistance of its 25 two-finger
+       units in parallel.
+     - high
+     - The predictor gives each device its instances' network, read by ngspice from the kit per
+       corner and finger width, on tables with a bulk axis and the junctions apart. Every point
+       of the comparison lies within 0.23 points and 0.2 % at tt, ss_cold and ff_hot, and each
+       device driven alone by its predicted waveforms dissipates what the prediction gives
+       within 0.8 %. The PWL drive that first located the loss read 0.87 uW
+       for Mp1 against 0.73 uW from the same run read over ngspice's own time points, because
+       the currents of a capacitive terminal jump at every breakpoint.
+     - ``test_the_prediction_against_the_settled_rf_bench``, ``make predict-drive``,
+       ``make instance-ac``, ``tests/test_instance_ac.py``.
    * - P3
      - At +3 dBm into 100 kOhm ``vout`` reaches 5.4 V, and Vds of the off devices passes the
        5 V edge of the tables by 1.2 V.
@@ -766,9 +776,12 @@ These cases were found while the predictor was built and compared with the rf be
      - ``test_the_prediction_against_the_settled_rf_bench[p3dbm_100k]`` (strict xfail).
    * - P4
      - The first CPU reading of one prediction was 6.2 s against 0.96 s of wall time, because
-       numpy's BLAS ran eight threads.
-     - low
-     - The benchmark sets one BLAS thread before numpy loads, as every ngspice run has one.
+       numpy's BLAS ran eight threads. With the network on every device the Newton matrix grew
+       to 23 nodes, and beside four ngspice runs one linear solve of a Newton step on the accepted
+       design took 0.33 s, while the whole prediction takes 0.29 s with one BLAS thread.
+     - medium
+     - ``micawave`` sets one BLAS thread for itself before numpy loads, and the Makefile exports
+       it, as every ngspice run has one.
      - ``make predict-benchmark``.
    * - P5
      - ``cli.size_match`` returns the section synthesised after its last run, not the one that
@@ -784,6 +797,42 @@ These cases were found while the predictor was built and compared with the rf be
        is shorted by the bulk tie. The reader refuses a device that is not whole table units,
        or whose bulk is not on its source.
      - ``test_a_device_the_tables_do_not_hold_fails``.
+   * - P7
+     - The bulk network read from the kit's operating-point values stood at twice its value.
+       PSP103 reports the gate resistance as the instance applies it and the bulk and junction
+       resistances per finger, and applies each branch over m NF. With the values as printed the
+       gate admittance of an instance at Vgs = 0 read 88 % over ngspice in its real part, and the
+       predictor 0.3 to 1.4 points of PCE under the bench.
+     - high
+     - ``micawave.instances`` divides the per-finger values by ``lp_rg / rg``, which is m NF. The
+       AC reading of one instance agrees within 0.01 % at the table fingers.
+     - ``test_the_network_the_predictor_reads_meets_the_reading``, ``make instance-ac``.
+   * - P8
+     - PSP103 reports the junction capacitances of the swapped device where the drain conducts as
+       the source. Taken out of the terminal readings as printed, the PMOS tables lay up to 22 %
+       of the largest Cgg off in Cdd, Cdb and Cbd at the points off the grid.
+     - high
+     - The table reading turns cjs and cjd back where Vds < 0 of an NMOS and Vds > 0 of a PMOS.
+     - ``make tables-check``, ``test_table_values_against_a_second_simulation``.
+   * - P9
+     - The kit gives the gate-bulk overlap a finger whatever its width (0.134 fF on the NMOS,
+       none on the PMOS), while the tables scale every capacitance by width from the unit. At a
+       10 um NMOS finger the gate admittance at Vgs = 0 read 12.9 % over ngspice.
+     - medium
+     - The predictor puts the difference as a linear capacitor between the intrinsic gate and
+       bulk, read with the network. The width scaling of the channel still leaves up to 1.6 % at
+       a 10 um NMOS finger and 0.9 % at a 10 um PMOS finger, which the search of finger widths
+       will see.
+     - ``make instance-ac``.
+   * - P10
+     - Where a junction is more than 0.3 V forward, the tables lie up to 23 % off in Id at tt
+       (73 % at ff_hot) and up to 32 % of the largest Cgg off in a capacitance, because the
+       junction currents stay in the drain table and the charges change faster than cubic splines
+       across bulk slices 0.2 V apart follow.
+     - low
+     - None. A cycle of the rectifier keeps its junctions out of that region in every point of the
+       comparison. ``make tables-check`` reports those points apart.
+     - ``test_a_point_just_past_the_forward_bias_is_judged_apart``, ``make tables-check``.
 
 Search
 ------
@@ -895,7 +944,8 @@ Review of the held start and the repeated units
      - medium
      - Every rectifier device of the schematic is typed out as repeated instances of two
        fingers, the form chosen against the extracted cell, before the start is tuned on it.
-       The predictor refuses another form until it models the network of each instance.
+       The predictor gives each instance the kit's network (P2), reads any finger width of that
+       form, and refuses another finger count or an ``m``.
      - ``make device-forms`` and ``make device-forms-first-cut`` (note "rfdc_rect", Schematic
        form), ``test_xschem_netlists_the_typed_out_devices_of_the_accepted_design``,
        ``test_another_form_fails`` and

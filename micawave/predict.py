@@ -36,7 +36,9 @@ STEP_LIMIT = 0.5  # V, the largest change of any node at any sample in one step
 BACKTRACKS = 8
 
 # CONTINUATION
-START_BELOW_DB = 20.0  # the first power of a continuation, below the operating point
+# The first power of a continuation, below the operating point. A Newton solve that stalls there from the
+# first-cut start is tried again further down, where the devices barely conduct.
+START_BELOW_DB = (20.0, 40.0)
 POWER_STEP_DB = 4.0
 SMALLEST_STEP_DB = 0.25
 CONTINUATION_STEPS = 60
@@ -702,8 +704,16 @@ class Solver:
         except NoConvergence:
             pass
         path = []
-        level = -START_BELOW_DB
-        x, iterations = self.newton(start, 10 ** (level / 20))
+        for below in START_BELOW_DB:
+            level = -below
+            try:
+                x, iterations = self.newton(start, 10 ** (level / 20))
+                break
+            except NoConvergence as error:
+                stalled = error
+        else:
+            raise NoConvergence(f"the continuation finds no start down to {START_BELOW_DB[-1]:g} dB below the "
+                                f"point: {stalled}", stalled.residual)
         path.append(level)
         step = POWER_STEP_DB
         for _ in range(CONTINUATION_STEPS):
@@ -795,6 +805,7 @@ class Prediction:
     phasors: dict = field(repr=False, default_factory=dict)
     waveforms: dict = field(repr=False, default_factory=dict)
     imbalance: float = 0.0
+    bulk_swing_v: float = 0.0  # the largest |Vbs| of an intrinsic bulk over the period
 
     def lines(self):
         lines = [f"pce_pct = {self.pce_pct:.6g}", f"vout_v = {self.vout_v:.6g}",
@@ -893,6 +904,8 @@ def figures(solver, x, rf, iterations=0, path=()):
     zero = np.zeros(fine.samples)
     outside = max(element.model.outside(np.array([waves[name] if name != "0" else zero for name in element.nodes]))
                   for element in solver.elements)
+    bulk_swing = max((float(np.max(np.abs(_wave(waves, channel.nodes[3]) - _wave(waves, channel.nodes[2]))))
+                      for channel in channels.values()), default=0.0)
     if outside > 0:
         raise tables.TableError(f"the solution leaves the device tables by {outside:.3g} V")
     residual, _, _ = solver.residual(x, 1.0, jacobian=False)
@@ -901,7 +914,7 @@ def figures(solver, x, rf, iterations=0, path=()):
                       input_power_w=input_power, iterations=iterations, continuation=list(path),
                       harmonics=network.harmonics, samples=solver.basis.samples, lseries=rf.lseries,
                       cshunt=rf.cshunt, phasors=phasors, waveforms=drain_waves,
-                      imbalance=float(np.max(np.abs(residual))))
+                      imbalance=float(np.max(np.abs(residual))), bulk_swing_v=bulk_swing)
 
 
 def _wave(waves, name):

@@ -60,9 +60,11 @@ CAP_FREQUENCY = 1e6
 # The intrinsic bulk moves from the source behind the kit's bulk resistances by the displacement
 # current of the bulk and junction charges. Both current and charges are splined across the slices.
 VBS = np.round(np.linspace(-0.6, 0.6, 7), 6)
-# Junction voltage, bulk side against the diffusion, from 6 V of reverse bias to 0.6 V forward
-JUNCTION = {"nmos": _stepped(((-6.0, 0.6, 0.05),)), "pmos": _stepped(((-0.6, 6.0, 0.05),))}
-# The current is splined as asinh(Id / S(Vgs)), S being the larger current at Vds of +-SCALE_VDS. Near
+# Junction voltage, bulk side against the diffusion, from 6 V of reverse bias to 1 V forward. A drain
+# junction conducts beside the channel of a device whose gate swings little (0.71 V forward on the PMOS
+# of the grid design with 15 fF of Cy and 0.4 V of bias at 0 dBm into 10 kOhm).
+JUNCTION = {"nmos": _stepped(((-6.0, 1.0, 0.05),)), "pmos": _stepped(((-1.0, 6.0, 0.05),))}
+# The current is splined as asinh(Id / S(Vgs, Vbs)), S being the larger current at Vds of +-SCALE_VDS. Near
 # Vds = 0 this follows the current itself, in subthreshold and in triode alike, and far from it the
 # logarithm of the current.
 SCALE_VDS = 0.05
@@ -641,7 +643,7 @@ def check_points(device="nmos", seed=1, plane=300, low=100):
     forward end of its table is drawn again. The PMOS takes the NMOS points with every sign turned."""
     _check_name(device, "tt")
     generator = np.random.default_rng(seed)
-    forward = JUNCTION["nmos"][-1] - 0.05
+    forward = 0.55
 
     def draw(count, gate, drain):
         points = np.empty((0, 3))
@@ -702,32 +704,52 @@ def simulate_points(device, corner, points, folder, kit=ngspice.KIT):
 
 
 CURRENT_FLOOR = 1e-9  # relative error is judged above this current of a unit
+# The junction currents stay in the drain current of the table, and where a junction is forward-biased
+# by more than this the diffusion charge and current rise faster than the bulk axis follows, so those
+# points are judged apart.
+FORWARD_CHECK = 0.3  # V
+
+
+def forward_bias(device, points):
+    """The larger forward bias of the two junctions at each (Vgs, Vds, Vbs) point, in V."""
+    sense = _sense_of(device)
+    return np.maximum(sense * points[:, 2], sense * (points[:, 2] - points[:, 1]))
 
 
 def interpolation_errors(table, points, simulated):
-    """Error figures of the table against simulated values at the same points."""
+    """Error figures of the table against simulated values at the same points, for the points whose
+    junctions lie within FORWARD_CHECK of forward bias, and with the suffix _forward for the others."""
     points = np.asarray(points, dtype=float)
     if points.ndim != 2 or points.shape[1] != 3:
         raise TableError(f"the check points are {points.shape}, not (Vgs, Vds, Vbs) rows")
-    vgs, vds, vbs = points[:, 0], points[:, 1], points[:, 2]
     missing = [name for name in ("id",) + CAPACITANCES if name not in simulated]
     if missing:
         raise TableError(f"the simulated values lack {', '.join(missing)}")
+    vgs, vds, vbs = points[:, 0], points[:, 1], points[:, 2]
     current = table.current(vgs, vds, vbs=vbs)
     measured = simulated["id"]
     large = np.abs(measured) >= CURRENT_FLOOR
     if not np.any(large) or np.all(large):
         raise TableError("the check points do not reach both sides of the current floor")
-    relative = np.abs(current[large] - measured[large]) / np.abs(measured[large])
-    figures = {"id_rel_p50": float(np.median(relative)),
-               "id_rel_p95": float(np.percentile(relative, 95)),
-               "id_rel_max": float(np.max(relative)),
-               "id_abs_max_below_floor": float(np.max(np.abs(current[~large] - measured[~large])))}
     scale = np.max(np.abs(simulated["cgg"]))
-    for name in CAPACITANCES:
-        error = np.abs(table.terminal_capacitance(name, vgs, vds, vbs=vbs) - simulated[name]) / scale
-        figures[f"{name}_p95"] = float(np.percentile(error, 95))
-        figures[f"{name}_max"] = float(np.max(error))
+    errors = {name: np.abs(table.terminal_capacitance(name, vgs, vds, vbs=vbs) - simulated[name]) / scale
+              for name in CAPACITANCES}
+    within = forward_bias(table.device, points) <= FORWARD_CHECK
+    figures = {}
+    for suffix, chosen in (("", within), ("_forward", ~within)):
+        if not np.any(chosen):
+            continue
+        relative = np.abs(current - measured)[large & chosen] / np.abs(measured[large & chosen])
+        below = np.abs(current - measured)[~large & chosen]
+        if relative.size:
+            figures.update({f"id_rel_p50{suffix}": float(np.median(relative)),
+                            f"id_rel_p95{suffix}": float(np.percentile(relative, 95)),
+                            f"id_rel_max{suffix}": float(np.max(relative))})
+        if below.size:
+            figures[f"id_abs_max_below_floor{suffix}"] = float(np.max(below))
+        for name, error in errors.items():
+            figures[f"{name}_p95{suffix}"] = float(np.percentile(error[chosen], 95))
+            figures[f"{name}_max{suffix}"] = float(np.max(error[chosen]))
     return figures
 
 

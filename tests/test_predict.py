@@ -117,6 +117,21 @@ def test_a_solve_cut_short_raises_with_its_residual(solved):
     assert caught.value.residual > predict.TOLERANCE
 
 
+def test_a_continuation_that_stalls_at_its_first_power_starts_lower(tmp_path):
+    # The grid design of 55 fF Cy and 0.8 V of bias at -10 dBm into 100 kOhm and ss_cold, behind its
+    # match of tt: from the first-cut start Newton stalls at the point and 20 dB below it
+    from bench_scripts import load
+
+    grid = load("settle_grid")
+    design = next(item for item in grid.designs() if item.name == "cy55f_w1_b0.8")
+    netlist = grid.write_variants(CASES / "rfdc_rect.spice", tmp_path, [design])["cy55f_w1"]
+    rf = bench.RfBench(netlist=netlist, folder=tmp_path, corner="ss_cold", power_dbm=-10.0, rload=100e3,
+                       bias_n=0.8, bias_p=0.8, lseries=74.925e-9, cshunt=171.18e-15)
+    solver, x, iterations, path, _ = predict.solve(rf)
+    assert path[0] == -predict.START_BELOW_DB[1] and path[-1] == 0.0
+    assert solver.all_nodes(x)["vout"][0].real == pytest.approx(1.51, abs=0.01)
+
+
 def test_the_cy_unit_is_the_kit_capacitance_by_hand(tmp_path):
     # 1.5 fF/um2 over 18.2 x 18.2 um and 40 aF/um of perimeter at tt (cornerCAP.lib, cmim_core)
     cell = predict.read_cell(SCHEMATIC)
@@ -133,7 +148,7 @@ def bench_points():
     with open(BENCH_CASE, "rb") as handle:
         case = tomllib.load(handle)
     misses = {
-        (3.0, 100e3): "vout of 5.42 V drives Vds past the 5 V edge of the device tables",
+        (3.0, 100e3): "vout of 5.4 to 5.5 V drives Vds of the off devices 1.0 to 1.3 V past the 5 V edge of the device tables",
     }
     points = []
     for point in case["point"]:
@@ -145,11 +160,10 @@ def bench_points():
     return points
 
 
-def test_the_comparison_holds_every_point_at_tt_and_the_binding_points_at_the_other_corners():
+def test_the_comparison_holds_every_point_at_every_table_corner():
     keys = [(p.values[0]["corner"], p.values[0]["pav_dbm"], p.values[0]["rload_ohm"]) for p in bench_points()]
-    assert len(keys) == len(set(keys)) == 12 + 4
-    assert {key for key in keys if key[0] != "tt"} == {(corner, power, rload) for corner in ("ss_cold", "ff_hot")
-                                                       for power, rload in ((0, 10e3), (-10, 100e3))}
+    assert len(keys) == len(set(keys)) == 3 * 12
+    assert {key[0] for key in keys} == set(tables.TABLE_CORNERS)
 
 
 @pytest.mark.parametrize("point", bench_points())

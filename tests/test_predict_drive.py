@@ -59,8 +59,8 @@ def test_the_period_mean_holds_between_time_points():
 def test_a_point_missing_from_the_case_file_fails():
     with pytest.raises(predict_drive.DriveError, match="no point at 7 dBm"):
         predict_drive.case_point(7, 1e4)
-    with pytest.raises(predict_drive.DriveError, match="no point at -20 dBm into 100000 Ohm at ff_hot"):
-        predict_drive.case_point(-20, 1e5, "ff_hot")
+    with pytest.raises(predict_drive.DriveError, match="no point at -20 dBm into 100000 Ohm at sf_hot"):
+        predict_drive.case_point(-20, 1e5, "sf_hot")
 
 
 def test_a_missing_case_file_fails(tmp_path):

@@ -460,13 +460,24 @@ def test_the_accepted_design_met_the_aim_of_the_search_on_its_schematic():
     assert confirmed["psrr_10k_db"] >= 40.0 and confirmed["draw_ua"] <= 1.0
 
 
-@pytest.mark.xfail(strict=True, reason="the predictor is 11.5 to 13.4 points optimistic in PCE on the accepted "
-                                       "design, whose 250 um PMOS takes a loss that the tables miss (review O3)")
+def accepted_vs_bench():
+    import tomllib
+
+    with open(ROOT / "tests" / "cases" / "accepted_vs_bench.toml", "rb") as handle:
+        return {row["corner"]: row for row in tomllib.load(handle)["corner"]}
+
+
 def test_the_accepted_design_is_predicted_within_the_stated_error():
-    sizes = accepted()
-    for corner in search.CORNERS:
-        error = sizes["predicted"][f"pce_pct_{corner}"] - sizes["confirmed"][f"pce_pct_{corner}"]
-        assert abs(error) <= predict.PCE_ERROR, corner
+    # make accepted-vs-bench: the design in the two-finger form, predicted and settled behind the
+    # predicted matches at both binding points, and unbiased at -10 dBm into 100 kOhm
+    rows = accepted_vs_bench()
+    assert sorted(rows) == sorted(search.CORNERS)
+    for corner, row in rows.items():
+        assert predict.within_stated_error(row["predicted_pce_pct"], row["predicted_objective_vout_v"],
+                                           row["settled_pce_pct"], row["settled_objective_vout_v"])[2], corner
+        for name in ("vout_v", "unbiased_vout_v"):
+            error = (row[f"predicted_{name}"] - row[f"settled_{name}"]) / row[f"settled_{name}"]
+            assert abs(error) <= predict.VOUT_ERROR, (corner, name)
 
 
 @pytest.mark.xfail(strict=True, reason="the PMOS gate mode of several hundred cycles is disturbed again at every "

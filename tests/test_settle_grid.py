@@ -162,7 +162,7 @@ def test_late_runs_in_either_order():
         assert [item.cycles for item in late_runs(order)] == sorted([481, 0], reverse=order is runs)
 
 
-@pytest.mark.xfail(strict=True, reason="91 of 300 grid runs are not settled within 480 cycles, 87 of them at "
+@pytest.mark.xfail(strict=True, reason="86 of 300 grid runs are not settled within 480 cycles, 84 of them at "
                                        "-10 dBm into 100 kOhm (note 'Steady state on ngspice transients')")
 def test_every_grid_run_settles_within_the_budget():
     late = late_runs(GRID)
@@ -171,15 +171,11 @@ def test_every_grid_run_settles_within_the_budget():
     assert len(GRID) == 300 and not late
 
 
-@pytest.mark.xfail(strict=True, reason="the median is 310 cycles when a run that did not settle counts as over the "
-                                       "budget, 280 over the settled runs alone")
 def test_median_of_the_grid_within_300_cycles():
     cycles = [item.cycles if item.settled else math.inf for item in GRID]
     assert statistics.median(cycles) <= 300
 
 
-@pytest.mark.xfail(strict=True, reason="unbiased designs at -10 dBm into 100 kOhm read up to 67.9 % over the settled "
-                                       "vout and 40.7 points over its PCE; biased ones up to 7.1 % and 6.3 points")
 def test_grid_predictions_within_the_stated_error():
     outside = []
     for item in GRID:

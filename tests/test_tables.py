@@ -276,6 +276,24 @@ def test_interpolation_errors_of_a_known_offset(nmos):
     assert figures["id_rel_max"] == pytest.approx(0.02 / 0.98, rel=1e-9)
     assert figures["cgg_max"] == 0
     assert figures["cbd_max"] == pytest.approx(0.01, rel=1e-9)
+    assert not any(name.endswith("_forward") for name in figures)
+
+
+@pytest.mark.parametrize("bulk, forward", [(0.299, False), (0.301, True)])
+def test_a_point_just_past_the_forward_bias_is_judged_apart(nmos, bulk, forward):
+    points = np.array([[1.0, 1.0, 0.0], [2.0, 2.0, -0.2], [-1.0, 0.5, 0.1], [0.5, 1.0, bulk]])
+    simulated = table_values(nmos, points)
+    simulated["cgg"] = simulated["cgg"] + np.array([0.0, 0.0, 0.0, 0.02]) * np.max(np.abs(simulated["cgg"]))
+    figures = tables.interpolation_errors(nmos, points, simulated)
+    assert ("cgg_max_forward" in figures) is forward
+    assert (figures["cgg_max"] > 0.01) is not forward
+
+
+def test_the_forward_bias_of_a_point_takes_the_larger_junction_in_either_order():
+    # NMOS (Vgs, Vds, Vbs): source junction at Vbs, drain junction at Vbs - Vds; the PMOS mirrored
+    points = np.array([[0.0, -0.4, 0.1], [0.0, 0.3, 0.2]])
+    assert tables.forward_bias("nmos", points) == pytest.approx([0.5, 0.2])
+    assert tables.forward_bias("pmos", -points) == pytest.approx([0.5, 0.2])
 
 
 def test_interpolation_errors_of_garbled_inputs_fail(nmos):

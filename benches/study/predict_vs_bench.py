@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import dataclasses
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -18,14 +19,26 @@ FREQUENCY = 900e6
 POWERS = (-20.0, -15.0, -10.0, -5.0, 0.0, 3.0)
 LOADS = (10e3, 100e3)
 POINTS = [(power, rload) for rload in LOADS for power in POWERS]
-# The binding points run again at the other table corners behind the match sized at tt
-CORNER_POINTS = ((0.0, 10e3), (-10.0, 100e3))
+# Every point runs again at the other table corners behind the match sized at tt
+CORNER_POINTS = POINTS
 OTHER_CORNERS = ("ss_cold", "ff_hot")
 
 # First-round matches. Below -10 dBm the test match leaves so little power in the cell that the start
 # windows see no output current, so those points start behind the match that -15 dBm into 100 kOhm
 # converged to in the first-cut study.
 LOW_POWER_START = network.LSection(116.3e-9, 96.5e-15)
+# A point that does not settle runs once more with this many restarts (-20 dBm into 100 kOhm at
+# ss_cold drifts for 1000 cycles, C R_L being 450 cycles)
+RETRY_RESTARTS = 8
+
+
+def settled(rf):
+    """The bench measured, and measured again with RETRY_RESTARTS restarts where it did not settle."""
+    try:
+        return bench.measure(rf)
+    except steady.SteadyStateError as error:
+        print(f"predict_vs_bench: {rf.folder}: {error}; run again with {RETRY_RESTARTS} restarts", file=sys.stderr)
+        return bench.measure(dataclasses.replace(rf, folder=Path(rf.folder) / "retry"), restarts=RETRY_RESTARTS)
 
 
 def label(power, rload, corner=CORNER):
@@ -45,7 +58,7 @@ def one(point):
         rf = bench.RfBench(netlist=NETLIST, folder=folder / "final", corner=CORNER, frequency=FREQUENCY,
                            power_dbm=power, rload=rload, lseries=matched.lseries_h, cshunt=matched.cshunt_f,
                            start_floor=0.0)
-        result = bench.measure(rf)
+        result = settled(rf)
     except (bench.BenchError, ngspice.SpiceError, steady.SteadyStateError, cli.CommandError) as error:
         return point, [str(error)], None, None
     return point, history, matched, result
@@ -58,7 +71,7 @@ def at_corner(job):
     try:
         rf = bench.RfBench(netlist=NETLIST, folder=folder, corner=corner, frequency=FREQUENCY, power_dbm=power,
                            rload=rload, lseries=matched.lseries_h, cshunt=matched.cshunt_f, start_floor=0.0)
-        return bench.measure(rf)
+        return settled(rf)
     except (bench.BenchError, ngspice.SpiceError, steady.SteadyStateError) as error:
         return str(error)
 
@@ -78,7 +91,7 @@ def run_bench(workers):
              f"# rf bench on {NETLIST.relative_to(ROOT)} at {CORNER}, {FREQUENCY / 1e6:g} MHz, bench bias "
              f"{bench.BIAS_N:g} V and {bench.BIAS_P:g} V, each point settled behind the L-section synthesised",
              "# from its own input impedance, whose values are given.",
-             f"# The binding points run again at {' and '.join(OTHER_CORNERS)} behind their match of {CORNER}.",
+             f"# Every point runs again at {' and '.join(OTHER_CORNERS)} behind its match of {CORNER}.",
              f"netlist = \"{NETLIST.relative_to(ROOT)}\"", f"frequency_hz = {FREQUENCY:g}", ""]
     rows = [(point, CORNER, history, matched, result) for point, history, matched, result in results]
     rows += [(point, corner, [], matched, result if not isinstance(result, str) else None)

@@ -117,13 +117,13 @@ At -10 dBm the answer lies 45 % under the stored 1.876 V, and the windows step o
 
 | Point | Runs | Settled | Within 480 cycles | Median cycles of the settled runs |
 |---|---|---|---|---|
-| 0 dBm, 10 kOhm | 150 | 150 | 146 | 280 |
-| -10 dBm, 100 kOhm | 150 | 131 | 63 | 510 |
-| Both | 300 | 281 | 209 | 280 |
+| 0 dBm, 10 kOhm | 150 | 150 | 148 | 280 |
+| -10 dBm, 100 kOhm | 150 | 133 | 66 | 510 |
+| Both | 300 | 283 | 214 | 280 |
 
-With a run that does not settle counted over the budget, the median of the grid is 310 cycles. Every late run but four is at -10 dBm into 100 kOhm, 40 of them unbiased, 21 at 0.4 V and 26 at 0.8 V. Most of them are accepted on their first restart after four to seven held windows, so they spend 505 to 1025 cycles, 600 at the median. There the gates settle off their levels and the held windows place `vout` up to 1 % from the free end (review D6), so the regula falsi refines a biased zero and the first final run is refused all the same. Of the 19 runs that did not settle, 12 were refused three times more, 5 had no bracket after four steps outward on designs whose predicted `vout` lies under 0.1 V at ff_hot, and 2 had no prediction. `test_every_grid_run_settles_within_the_budget` and `test_median_of_the_grid_within_300_cycles` are strict expected failures and listed in `signoff/pending`.
+The grid ran again when the predictor gained the kit's network on every device (note "Harmonic-balance predictor"), so each design and point now runs behind the match sized on that prediction and starts from its `vout`. With a run that does not settle counted over the budget, the median of the grid is 292.5 cycles. Every late run but two is at -10 dBm into 100 kOhm, 31 of them unbiased, 24 at 0.4 V and 12 at 0.8 V. Most of them are accepted on their first restart after four to nine held windows, so they spend 505 to 1000 cycles, 570 at the median. There the gates settle off their levels and the held windows place `vout` off the free end (review D6), so the regula falsi refines a biased zero and the first final run is refused all the same. Of the 17 runs that did not settle, all at -10 dBm, 9 were refused three times more, 7 had no bracket after four steps outward (five of them on designs of twice the widths at 0.8 V whose predicted `vout` lies under 0.1 V at ff_hot, two from the stored `vout` at ss_cold), and 1 had no prediction. `test_every_grid_run_settles_within_the_budget` is a strict expected failure and listed in `signoff/pending`, and `test_median_of_the_grid_within_300_cycles` passes.
 
-The prediction beside each settled run shows where the predictor can guide the search. At 0 dBm it lies within 6.3 points of PCE, 4.2 % of `vout` and 3.9 % of terminal voltage. At -10 dBm with the bias on it lies within 6.3 points, 7.1 % and 9.0 %. On the unbiased designs at -10 dBm it reads up to 40.7 points of PCE and 67.9 % of `vout` over the settled run, so the unbiased constraint of the search cannot rest on it yet (`test_grid_predictions_within_the_stated_error`, listed).
+The prediction beside each settled run lies within the stated error everywhere (`test_grid_predictions_within_the_stated_error`). At 0 dBm it lies within 0.14 points of PCE, 0.26 % of `vout` and 0.28 % of terminal voltage, at -10 dBm with the bias on within 0.22 points, 1.8 % and 0.29 %, and on the unbiased designs at -10 dBm within 0.31 points, 0.30 % and 0.35 %. On the tables without the kit's network the unbiased designs read up to 40.7 points of PCE and 67.9 % of `vout` over the settled run.
 
 ## Benchmark
 
