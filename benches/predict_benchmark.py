@@ -30,12 +30,21 @@ def cpu():
 
 
 def predicted(rf):
-    """CPU of one prediction with the passive instances and the network of each device read again in
-    ngspice, the tables in memory."""
+    """CPU of one prediction with the passive instances read again in ngspice, the tables and the
+    network of each device in memory, as a trial of the search keeps them for every design of one
+    finger width."""
     predict._read.cache_clear()
-    instances._read.cache_clear()
     start = cpu()
     predict.predict(rf)
+    return cpu() - start
+
+
+def network_reading(corner, fingers):
+    """CPU of reading the network of both devices once, which the timed points do not include."""
+    instances._read.cache_clear()
+    start = cpu()
+    for kind, finger in fingers.items():
+        instances.read(kind, corner, finger)
     return cpu() - start
 
 
@@ -50,6 +59,8 @@ def main():
     case = read_case()
     for device in ("nmos", "pmos"):
         tables.load(device, CORNER)
+    fingers = {kind: unit.width / unit.fingers for kind, unit in tables.UNITS.items()}
+    print(f"network_reading_cpu_s = {statistics.median(network_reading(CORNER, fingers) for _ in range(REPEATS)):.3g}")
     status = 0
     for power, rload in POINTS:
         point = next(p for p in case["point"] if (p["pav_dbm"], p["rload_ohm"], p["corner"]) == (power, rload, CORNER))

@@ -768,12 +768,13 @@ These cases were found while the predictor was built and compared with the rf be
      - ``test_the_prediction_against_the_settled_rf_bench``, ``make predict-drive``,
        ``make instance-ac``, ``tests/test_instance_ac.py``.
    * - P3
-     - At +3 dBm into 100 kOhm ``vout`` reaches 5.4 V, and Vds of the off devices passes the
-       5 V edge of the tables by 1.2 V.
+     - At +3 dBm into 100 kOhm ``vout`` reaches 5.4 to 5.5 V, and Vds of the off devices passes
+       the 5 V edge of the tables by 1.0 to 1.3 V at tt, ss_cold and ff_hot.
      - low
      - None. The solve runs on clipped tables and then refuses the solution with a table error
        rather than return a figure. The row constrains nothing in the search.
-     - ``test_the_prediction_against_the_settled_rf_bench[p3dbm_100k]`` (strict xfail).
+     - ``test_the_prediction_against_the_settled_rf_bench[p3dbm_100k]`` and its ss_cold and
+       ff_hot cases (strict xfail).
    * - P4
      - The first CPU reading of one prediction was 6.2 s against 0.96 s of wall time, because
        numpy's BLAS ran eight threads. With the network on every device the Newton matrix grew
@@ -793,9 +794,10 @@ These cases were found while the predictor was built and compared with the rf be
      - The kit's HV devices set the source and drain areas by the finger count, and the source
        area of four fingers is not twice that of two.
      - low
-     - None needed. The drain area and perimeter scale with the fingers, and the source junction
-       is shorted by the bulk tie. The reader refuses a device that is not whole table units,
-       or whose bulk is not on its source.
+     - None needed. Every instance has two fingers, as the table unit has, so both junction
+       areas scale with the finger width and their perimeters nearly so (the 10 um fingers of
+       P9). The reader refuses an instance of another finger count, with ``m``, or whose bulk is
+       not on its source.
      - ``test_a_device_the_tables_do_not_hold_fails``.
    * - P7
      - The bulk network read from the kit's operating-point values stood at twice its value.
@@ -830,8 +832,10 @@ These cases were found while the predictor was built and compared with the rf be
        junction currents stay in the drain table and the charges change faster than cubic splines
        across bulk slices 0.2 V apart follow.
      - low
-     - None. A cycle of the rectifier keeps its junctions out of that region in every point of the
-       comparison. ``make tables-check`` reports those points apart.
+     - None. The conducting PMOS drives its drain junction up to 0.65 V forward in the predictor
+       comparison (+3 dBm into 10 kOhm) and 0.71 V on a grid design with 15 fF of Cy, and both
+       are predicted within 0.05 points of their settled runs, because the PMOS tables hold
+       within 1.85 % in Id there. ``make tables-check`` reports those points apart.
      - ``test_a_point_just_past_the_forward_bias_is_judged_apart``, ``make tables-check``.
 
 Search
@@ -874,8 +878,10 @@ their schematics. The note "Search of the rfdc_rect sizes" gives the figures.
        the cell. The search favours the 250 um PMOS whose loss the tables miss (P2).
      - high
      - The accepted design is chosen on the ngspice figures of the five best trials, never on
-       the prediction. The predictor's loss is not traced yet. Listed.
-     - ``test_the_accepted_design_is_predicted_within_the_stated_error`` (xfail).
+       the prediction. The loss is the kit's network of each instance, which the predictor now
+       holds (P2). In the two-finger form the accepted design is predicted within 0.53 points
+       and 0.51 % at tt, ss_cold and ff_hot at both binding points.
+     - ``test_the_accepted_design_is_predicted_within_the_stated_error``, ``make accepted-vs-bench``.
    * - O4
      - The NMOS replica of the accepted design is a thousandth of a 0.45 um table unit. A
        device that narrow in ngspice reads 0.43 V at ss_cold where the width-scaled table gives

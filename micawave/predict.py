@@ -427,7 +427,9 @@ class Channel:
         vgs, vds = np.clip(vgs, *self.vgs_range), np.clip(vds, *self.vds_range)
         vbs = np.clip(vbs, *self.vbs_range)
         current = self.table.current_and_derivatives(vgs, vds, vbs, self.width)
-        return (current,) + tuple(self.table.charge(name, vgs, vds, self.width, vbs) for name in ("qg", "qd", "qb"))
+        value, by_gate, by_drain, by_bulk = self.table.charges(vgs, vds, self.width, vbs)
+        return (current,) + tuple((value[index], by_gate[index], by_drain[index], by_bulk[index])
+                                  for index, _ in enumerate(tables.CHARGES))
 
     def flows(self, voltages, jacobian=True):
         drain, gate, source, bulk = voltages

@@ -492,6 +492,16 @@ class Table:
         scale = self._scale(width)
         return tuple(scale * item.reshape(shape) for item in _derivatives(self._charge[name], points, FIRST))
 
+    def charges(self, vgs, vds, width=None, vbs=0.0):
+        """charge() of "qg", "qd" and "qb" in one pass, each item of shape (3,) + the bias shape."""
+        if "all" not in self._charge:
+            stacked = np.stack([self._charge_grid(name) for name in CHARGES], axis=-1)
+            self._charge["all"] = _tensor_spline((self.cap_vgs, self.cap_vds, self.vbs), stacked)
+        shape, points = self._points(vgs, vds, vbs, self.cap_vgs, self.cap_vds)
+        scale = self._scale(width)
+        return tuple(scale * np.moveaxis(item, -1, 0).reshape((len(CHARGES),) + shape)
+                     for item in _derivatives(self._charge["all"], points, FIRST))
+
     def _charge_grid(self, name):
         # Within a slice the path ends along the charge's own voltage (Vgs for the gate, Vds for the
         # drain), so that its own capacitance holds up to the fit of the charge. The bulk charge ends

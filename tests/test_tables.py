@@ -333,6 +333,15 @@ def test_each_charge_holds_its_own_capacitance(nmos, name, own, exact):
     assert np.allclose(nmos.charge(name, 0.0, 0.0)[0], 0.0, atol=1e-20)
 
 
+def test_the_charges_in_one_pass_are_each_charge(nmos):
+    vgs, vds, vbs = np.array([-2.0, 0.4, 0.9]), np.array([0.1, 2.0, -0.3]), np.array([0.0, -0.2, 0.1])
+    together = nmos.charges(vgs, vds, width=20e-6, vbs=vbs)
+    for index, name in enumerate(tables.CHARGES):
+        alone = nmos.charge(name, vgs, vds, width=20e-6, vbs=vbs)
+        for part in range(4):
+            assert np.allclose(together[part][index], alone[part], rtol=1e-9, atol=1e-24), (name, part)
+
+
 def test_the_bulk_charge_rises_with_the_bulk_by_hand(nmos):
     # Trapezoid of Cbb along Vbs at Vgs = Vds = 0 against the charge difference
     bulk = np.linspace(-0.6, 0.6, 241)

@@ -11,13 +11,13 @@
 | sg13_hv_nmos | W = 5 um, ng = 2 | tt, ss_cold, ff_hot |
 | sg13_hv_pmos | W = 10 um, ng = 2 | tt, ss_cold, ff_hot |
 
-The tables hold the intrinsic device of the kit's model, the part behind its gate and bulk resistances (note "Harmonic-balance predictor", Devices), so the bulk is driven apart from the source. Each table covers Vgs and Vds from -5 V to 5 V, which holds both directions of conduction and the terminal voltages of a cycle at 0 dBm (4.2 V at most on the extracted cell), and Vbs from -0.6 V to 0.6 V in seven slices, three times the largest swing of an intrinsic bulk in the predictor comparison (0.19 V at 0 dBm into 100 kOhm). A bias point outside is refused, such as the 8.8 V of +3 dBm into 100 kOhm. The drain current comes from nested DC sweeps on a Vgs step of 20 mV and a Vds step of 50 mV, refined to 10 mV within 0.3 V of Vds = 0, where a subthreshold current turns over within a few Vt, at each bulk slice. The nine capacitances dQx/dVy of gate, drain and bulk come from one AC run at 1 MHz a bias point, with three copies of the unit at the same bias and the gate, the drain and the bulk of one each driven, on a step of 100 mV refined to 25 mV within 1 V of Vds = 0, where a drain junction turns on. Currents are taken into the drain.
+The tables hold the intrinsic device of the kit's model, the part behind its gate and bulk resistances (note "Harmonic-balance predictor", Devices), so the bulk is driven apart from the source. Each table covers Vgs and Vds from -5 V to 5 V, which holds both directions of conduction and the terminal voltages of a cycle at 0 dBm (4.2 V at most on the extracted cell), and Vbs from -0.6 V to 0.6 V in seven slices, three times the largest swing of an intrinsic bulk in the predictor comparison (0.20 V at 0 dBm into 100 kOhm and ss_cold). A bias point outside is refused, such as the 8.8 V of +3 dBm into 100 kOhm. The drain current comes from nested DC sweeps on a Vgs step of 20 mV and a Vds step of 50 mV, refined to 10 mV within 0.3 V of Vds = 0, where a subthreshold current turns over within a few Vt, at each bulk slice. The nine capacitances dQx/dVy of gate, drain and bulk come from one AC run at 1 MHz a bias point, with three copies of the unit at the same bias and the gate, the drain and the bulk of one each driven, on a step of 100 mV refined to 25 mV within 1 V of Vds = 0, where a drain junction turns on. Currents are taken into the drain.
 
 The source and drain junctions sit apart in the tables, as their capacitance against the bulk-side voltage from 6 V of reverse bias to 1 V forward, read from the kit's operating-point values cjs and cjd in a DC sweep of the bulk. At every capacitance point the same values are taken out of the terminal readings (the drain junction between bulk and drain, the source junction under the bulk), so the nine capacitances are those of the channel and its overlaps. PSP103 names the junctions of the swapped device where the drain conducts as the source (Vds < 0 of an NMOS, Vds > 0 of a PMOS), and the reading turns them back there. Read unturned, the PMOS tables lay up to 22 % of the largest Cgg off in Cdd. The junctions' DC currents stay in the drain current of the table. At 0.4 V of forward bias both junctions of a unit carry 0.7 nA (NMOS) and 1.3 nA (PMOS) at ff_hot.
 
 The current is splined as asinh(Id / S(Vgs, Vbs)), with S the larger magnitude of the current at Vds = +-50 mV, and every table as a cubic tensor spline over its three axes. Near Vds = 0 the spline then follows the current itself, in weak inversion and in triode alike, and away from it the logarithm of the current. With a fixed scale of 1 pA instead, a point in triode 11.5 mV from Vds = 0 was off by 127 %. `terminal_capacitance` gives the capacitances at the terminals with the junctions put back, as an AC reading with a grounded source gives them, and with Vbs = 0 those of a unit with its bulk on its source, which the first cut uses.
 
-`make tables` writes the tables under `build/tables/`. Each carries a hash of the kit's MOS model files, the PSP library, the decks and the table format, so it is built again when either changes, and a table whose hash or format differs is refused with the request to run `make tables`. Building all six took 2 min 8 s on eight cores (`python -m micawave.tables build --force`), one DC run and seven capacitance runs a table.
+`make tables` writes the tables under `build/tables/`. Each carries a hash of the kit's MOS model files, the PSP library, the decks and the table format, so it is built again when either changes, and a table whose hash or format differs is refused with the request to run `make tables`. Building all six took 2 min 1 s on eight cores with nothing else running (`make tables` after a change of the junction grid), one DC run and seven capacitance runs a table.
 
 ### Interpolation error
 
@@ -41,11 +41,11 @@ The other 113 points, with a junction more than 0.3 V forward:
 | nmos tt | 0.026 % | 3.81 % | 22.91 % | 515.5 pA | 4.98 % | 31.82 % |
 | nmos ss_cold | 0.006 % | 0.74 % | 1.91 % | 64.5 pA | 1.42 % | 27.77 % |
 | nmos ff_hot | 0.214 % | 15.25 % | 73.54 % | 58.1 nA | 16.11 % | 29.16 % |
-| pmos tt | 0.013 % | 0.40 % | 1.85 % | 1357 pA | 1.31 % | 2.49 % |
+| pmos tt | 0.013 % | 0.40 % | 1.85 % | 1357 pA | 1.31 % | 2.48 % |
 | pmos ss_cold | 0.018 % | 2.60 % | 4.18 % | 6.7 pA | 0.78 % | 1.56 % |
 | pmos ff_hot | 0.048 % | 22.61 % | 782.4 % | 46.2 nA | 1.44 % | 5.28 % |
 
-There the junction's diffusion charge and current rise by a decade every 60 to 70 mV, faster than cubic splines across bulk slices 0.2 V apart follow, and the NMOS charges change by several femtofarads within 0.1 V of Vbs where the drain junction turns on at negative Vgs (at Vgs = -0.7 V and Vds = -0.35 V at ff_hot, Cgd steps from -2.0 fF at Vbs = 0.1 V to -8.1 fF at 0.2 V). A cycle of the rectifier keeps its junctions out of that region, and the predictor comparison shows no sign of it, but a design that drives a junction further forward is predicted with these errors. On a uniform 100 mV grid of Vds the capacitance errors of the first tables reached 12 % of the largest Cgg where the drain junction turns on, and the refined grid removes that.
+There the junction's diffusion charge and current rise by a decade every 60 to 70 mV, faster than cubic splines across bulk slices 0.2 V apart follow, and the NMOS charges change by several femtofarads within 0.1 V of Vbs where the drain junction turns on at negative Vgs (at Vgs = -0.7 V and Vds = -0.35 V at ff_hot, Cgd steps from -2.0 fF at Vbs = 0.1 V to -8.1 fF at 0.2 V). The conducting PMOS drives its drain junction into that region at the higher powers, up to 0.65 V forward at +3 dBm into 10 kOhm and ss_cold in the predictor comparison and 0.71 V on the grid design with 15 fF of Cy and 0.4 V of bias at 0 dBm into 10 kOhm. Those points are still predicted within 0.01 and 0.05 points of PCE of their settled runs, because the PMOS points of the forward group lie within 1.85 % in Id at tt. The junction current sits in the drain table at the intrinsic bulk there, not behind RJUND. On a uniform 100 mV grid of Vds the capacitance errors of the first tables reached 12 % of the largest Cgg where the drain junction turns on, and the refined grid removes that.
 
 ## Device figures
 

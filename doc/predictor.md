@@ -35,7 +35,7 @@ The channel and the junctions are scaled by width from the table unit. The resis
 
 The kit gives the gate-bulk overlap a finger whatever its width, so the table scaled by width carries 1.07 fF into a 10 um NMOS instance instead of 0.267 fF. The predictor puts the difference between the intrinsic gate and bulk as a linear capacitor, read with the network, which is zero at the table's finger width.
 
-BI touches only resistors, and the gate terminals only Cy, Rg and RG, so they are eliminated with the bench nodes, and Newton works on the drains, `vout`, and GP, BP, BS and BD of each device. The intrinsic bulk swings by 0.15 V at most in the comparison into 10 kOhm (+3 dBm) and by 0.19 V at 0 dBm into 100 kOhm, within the table's 0.6 V. A solution that leaves the bulk axis or drives a junction past the end of its table is refused like one that leaves Vgs or Vds.
+BI touches only resistors, and the gate terminals only Cy, Rg and RG, so they are eliminated with the bench nodes, and Newton works on the drains, `vout`, and GP, BP, BS and BD of each device. The intrinsic bulk swings by 0.15 V at most in the comparison into 10 kOhm (+3 dBm at ss_cold) and by 0.20 V into 100 kOhm (0 dBm at ss_cold), within the table's 0.6 V. A solution that leaves the bulk axis or drives a junction past the end of its table is refused like one that leaves Vgs or Vds.
 
 The gate, drain and bulk charges are integrated from the capacitances with their own voltage last within each bulk slice, from the charge at Vgs = Vds = 0 integrated along Vbs, so that Cgg and Cdd hold within 1 % where the cubic fit of the charge allows and the current of a periodic charge has no mean. The capacitance tables are not exactly derivatives of one charge, so a transcapacitance carries the rest (review P1).
 
@@ -57,7 +57,7 @@ At 1 MHz the real part is RG Cgg^2 + (RBULK + RWELL) Cgb Cbg within 0.05 % at th
 
 ## Solver
 
-The start is the first-cut `vout` for the cell's sizes, with each gate at its level and the drains at half of `vout`. Each Newton step is limited to 0.5 V at any sample and halved until the largest imbalance falls. A solve converges when every node balances within 1e-10 A at every harmonic and the last step moves no sample by more than 0.1 uV. Where the direct solve fails, the power is stepped up from 20 dB below the point by continuation. A solve that does not converge within 60 iterations raises an error with its residual and returns no figure, and so does a solution that leaves the tables. Every point of the comparison converged directly, in 7 to 20 iterations.
+The start is the first-cut `vout` for the cell's sizes, with each gate at its level and the drains at half of `vout`. Each Newton step is limited to 0.5 V at any sample and halved until the largest imbalance falls. A solve converges when every node balances within 1e-10 A at every harmonic and the last step moves no sample by more than 0.1 uV. Where the direct solve fails, the power is stepped up from 20 dB below the point by continuation, and from 40 dB below where Newton stalls at the first step too (a grid design with 55 fF of Cy and 0.8 V of bias at -10 dBm into 100 kOhm and ss_cold, `test_a_continuation_that_stalls_at_its_first_power_starts_lower`). A solve that does not converge within 60 iterations raises an error with its residual and returns no figure, and so does a solution that leaves the tables. Every point of the comparison but one converged directly, in 7 to 20 iterations, and -15 dBm into 100 kOhm at ff_hot took 33 iterations over six steps of continuation.
 
 `predict_matched` sizes the L-section on the predicted input impedance at tt until it moves by less than 0.5 %, and keeps it at the other corners as the bench match is kept. `micawave predict` prints the figures of one point, behind that own match or behind `--lseries` and `--cshunt`.
 
@@ -125,13 +125,37 @@ On the tables alone, without the kit's network, the same comparison read 1 to 1.
 
 Before the network, the drive put 0.87 uW on Mp1 at -20 dBm against 0.45 uW on the tables, with PWL sources of 400 samples a period whose currents were read at the breakpoints. At a breakpoint the current of a capacitive terminal is C(v) times the slope of the segment that ends there, so the mean of v i over the breakpoints carries an error that falls as one over the sample count, and neither `method=gear` nor a finer step removes it. Read over ngspice's own time points the same run gave 0.73 uW, and with the sine drive 0.73 uW as well. The rest of the gap to the tables was the loss in the kit's network. With the resistances of the kit set to zero in scratch copies of its model files outside the project, the sine drive read 0.4522 uW for Mp1 against 0.4518 uW on the tables.
 
+## The accepted design
+
+`make accepted-vs-bench` (`benches/study/accepted_vs_bench.py`) predicts the accepted design of `benches/search.toml` as the search does, in the two-finger form (25 PMOS units and 1 NMOS unit a side), and settles it on its schematic behind the predicted matches as the search's confirmation does (`tests/cases/accepted_vs_bench.toml`). Two runs were not settled by the confirmation's 400-cycle final runs, nor with eight restarts of them, and ran again with final runs of 1600 cycles (0 dBm at tt, -10 dBm at ff_hot), because the PMOS gate mode of this design takes several hundred cycles (review O1).
+
+| Corner | PCE predicted | settled | Error (points) | `vout` 0 dBm error | `vout` -10 dBm predicted | settled | Error | Unbiased `vout` error | Terminal voltage predicted | settled | Cycles (0 dBm, -10 dBm, unbiased) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 75.64 % | 75.67 % | -0.03 | -0.02 % | 1.922 V | 1.929 V | -0.38 % | -0.22 % | 3.223 V | 3.216 V | 1680, 1740, 940 |
+| ss_cold | 75.56 % | 75.03 % | +0.53 | +0.35 % | 1.812 V | 1.802 V | +0.51 % | -0.08 % | 3.151 V | 3.130 V | 880, 970, 570 |
+| ff_hot | 72.27 % | 72.56 % | -0.29 | -0.20 % | 1.591 V | 1.595 V | -0.30 % | -0.27 % | 3.278 V | 3.263 V | 880, 1680, 880 |
+
+Every figure lies within the stated error. The search's own confirmation of this design, with each PMOS as one instance of 50 fingers, read 64.33 % at tt against 76.66 % on the tables, because that instance carries the bulk network at 25 times the resistance of 25 two-finger units (review P2). The intrinsic bulk of the accepted design swings by 0.027 V at 0 dBm, against 0.19 V on the first cut at 0 dBm into 100 kOhm.
+
+Beside the settled rf bench on the extracted cell of the same design at tt (`make device-forms`, note "rfdc_rect", Schematic form), each behind its own match:
+
+| Point | Predicted on the schematic | Settled on the schematic | Settled on the extracted cell |
+|---|---|---|---|
+| 0 dBm, 10 kOhm, PCE | 75.64 % | 75.67 % | 73.90 % |
+| 0 dBm, 10 kOhm, `vout` | 2.750 V | 2.751 V | 2.718 V |
+| 0 dBm, 10 kOhm, input impedance | 495.8 - j2108.7 Ohm | | 238.4 - j1587.2 Ohm |
+| -10 dBm, 100 kOhm, PCE | 36.94 % | 37.22 % | 34.78 % |
+| -10 dBm, 100 kOhm, `vout` | 1.922 V | 1.929 V | 1.865 V |
+
+Against the settled schematic, the extraction costs 1.8 points of PCE and 1.2 % of `vout` at 0 dBm and 2.4 points and 3.3 % at -10 dBm, through the wiring and the devices with `pre_layout` = 0, which the predictor does not see. It predicts the schematic, and the search's figures carry that penalty until the predictor reads the extracted cell.
+
 ## Speed
 
-`make predict-benchmark` times one predicted point against one settled ngspice run of the same point on the schematic, each on one thread and the median of three. The predicted point includes the ngspice reading of the passive instances, with the tables already loaded.
+`make predict-benchmark` times one predicted point against one settled ngspice run of the same point on the schematic, each on one thread and the median of three, in CPU time with the ngspice runs counted. The predicted point includes the ngspice reading of the passive instances, with the tables and the network of each device already in memory, as a trial of the search keeps them for every design of one finger width. Reading the network of both devices takes 0.107 s more. The figures below are from the run of this change (`build/study/predict_benchmark.txt`).
 
 | Point | Predictor | Settled ngspice run | Ratio |
 |---|---|---|---|
-| 0 dBm, 10 kOhm | 0.371 s | 5.12 s | 13.8 |
-| -10 dBm, 100 kOhm | 0.294 s | 4.58 s | 15.6 |
+| 0 dBm, 10 kOhm | 0.353 s | 7.08 s | 20.1 |
+| -10 dBm, 100 kOhm | 0.312 s | 9.54 s | 30.6 |
 
-The goal is 50, and a ratio under 20 is unmet, so both points are listed. How the predictor's time divides between the ngspice reading of the passives, the spline evaluations and the Jacobian is not measured yet.
+On the tables without the network the ratios were 13.8 and 15.6 (0.371 s and 0.294 s against 5.12 s and 4.58 s), and the settled runs behind the earlier matches took fewer cycles. The network adds four inner nodes a device to Newton, and the channel is a tensor spline over three axes, whose charges are read in one pass. The goal is 50, so both points stay listed. In a profile of the 0 dBm point (0.51 s of wall time with the network read) the three ngspice readings take 0.21 s, the spline evaluations 0.08 s and the linear solves of Newton 0.08 s.

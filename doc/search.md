@@ -74,7 +74,7 @@ The aim of the search is met on the schematic: every terminal stays within 2.99 
 
 ## What the search does not hold yet
 
-- The predictor is 11.5 to 13.4 points optimistic in PCE on the accepted design, against 1 to 1.3 points on the first cut. Resizing the match on the ngspice input impedance (528.6 - j2081.9 Ohm against 491.9 - j2110.7 Ohm predicted) moves the tt PCE only from 64.33 % to 64.36 % (`benches/study/confirm_run.py build/search/rfdc_rect.db 283 objective tt --rematch 1`), so the gap is a loss of the cell that the tables miss, not a detuned match. The search favours a 250 um PMOS whose gate takes that loss (review P2), and it ranks its trials on the prediction. The best confirmed PCE may therefore lie in designs the search ranks lower.
+- The predictor of this search was 11.5 to 13.4 points optimistic in PCE on the accepted design, against 1 to 1.3 points on the first cut. Resizing the match on the ngspice input impedance (528.6 - j2081.9 Ohm against 491.9 - j2110.7 Ohm predicted) moved the tt PCE only from 64.33 % to 64.36 % (`benches/study/confirm_run.py build/search/rfdc_rect.db 283 objective tt --rematch 1`), so the gap was a loss of the cell that the tables missed, not a detuned match. The loss is the kit's gate and bulk network of each instance, which the predictor now holds (review P2). In the two-finger form the same design is predicted within 0.53 points of PCE and 0.51 % of `vout` at every corner and both binding points, and settles at 75.67 % at tt (note "Harmonic-balance predictor", The accepted design). The search favoured a 250 um PMOS and ranked its trials on a prediction that missed that loss, so the best confirmed PCE may lie in designs it ranked lower, until it runs again on the new predictor.
 - Every biased confirmation run of the accepted design took 880 to 970 cycles and the unbiased ones 480 to 940, so it does not settle within the 480 cycles that the rows of our own allow the rf runs under signoff.
 - The NMOS replica is a thousandth of a table unit, a long device whose threshold the 0.45 um tables do not hold. Its level over the corners is checked again when `rfdc_gate` is drawn.
 - PSRR is held at ss_cold, where the plan puts its bound, and not run at the other corners.
