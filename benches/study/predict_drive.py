@@ -44,11 +44,11 @@ def case_point(power, rload, corner="tt", path=CASE):
     raise DriveError(f"{path} holds no point at {power:g} dBm into {rload:g} Ohm at {corner}")
 
 
-# TABLE SIDE
+# PREDICTED SIDE
 # The predicted side is the harmonic-balance solution itself, read at the terminals of the device
 # outside its gate, bulk and junction network.
 
-def table_side(solver, x, device, samples=predict.FINE_SAMPLES):
+def predicted_side(solver, x, device, samples=predict.FINE_SAMPLES):
     """Mean drain current, total power and gate power of the prediction, over one period."""
     vgs, vds, gate, drain = predict.terminal_currents(solver, x, device, samples)
     return float(np.mean(drain)), float(np.mean(vgs * gate + vds * drain)), float(np.mean(vgs * gate))
@@ -160,12 +160,12 @@ def main(arguments):
             continue
         gate = phasors[device.gate] - phasors[device.source]
         drain = phasors[device.drain] - phasors[device.source]
-        table = table_side(solver, x, device)
+        predicted = predicted_side(solver, x, device)
         folder = FOLDER / f"{device.name}_{power:g}dbm_{rload:g}ohm_{corner}"
         spice, before = ngspice_side(device, gate, drain, rf.frequency, rf.corner, folder)
-        for name, value in (("mean_id_table_a", table[0]), ("mean_id_ngspice_a", spice[0]),
-                            ("power_table_w", table[1]), ("power_ngspice_w", spice[1]),
-                            ("gate_power_table_w", table[2]), ("gate_power_ngspice_w", spice[2]),
+        for name, value in (("mean_id_predicted_a", predicted[0]), ("mean_id_ngspice_a", spice[0]),
+                            ("power_predicted_w", predicted[1]), ("power_ngspice_w", spice[1]),
+                            ("gate_power_predicted_w", predicted[2]), ("gate_power_ngspice_w", spice[2]),
                             ("power_change_w", spice[1] - before[1]),
                             ("gate_power_change_w", spice[2] - before[2])):
             print(f"{device.name}_{name} = {value:.4g}")

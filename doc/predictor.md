@@ -76,7 +76,7 @@ K was chosen by solving with K = 8, 12, 16, 24, 32, 48 and 64 at 4K samples, and
 
 Each point ran on the `rfdc_rect` schematic of the first cut, in the two-finger form, at tt behind the L-section synthesised from its own input impedance and settled by the steady-state check, and ran again at ss_cold and ff_hot behind its match of tt (`make predict-study`, which writes `tests/cases/predict_vs_bench.toml`). -20 dBm into 100 kOhm at ss_cold did not settle within three restarts and settled on its retry with eight. The predictor ran behind the same match (`benches/study/predict_vs_bench.py compare`, saved in `build/study/predict_vs_bench.txt`). The stated error is 3 points of PCE and 5 % of `vout`.
 
-| Point at tt | Corner | PCE bench | PCE predicted | Error (points) | `vout` bench | `vout` predicted | Error | Zin error | vterm error | Bench cycles |
+| Point | Corner | PCE bench | PCE predicted | Error (points) | `vout` bench | `vout` predicted | Error | Zin error | vterm error | Bench cycles |
 |---|---|---|---|---|---|---|---|---|---|---|
 | -20 dBm, 10 kOhm | tt | 38.94 % | 38.93 % | -0.010 | 0.1973 V | 0.1973 V | -0.013 % | 0.09 % | +0.02 % | 310 |
 | -15 dBm, 10 kOhm | tt | 55.41 % | 55.41 % | -0.001 | 0.4186 V | 0.4186 V | -0.001 % | 0.12 % | +0.00 % | 280 |
