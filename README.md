@@ -55,6 +55,7 @@ make test    # netlists, layouts, Python tests and signoff
 | `micawave.schematic` | The `rfdc_rect` schematic typed out from a design, every rectifier device in the schematic's form (repeated instances of two fingers, no `m=`) |
 | `micawave.cli` | The `micawave` command, with `micawave match`, `micawave firstcut`, `micawave predict`, `micawave size` and `micawave apply` |
 | `micawave.tables` | Large-signal tables of the intrinsic sg13_hv_nmos and sg13_hv_pmos (drain current and the gate, drain and bulk capacitances over Vgs and Vds from -5 V to 5 V and Vbs from -0.6 V to 0.6 V, and the source and drain junctions apart) at tt, ss_cold and ff_hot, built by `make tables`, with the threshold, I_s0 and slope factor read from them |
+| `micawave.shared` | ngspice as a shared library (libngspice, ctypes), loaded once a process with the kit's models: a run that stops at a given time, takes `alter` and resumes, and reads its vectors back |
 | `micawave.instances` | The kit's gate, bulk, well and junction resistances of one instance and its gate-bulk overlap, read by ngspice per corner and finger width |
 | `micawave.bessel` | The subthreshold model of the CCDD thesis (eq. 3.7 as printed, the two-PMOS form that the quadrature of eq. 3.6 confirms, and the form with the fitted slope factor) |
 | `micawave.firstcut` | The cell model of `rfdc_rect` built on the same integrals, and the first-cut sizes (`micawave firstcut`), see the note "First cut from the device tables and the Bessel model" |
