@@ -14,7 +14,7 @@ CELLS := rfdc_rect
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all run search test netlist layout picture tables tables-check extract replica match time-step rf psrr unbiased slow-nodes study bias-study steady-benchmark settle-grid settle-cases firstcut-study predict-study predict-drive instance-ac accepted-vs-bench predict-benchmark ci-times cycle-cost device-forms-match device-forms device-forms-first-cut symmetry pytest signoff-report table-vi steady signoff venv clean
+.PHONY: all run search test netlist layout picture tables tables-check extract replica match time-step rf psrr unbiased slow-nodes study bias-study steady-benchmark held-start settle-grid settle-cases firstcut-study predict-study predict-drive instance-ac accepted-vs-bench predict-benchmark ci-times cycle-cost device-forms-match device-forms device-forms-first-cut symmetry pytest signoff-report table-vi steady signoff venv clean
 
 all: netlist layout
 
@@ -168,6 +168,10 @@ predict-benchmark: venv netlist tables
 
 steady-benchmark: venv extract
 	$(PYTHON) benches/steady_benchmark.py
+
+held-start: venv netlist tables
+	@mkdir -p build/study
+	set -o pipefail; $(PYTHON) benches/study/held_start.py | tee build/study/held_start.txt
 
 settle-grid: venv netlist tables
 	@mkdir -p build/settle_grid

@@ -998,3 +998,59 @@ figures.
      - medium
      - A row whose fingers are wider than 15 um gets a second tap row on its channel side.
      - The kit DRC on the design of every size at its largest (note "rfdc_rect", Layout).
+
+Held start
+----------
+
+These cases were found while the held start of the plan was built on the rf bench of the core
+(``micawave.held``). The note "Steady state on ngspice transients" (The held start) gives the
+figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - With sensing stages of one cycle each, the gate holds let 2.5 % of the gate swing through
+       as an RF current, and the held state of the first cut at -10 dBm into 100 kOhm sat 1 % of
+       ``vout`` over the free end with every hold current at zero. After the release the PMOS
+       gates drifted for 1000 cycles.
+     - high
+     - Stages of three cycles each, with the holds slowed to 16 cycles so that the loop does not
+       ring. The point settles within 0.021 % of ``vout`` of the old start.
+     - ``make held-start``.
+   * - H2
+     - A gate level taken from the gate's own current while its hold still charges the node was
+       multiplied by the bias resistance over Rg, and the PMOS gates moved by six to seven times
+       the last step with its sign turned.
+     - high
+     - The charging current is taken out, and where two steps stand in a fixed ratio the rest of
+       their series is taken at once. Each gate moves by at most 20 mV a window beside its bias.
+     - ``make held-start``, ``test_the_levels_of_a_gate_and_its_filter_node_by_hand``.
+   * - H3
+     - A secant chord held only within a factor 3 of the last grew without bound while ``vout``
+       barely moved, and froze ``vout`` off its end.
+     - medium
+     - The chord is held within a factor 3 of the first slope of -3/R_L.
+     - ``make held-start``.
+   * - H4
+     - libngspice initialised a second time in one process loses the kit's OSDI models, and a
+       run resumed from a stop at a whole or a half cycle at ff_hot failed at its first step of
+       7e-24 s.
+     - high
+     - A process initialises the library once, and every stop lies a quarter cycle past the
+       cycle that it ends.
+     - ``test_a_second_run_in_the_process_holds_the_kit_models``, ``make held-start`` (ff_hot).
+   * - H5
+     - At -10 dBm into 100 kOhm and tt the held start needs 571 cycles, over the budget of 480,
+       because each move of the PMOS gates changes the output current by as much as the last
+       step of ``vout``, and the secant on ``vout`` alone wanders for 300 cycles.
+     - high
+     - None yet. The start is not taken by any bench until it settles every point within the
+       budget.
+     - ``make held-start``.

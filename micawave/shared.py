@@ -143,7 +143,7 @@ class Session:
 
     def run_until(self, time, analysis):
         """Start the analysis, or resume it, until it stops at time."""
-        self.command(f"stop when time = {time:.12g}")
+        self.command(f"stop when time = {time:.15g}")
         if self.started:
             self.command("resume")
         else:

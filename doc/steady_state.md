@@ -125,6 +125,38 @@ The grid ran again when the predictor gained the kit's network on every device (
 
 The prediction beside each settled run lies within the stated error everywhere (`test_grid_predictions_within_the_stated_error`). At 0 dBm it lies within 0.14 points of PCE, 0.26 % of `vout` and 0.28 % of terminal voltage, at -10 dBm with the bias on within 0.22 points, 1.8 % and 0.29 %, and on the unbiased designs at -10 dBm within 0.31 points, 0.30 % and 0.35 %. On the tables without the kit's network the unbiased designs read up to 40.7 points of PCE and 67.9 % of `vout` over the settled run.
 
+## The held start
+
+`micawave.held` is the start of the plan, built so far on the rf bench of the core and run by `make held-start` (`benches/study/held_start.py`). No bench, signoff run or search takes it yet, and every figure above comes from the start of the previous sections.
+
+It holds `vout` and the four gates in one continuous run of libngspice (`micawave.shared`). Each hold is a linear transconductance from its node to ground, driven by the node voltage sensed through two buffered RC stages and by a level source, and it pulls the node over 16 cycles against the node's capacitance (Cstore for `vout`, Cy and the gate capacitance of the tables for a gate). The match rings up for 40 cycles with every node held. Each held window of 20 cycles ends on a stop, its second half is read as cycle means, and the levels are changed with `alter` before the run resumes.
+
+- `vout` moves by a secant on the net current that the circuit gives it (its capacitance times the slope of its cycle means, less the current its hold drives into it), from a slope of -3/R_L, with the chord kept within a factor 3 of that first slope and each step within 20 % of `vout`.
+- Every gate moves to where its hold would supply nothing. Its hold current, less what still charges the node, is handed to the bias network (the bias resistances, Rg as the kit reads it, and `vbp` hanging from `vout`), and one linear DC solve gives every gate at once. A gate moves with `vout` where its bias does, and by at most 20 mV beside that in one window. Where two steps of a gate stand in a ratio between -10 and 0.9, the rest of their geometric series is taken at once.
+- When `vout` moves by less than a quarter of the drift bound and every gate by less than a tenth of it, every hold is released at once. The check then judges the first 60 whole cycles after the release, and every 50 cycles after that a window of up to 100, until it accepts, up to 1440 cycles in all.
+
+On the first-cut schematic behind the match of each point of the predictor study, from a `vout` 5 % over the settled one (`build/study/held_start.txt`):
+
+| Point | Corner | Held start: released at | accepted at | `vout` against the old start | PCE against the old start | Old start |
+|---|---|---|---|---|---|---|
+| 0 dBm, 10 kOhm | tt | 200 | 261 cycles | -0.0001 % | -0.0002 points | 280 cycles |
+| 0 dBm, 10 kOhm | ss_cold | 220 | 281 cycles | +0.014 % | +0.020 points | 280 cycles |
+| 0 dBm, 10 kOhm | ff_hot | 180 | 241 cycles | +0.003 % | +0.004 points | 280 cycles |
+| -10 dBm, 100 kOhm | tt | 460 | **571 cycles** | +0.021 % | +0.016 points | 370 cycles |
+| -10 dBm, 100 kOhm | ss_cold | 260 | 371 cycles | +0.049 % | +0.040 points | 570 cycles |
+| -10 dBm, 100 kOhm | ff_hot | 340 | 401 cycles | -0.005 % | -0.003 points | 370 cycles |
+
+Five of the six points settle within 480 cycles. At -10 dBm into 100 kOhm and tt the secant on `vout` wanders for 300 cycles, because each move of the PMOS gates changes the output current by as much as the last step of `vout`, and the run needs 571.
+
+What the start has shown so far:
+
+- Sensed through stages of one cycle each, the gate holds let 2.5 % of the gate swing through as an RF current, and the held state of -10 dBm into 100 kOhm sat 1 % of `vout` (20 mV) over the free end. Every hold current read zero there, and after the release `vout` and the PMOS gates drifted for 1000 cycles on the gate mode. With the same levels held, stages of three cycles changed the current that the `vout` hold supplies by 1.04 uA, which is 16 mV at the output conductance of 64 uS that two held states gave. The stages are now three cycles each.
+- The gate levels cannot come from the gate's own current alone. Read before the node has settled, the hold current still charges it, and the solve multiplies that error by the bias resistance over Rg: without the charging term each window moved the PMOS gates by six to seven times the last step with its sign turned, and the run failed on a time step within 160 cycles. With it, the steps alternated at a ratio of about -0.96, which the series of the steps removes.
+- A secant chord kept only within a factor 3 of the last chord grew with every window where `vout` barely moved, until `vout` moved by nanovolts while its net current of 0.1 to 0.3 uA called for steps of 3 to 10 mV. The chord is now held within a factor 3 of the first slope.
+- libngspice loses the kit's OSDI models when it is initialised a second time in a process, so a process initialises it once. A run resumed from a stop at a whole or a half cycle at ff_hot failed at its first step (a step of 7e-24 s, at the sense node of an NMOS gate), while stops a quarter cycle past the cycle did not, so every stop lies a quarter cycle late.
+
+Not built yet: the holds on the filter nodes of a bench with a filter node behind each bias resistance, the slow-node table from each design's own netlist, the start in the rf bench under signoff, in the search's confirmation, in `make settle-grid`, `make settle-cases` and `make steady-benchmark`, the fault `first_cycle_read` against the new start, and the check that a filtered hold leaves the gate's fundamental within 0.1 % of a free run.
+
 ## Benchmark
 
 `make steady-benchmark` (`benches/steady_benchmark.py`) runs the rf bench on the extracted cell at tt in three ways at both binding points, each run on one thread side by side with the others, three times each, and compares the median CPU time of the ngspice runs. The accelerated start takes the row fallback as its guess here, not the stored `vout`.
