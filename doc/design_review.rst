@@ -1044,8 +1044,10 @@ figures.
        7e-24 s.
      - high
      - A process initialises the library once, and every stop lies a quarter cycle past the
-       cycle that it ends.
-     - ``test_a_second_run_in_the_process_holds_the_kit_models``, ``make held-start`` (ff_hot).
+       cycle that it ends. On the accepted design five of eleven runs still failed on a resumed
+       step, at tt and ss_cold too, so the cause of the refused step is open.
+     - ``test_a_second_run_in_the_process_holds_the_kit_models``, ``make held-start`` (ff_hot),
+       ``miss:held_start_budget``.
    * - H5
      - At -10 dBm into 100 kOhm and tt the held start needs 571 cycles, over the budget of 480,
        because each move of the PMOS gates changes the output current by as much as the last

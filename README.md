@@ -63,6 +63,6 @@ make test    # netlists, layouts, Python tests and signoff
 | `micawave.predict` | The harmonic-balance predictor of the rf bench on the device tables, with the kit's network on every instance (`micawave predict`), see the note "Harmonic-balance predictor". It reads a device as instances of two fingers without `m` |
 | `micawave.search` | The Optuna search of the `rfdc_rect` sizes on the predictor, its ranking, the replica levels from the device tables, the confirmation in ngspice and `micawave apply` (`micawave size`), see the note "Search of the rfdc_rect sizes" |
 
-`make device-forms` runs the accepted design of `benches/search.toml` in the settled rf bench on its extracted netlist (`FORMS_EXTRACTED`) and on its schematic with every device in other forms, at tt at both binding points behind matches sized on the extracted cell, and `make device-forms-first-cut` does the same for the first cut behind `benches/match.toml` (note "rfdc_rect", Schematic form). `make cycle-cost` measures the CPU time of a cycle of a plain transient on the extracted first cut and on its schematic (`benches/cycle_cost.py`, which takes any netlist and match). `make table-vi` compares the extractor on the ideal class-E waveforms with Table VI of the waveform-guided paper and prints every entry's error. It is also the command of the planted fault `harmonic_phase_flipped`. `make steady` runs the steady-state tests on synthetic runs and is the command of the planted fault `first_cycle_read`. `make steady-benchmark` compares the accelerated start with a plain transient from the operating point and with a fixed 2000-cycle transient on the extracted cell at both binding points, and judges it against a plain run carried on until its drift is a tenth of the bound (16 minutes on eight cores). `make held-start` runs the held start on the first-cut schematic at both binding points at tt, ss_cold and ff_hot. `make settle-grid` runs the start on 30 designs of the schematic (Cy from 15 fF to 0.5 pF, bench bias 0 to 0.8 V, the first-cut widths and twice them) at both binding points and three corners and writes `tests/cases/settle_grid.toml`, and `make settle-cases` runs the three measured cases of the steady-state note. `make slow-nodes` prints the time constants of the slow nodes of `rfdc_rect` at every corner. `make tables-check` compares the device tables with ngspice at 400 points off their grid, `make firstcut-study` sets the cell model beside settled rf runs on the schematic from -25 to 0 dBm, `make predict-study` sets the predictor beside settled rf runs on the schematic from -20 to +3 dBm into 10 kOhm and 100 kOhm at tt, ss_cold and ff_hot, `make predict-drive` drives two devices alone in ngspice by their predicted waveforms, `make instance-ac` checks the kit's network of one instance against an AC reading, `make accepted-vs-bench` predicts the accepted design of `benches/search.toml` and settles it on its schematic at both binding points, and `make predict-benchmark` times one predicted point against one settled ngspice run.
+`make device-forms` runs the accepted design of `benches/search.toml` in the settled rf bench on its extracted netlist (`FORMS_EXTRACTED`) and on its schematic with every device in other forms, at tt at both binding points behind matches sized on the extracted cell, and `make device-forms-first-cut` does the same for the first cut behind `benches/match.toml` (note "rfdc_rect", Schematic form). `make cycle-cost` measures the CPU time of a cycle of a plain transient on the extracted first cut and on its schematic (`benches/cycle_cost.py`, which takes any netlist and match). `make table-vi` compares the extractor on the ideal class-E waveforms with Table VI of the waveform-guided paper and prints every entry's error. It is also the command of the planted fault `harmonic_phase_flipped`. `make steady` runs the steady-state tests on synthetic runs and is the command of the planted fault `first_cycle_read`. `make steady-benchmark` compares the accelerated start with a plain transient from the operating point and with a fixed 2000-cycle transient on the extracted cell at both binding points, and judges it against a plain run carried on until its drift is a tenth of the bound (16 minutes on eight cores). `make held-start` runs the held start on the first-cut schematic at both binding points at tt, ss_cold and ff_hot (`benches/study/held_start.py --accepted` on the accepted design of `benches/search.toml`). `make settle-grid` runs the start on 30 designs of the schematic (Cy from 15 fF to 0.5 pF, bench bias 0 to 0.8 V, the first-cut widths and twice them) at both binding points and three corners and writes `tests/cases/settle_grid.toml`, and `make settle-cases` runs the three measured cases of the steady-state note. `make slow-nodes` prints the time constants of the slow nodes of `rfdc_rect` at every corner. `make tables-check` compares the device tables with ngspice at 400 points off their grid, `make firstcut-study` sets the cell model beside settled rf runs on the schematic from -25 to 0 dBm, `make predict-study` sets the predictor beside settled rf runs on the schematic from -20 to +3 dBm into 10 kOhm and 100 kOhm at tt, ss_cold and ff_hot, `make predict-drive` drives two devices alone in ngspice by their predicted waveforms, `make instance-ac` checks the kit's network of one instance against an AC reading, `make accepted-vs-bench` predicts the accepted design of `benches/search.toml` and settles it on its schematic at both binding points, and `make predict-benchmark` times one predicted point against one settled ngspice run.
 
 The rf and psrr benches run on `rfdc_rect` with the match and gate bias supplied by the bench. Under signoff they take the extracted netlist and the corner from signoff. While designing they take `--corner`, `--netlist` and the operating point (`make rf`, `make psrr` on the extracted netlist). `make extract` writes that netlist with `signoff extract`. `make match` sizes the bench match of every operating point of the rf rows at tt and writes `benches/match.toml`, `make replica` fits the replica table, `make time-step` compares the time steps of the rf bench with T/400 at tt and ss_cold, `make unbiased` runs the rf bench with the gate bias off at tt and ss_cold, `make bias-study` sweeps the bench bias levels, and `make ci-times` prints the CI time table from the last signoff run. Each of these takes minutes and none of them runs in `make test`.

@@ -148,6 +148,8 @@ On the first-cut schematic behind the match of each point of the predictor study
 
 Five of the six points settle within 480 cycles. At -10 dBm into 100 kOhm and tt the secant on `vout` wanders for 300 cycles, because each move of the PMOS gates changes the output current by as much as the last step of `vout`, and the run needs 571.
 
+On the accepted design of `benches/search.toml` in the two-finger form (`make held-start` with `--accepted`, behind the matches of `tests/cases/accepted_vs_bench.toml`, output in `build/study/held_start_accepted.txt`) the start settles one run of eleven. 0 dBm into 10 kOhm at tt is accepted after 841 cycles, released at 780, within 0.005 % of the settled `vout`. Five runs end with ngspice refusing the step after a resume (7e-24 s at a sense node), at tt and ss_cold as well, although every stop lies a quarter cycle past its cycle, and the other five still move their holds after 1440 cycles. The quarter-cycle stop is therefore no cure, and the held start stays a study until both are understood.
+
 What the start has shown so far:
 
 - Sensed through stages of one cycle each, the gate holds let 2.5 % of the gate swing through as an RF current, and the held state of -10 dBm into 100 kOhm sat 1 % of `vout` (20 mV) over the free end. Every hold current read zero there, and after the release `vout` and the PMOS gates drifted for 1000 cycles on the gate mode. With the same levels held, stages of three cycles changed the current that the `vout` hold supplies by 1.04 uA, which is 16 mV at the output conductance of 64 uS that two held states gave. The stages are now three cycles each.
