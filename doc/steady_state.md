@@ -148,7 +148,7 @@ On the first-cut schematic behind the match of each point of the predictor study
 
 Five of the six points settle within 480 cycles. At -10 dBm into 100 kOhm and tt the secant on `vout` wanders for 300 cycles, because each move of the PMOS gates changes the output current by as much as the last step of `vout`, and the run needs 571.
 
-On the accepted design of `benches/search.toml` in the two-finger form (`make held-start` with `--accepted`, behind the matches of `tests/cases/accepted_vs_bench.toml`, output in `build/study/held_start_accepted.txt`) the start settles one run of eleven. 0 dBm into 10 kOhm at tt is accepted after 841 cycles, released at 780, within 0.005 % of the settled `vout`. Five runs end with ngspice refusing the step after a resume (7e-24 s at a sense node), at tt and ss_cold as well, although every stop lies a quarter cycle past its cycle, and the other five still move their holds after 1440 cycles. The quarter-cycle stop is therefore no cure, and the held start stays a study until both are understood.
+On the accepted design of `benches/search.toml` in the two-finger form (`make held-start` with `--accepted`, behind the matches of `tests/cases/accepted_vs_bench.toml`, output in `build/study/held_start_accepted.txt`) the start settles one run of eleven. 0 dBm into 10 kOhm at tt is accepted after 841 cycles, released at 780, within 0.005 % of the settled `vout`. Five runs end with ngspice refusing the step after a resume (7e-24 s, at the sense node of an NMOS gate or at the match node `mp`), at tt and ss_cold as well, although every stop lies a quarter cycle past its cycle, and the other five still move their holds after 1440 cycles. At -10 dBm into 100 kOhm and tt the net current of `vout` stayed negative at every level, and the secant drove `vout` from 1.93 V down to 0.32 V before the refused step, so the update of `vout` is not bounded against a design whose PMOS bias hangs from megaohms either. The quarter-cycle stop is therefore no cure, and the held start stays a study until both are understood.
 
 What the start has shown so far:
 
