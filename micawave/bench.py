@@ -128,17 +128,19 @@ class RfBench:
             return path.read_text()
         return "\n".join(ngspice.corner_lines(self.corner)) + "\n"
 
+    def parameter_lines(self):
+        """The deck's parameters: drive, load, match and bench bias."""
+        amplitude = source_amplitude(SOURCE_OHM, dbm_to_watt(self.power_dbm))
+        return [f".param fin={self.frequency:.9g} vhalf={amplitude / 2:.9g}",
+                f".param rl={self.rload:.9g} cl={self.cstore:.9g}",
+                f".param lseries={self.lseries:.9g} cshunt={self.cshunt:.9g}"] + self.bias_lines()
+
     def setup(self, starts, cycles, hold=None, release=None):
         """The deck's settings. With hold, a source holds vout at that level, through a switch that
         opens after release cycles when release is given."""
         vout_start = starts["vout"]
         step = self.period / self.steps_per_cycle
-        amplitude = source_amplitude(SOURCE_OHM, dbm_to_watt(self.power_dbm))
-        lines = [
-            f".param fin={self.frequency:.9g} vhalf={amplitude / 2:.9g}",
-            f".param rl={self.rload:.9g} cl={self.cstore:.9g}",
-            f".param lseries={self.lseries:.9g} cshunt={self.cshunt:.9g}",
-        ] + self.bias_lines()
+        lines = self.parameter_lines()
 
         # xp and xn sit between two off devices at the operating point, which then fails to
         # converge at -40 C, so they start at half of vout unless a running mean is given.

@@ -6,8 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from micawave import bench as rf_bench, predict, shared, steady, tables
-from micawave.harmonics import dbm_to_watt, source_amplitude
+from micawave import predict, shared, steady, tables
 
 # HOLDS
 # Each hold senses its node through two buffered RC stages, so it injects a DC current only and leaves
@@ -106,7 +105,6 @@ class Window:
 
     node: dict  # node to (mean, slope per cycle)
     supplied: dict  # node to the mean current its hold drives into it, A
-    bias: dict  # bias node to its mean voltage
 
 
 @dataclass
@@ -156,7 +154,7 @@ def setup_text(bench, holds, starts, control_level=1.0):
     period = bench.period
     step = period / bench.steps_per_cycle
     filter_farad = FILTER_CYCLES * period / FILTER_OHM
-    lines = bench_setup_head(bench)
+    lines = bench.parameter_lines()
     for hold in holds:
         name = hold.name()
         lines += [f"Esense1_{name} sense1_{name} 0 {hold.node} 0 1",
@@ -170,19 +168,12 @@ def setup_text(bench, holds, starts, control_level=1.0):
     initial = dict(starts)
     initial.update({f"sensed1_{hold.name()}": hold.level for hold in holds})
     initial.update({f"sensed2_{hold.name()}": hold.level for hold in holds})
-    saved = ["vout", "rfp", "rfn", "vbn", "vbp", "xdut.xp", "xdut.xn"] + [hold.node for hold in holds if hold.node != "vout"]
+    saved = ["vout", "rfp", "rfn", "xdut.xp", "xdut.xn"] + [hold.node for hold in holds if hold.node != "vout"]
     saved += [f"sensed2_{hold.name()}" for hold in holds]
     lines += [".ic " + " ".join(f"v({name})={value:.9g}" for name, value in initial.items()),
               ".save " + " ".join(f"v({name})" for name in dict.fromkeys(saved)) + " i(vip) i(vin)",
               ]
     return "\n".join(lines) + "\n", step
-
-
-def bench_setup_head(bench):
-    amplitude = source_amplitude(rf_bench.SOURCE_OHM, dbm_to_watt(bench.power_dbm))
-    return [f".param fin={bench.frequency:.9g} vhalf={amplitude / 2:.9g}",
-            f".param rl={bench.rload:.9g} cl={bench.cstore:.9g}",
-            f".param lseries={bench.lseries:.9g} cshunt={bench.cshunt:.9g}"] + bench.bias_lines()
 
 
 # READING
@@ -191,7 +182,7 @@ def read_window(session, holds, period, end, cycles):
     time = session.vector("time")
     read = cycles // 2
     first = end - read
-    node, supplied, bias = {}, {}, {}
+    node, supplied = {}, {}
     for hold in holds:
         values = session.vector(f"v({hold.node})")
         means = steady.cycle_components(time, values, period, first, read)[0]
@@ -199,10 +190,7 @@ def read_window(session, holds, period, end, cycles):
         node[hold.node] = (float(np.mean(means)), float(slope))
         sensed = steady.cycle_components(time, session.vector(f"v(sensed2_{hold.name()})"), period, first, read)[0]
         supplied[hold.node] = -hold.conductance(period) * (float(np.mean(sensed)) - hold.level)
-    for name in ("vbn", "vbp"):
-        means = steady.cycle_components(time, session.vector(f"v({name})"), period, first, read)[0]
-        bias[name] = float(np.mean(means))
-    return Window(node, supplied, bias)
+    return Window(node, supplied)
 
 
 # START
@@ -278,7 +266,6 @@ def _settle(bench, guess, deck_text, cell_netlist, folder, corner_text, session,
             along = followed[hold.node] - still[hold.node]
             own = moved[hold.node] - followed[hold.node]
             solved[hold.node] = hold.level + along + max(min(own, GATE_STEP), -GATE_STEP)
-        draws = supplied
 
         bound = steady.DRIFT_LIMIT * new_vout
         steps = {"vout": step_vout}
@@ -296,7 +283,8 @@ def _settle(bench, guess, deck_text, cell_netlist, folder, corner_text, session,
         last_steps = {name: value for name, value in steps.items()}
         history.append(f"held window at {cycles} cycles: vout {vout_hold.level:.6g} V, net {net:.4g} A, "
                        + ", ".join(f"{name} step {value * 1e3:.3g} mV" for name, value in steps.items())
-                       + ", draws " + ", ".join(f"{name} {value * 1e9:.3g} nA" for name, value in draws.items()))
+                       + ", hold currents " + ", ".join(f"{name} {value * 1e9:.3g} nA"
+                                                        for name, value in supplied.items()))
         vout_hold.level = new_vout
         for hold in holds[1:]:
             hold.level = solved[hold.node]
@@ -316,7 +304,7 @@ def _settle(bench, guess, deck_text, cell_netlist, folder, corner_text, session,
     while cycles <= LIMIT_CYCLES:
         session.run_until((cycles + STOP_PHASE) * period, "")
         time = session.vector("time")
-        free = time >= released * period
+        free = time >= (released + STOP_PHASE) * period
         waves = {name: session.vector(f"v({name})")[free] for name in ["vout", "rfp", "rfn"] +
                  [hold.node for hold in holds[1:]] + ["xdut.xp", "xdut.xn"]}
         waves.update({name: session.vector(name)[free] for name in ("i(vip)", "i(vin)")})

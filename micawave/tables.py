@@ -647,13 +647,16 @@ def slope_factor(table, vds=FIGURE_VDS):
 
 # INTERPOLATION ERROR
 
+CHECK_DRAIN_FORWARD = 0.55  # V, the most forward bias of the drain junction at a check point
+
+
 def check_points(device="nmos", seed=1, plane=300, low=100):
     """Off-grid bias points (Vgs, Vds, Vbs): spread over the whole plane, and in the weak-inversion
     square, each at a bulk voltage within the table. A point whose drain junction would pass the
     forward end of its table is drawn again. The PMOS takes the NMOS points with every sign turned."""
     _check_name(device, "tt")
     generator = np.random.default_rng(seed)
-    forward = 0.55
+    forward = CHECK_DRAIN_FORWARD
 
     def draw(count, gate, drain):
         points = np.empty((0, 3))
